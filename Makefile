@@ -1,0 +1,48 @@
+SHELL := /bin/bash
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+SOURCES := $(wildcard tcl/glacialtick/*.tcl) cells/sweep.tcl cells/build.tcl
+CELLS := $(shell sed -n 's/^ *"\(gt_[A-Za-z0-9_]*\)",*$$/\1/p' signoff/prims.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells test signoff check clean
+
+all: signoff
+
+# LAYOUTS AND NETLISTS
+cells: build/cells/built
+
+build/cells/built: $(SOURCES) signoff/prims.toml
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	rm -rf build/cells
+	mkdir -p build/cells
+	$(MAGIC) cells/build.tcl < /dev/null > build/cells/magic.log 2>&1 || { tail -20 build/cells/magic.log; exit 1; }
+	@for cell in $(CELLS); do \
+	    test -s build/cells/$$cell.mag -a -s build/cells/$$cell.spice || { echo "cell $$cell was not built"; exit 1; }; \
+	done
+	@echo "$(words $(CELLS)) cells built"
+	touch $@
+
+# TESTS AND SIGN-OFF
+test:
+	tclsh tests/all.tcl
+
+# Each configuration whole; OPEN passes here, FAIL and ERROR stop
+signoff: cells
+	@mkdir -p build/verdicts
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config | tee build/verdicts/$$name.txt; \
+	    status=$${PIPESTATUS[0]}; \
+	    verdict=$$(tail -n 1 build/verdicts/$$name.txt); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "$$config: $$verdict (exit $$status)"; exit 1 ;; \
+	    esac; \
+	    test $$status -eq 0 || { echo "$$config: signoff exited $$status"; exit 1; }; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

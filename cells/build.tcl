@@ -1,0 +1,19 @@
+# Magic exits 0 after an uncaught script error, so every failure ends in exit 1
+if {[catch {
+    set root [pwd]
+    lappend auto_path [file join $root tcl]
+    package require glacialtick
+    source [file join $root cells sweep.tcl]
+
+    set directory [file join $root build cells]
+    file mkdir $directory
+    drc off
+    foreach {name primitive parameters} $sweep {
+        glacialtick::$primitive $name $parameters $directory
+        puts "built $name"
+    }
+} message]} {
+    puts stderr "cells/build.tcl: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,16 @@
+# SWEEP POINTS
+# Cell name, primitive proc, parameters in um. Each is one cell of
+# signoff/prims.toml. A standalone ring holds one MOS unit as its contents.
+
+set sweep {
+    gt_ring_p_8x6        guardring {kind ptap box {8 6} unit {type nfet_01v8 w 1 l 1}}
+    gt_ring_p_5x5_w1     guardring {kind ptap box {5 5} width 1 unit {type nfet_01v8 w 0.5 l 0.5}}
+    gt_ring_n_8x6        guardring {kind nwell box {8 6} unit {type pfet_01v8 w 1 l 1}}
+    gt_ring_n_5x5_w1     guardring {kind nwell box {5 5} width 1 unit {type pfet_01v8_lvt w 0.5 l 0.5}}
+    gt_pair_n_w2l1_u2r1  pair {type nfet_01v8 w 2 l 1 units 2 rows 1}
+    gt_pair_n_w4l2_u4r2  pair {type nfet_01v8 w 4 l 2 units 4 rows 2 style separate}
+    gt_pair_n_w2l2_u4r3  pair {type nfet_01v8 w 2 l 2 units 4 rows 3}
+    gt_pair_p_w2l1_u4r1  pair {type pfet_01v8 w 2 l 1 units 4 rows 1}
+    gt_pair_p_w4l2_u2r2  pair {type pfet_01v8 w 4 l 2 units 2 rows 2}
+    gt_pair_p_w1l4_u2r1  pair {type pfet_01v8 w 1 l 4 units 2 rows 1 style separate}
+}

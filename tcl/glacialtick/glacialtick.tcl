@@ -1,0 +1,10 @@
+namespace eval glacialtick {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules pattern spice shapes paint guardring pair} {
+    source [file join $glacialtick::root $part.tcl]
+}
+unset part
+
+package provide glacialtick 0.1

@@ -1,0 +1,75 @@
+package require tcltest
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+set tcltest::testSingleFile false
+tcltest::configure -verbose {e}
+
+# LISTED MISSES
+# A case named here fails without failing the run, and is printed
+set misses [dict create]
+set list_file [file join $root tests misses]
+if {[file exists $list_file]} {
+    set channel [open $list_file]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
+            puts "tests/misses: cannot read line '$line'"
+            exit 2
+        }
+        dict set misses $name $reason
+    }
+    close $channel
+}
+
+set failed_names {}
+proc tcltest::cleanupTestsHook {} {}
+rename tcltest::test tcltest::test_counted
+proc tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list tcltest::test_counted $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed_names $name
+    }
+}
+
+set broken 0
+foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "[file tail $file]: stopped: $message"
+        incr broken
+    }
+}
+
+# SUMMARY
+set missed {}
+set real_failures 0
+foreach name $failed_names {
+    if {[dict exists $misses $name]} {
+        lappend missed $name
+    } else {
+        incr real_failures
+    }
+}
+foreach name [dict keys $misses] {
+    if {$name in $missed} {
+        puts "listed miss: $name ([dict get $misses $name])"
+    } else {
+        puts "listed miss now passes or is gone: $name"
+    }
+}
+set passed $tcltest::numTests(Passed)
+set failed [expr {$real_failures + $broken}]
+set skipped $tcltest::numTests(Skipped)
+if {$tcltest::numTests(Total) == 0} {
+    puts "no test ran"
+    exit 1
+}
+if {$skipped} {
+    puts "$passed passed, $failed failed, $skipped skipped"
+} else {
+    puts "$passed passed, $failed failed"
+}
+exit [expr {$failed > 0}]

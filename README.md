@@ -1,0 +1,46 @@
+# glacialtick
+
+glacialtick is a Tcl library of Magic layout generators for matched SKY130 primitives, and the always-on blocks that we build from them. Every generator draws its cell and writes the cell's SPICE subcircuit from the same parameters, so that LVS compares two independent descriptions.
+
+The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_rosc), then a power-on reset and brown-out monitor, a reduced-supply oscillator and an always-on tile. Only the primitives are built so far.
+
+## Primitives
+
+| Proc | Draws | Status |
+|---|---|---|
+| `guardring` | closed p-tap ring, or n-tap ring in an n-well, contacted to local interconnect and first metal all round | built |
+| `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
+| `mirror` | interdigitated m:n mirror | not built |
+| `resstring` | segmented res_xhigh_po and res_generic_pd string | not built |
+| `caparray` | binary cap_mim_m3_1 array with a dummy ring | not built |
+
+The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
+
+A pfet pair sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
+
+The sweep points that are built and signed off are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`.
+
+## Commands
+
+The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command.
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout and netlist from source into `build/` and runs `signoff run` whole on every configuration |
+| `make check` | runs the tests, then the same build and sign-off. This is what `.ci/run` calls |
+| `make test` | runs the tests alone, ending with a line "N passed, N failed" |
+| `make cells` | builds the layouts and netlists alone |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
+| `cells` | sweep table and the Magic build script of the primitive cells |
+| `signoff` | configurations, copies of the locked limits, pending list |
+| `tests` | tcltest suites and their runner |
+| `doc` | design notes |
+
+The placement patterns, shapes and subcircuits are plain Tcl and run in tclsh, so the tests need no Magic. Painting needs Magic, started with the kit's `sky130A.magicrc`.
