@@ -5,7 +5,7 @@ SOURCES := $(wildcard tcl/glacialtick/*.tcl) cells/sweep.tcl cells/build.tcl
 CELLS := $(shell sed -n 's/^ *"\(gt_[A-Za-z0-9_]*\)",*$$/\1/p' signoff/prims.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test signoff check clean
+.PHONY: all cells test signoff check clean review
 
 all: signoff
 
@@ -46,3 +46,20 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# REVIEW RUNS
+# Operating points behind the second review's cases in doc/design_review.rst
+REVIEW_DIODE := fs,85 tt,27 sf,-40 ss,-40
+
+review:
+	@mkdir -p build/review
+	@for point in $(REVIEW_DIODE); do \
+	    corner=$${point%,*}; temp=$${point#*,}; \
+	    sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@CORNER@|$$corner|" -e "s|@TEMP@|$$temp|" \
+	        benches/review/lvt_diode.sp > build/review/lvt_diode_$$corner.sp; \
+	    (cd build/review && ngspice -b lvt_diode_$$corner.sp > lvt_diode_$$corner.out 2>&1) || exit 1; \
+	    echo "lvt diode $$corner $$temp C: $$(grep '^vsg' build/review/lvt_diode_$$corner.out)"; \
+	done
+	@sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/review/pnp_vbe.sp > build/review/pnp_vbe.sp
+	@(cd build/review && ngspice -b pnp_vbe.sp > pnp_vbe.out 2>&1) || exit 1
+	@grep '^vbe at' build/review/pnp_vbe.out

@@ -1,0 +1,120 @@
+Design review table
+===================
+
+This is our table of the design review of the plan, and of the cases of a second review that came later. For each finding it gives the failing case, the fix, and the test or run that shows it. A step that is not built yet is named, and the finding stays open until that step runs its test.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 22 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - 1
+     - Resistors computed as sheet resistance times squares
+     - high
+     - An xhigh_po unit of 0.35 um is 29% above rsh times squares and one of 0.69 um 9% above. The p+ width moves R_P by 4.5% with the MOS corner. formula_match reads about -6% at ff_ll and the TC pairs are unequal.
+     - Every resistor comes from the kit's full model at the run's corners and temperature. R_N uses xhigh_po of 0.69 um or wider.
+     - Model reader tcltest against an ngspice operating point within 0.1%, and the string rows. Not built, Primitives IV.
+   * - 2
+     - Calibration temperatures and the resistor bow
+     - high
+     - With the TC code from 27 and 85 C, f at -40 C ends 1.96% low against 1.5%.
+     - The calibration measures at -40 and 85 C, which leaves about -0.92% at both ends. The analysis budgets the rest within 0.5%.
+     - Drift bench at tt and ss_hh with both calibration pairs, and a calibration tcltest on a bow of 2.37e-6 /K². Not built, oscillator calibration.
+   * - 3
+     - CTRIM range badly centred
+     - high
+     - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
+     - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis.
+   * - 4
+     - string_ratio against the drawn ratio
+     - high
+     - A tap between equal p+ and xhigh_po segments sits at 0.556 at ss_hh and 0.454 at ff_ll against 0.500.
+     - The row compares each tap with the ratio from the kit's full model at the run's corner and temperature.
+     - resstring bench at ss_hh on a mixed point. Not built, Primitives IV.
+   * - 5
+     - Geometry check grouping by drain net
+     - high
+     - Magic names a finger's diffusions in the order it meets them, so grouping by drain mixes the units of a clean ABBA pair.
+     - Units are classified by the unordered pair of their diffusion nets, A and B by the net not common to all units.
+     - tcltest cases on a shared ABBA point and a separate-unit point, clean and with pair_off_centroid. Not built, Primitives II.
+   * - 6
+     - PMOS headroom at ss, -40 C, 1.62 V
+     - high
+     - A pfet_01v8 of W/L 20/2 at 100 nA needs 1.05 V of V_SG at ss and -40 C, which leaves MN2 no drain voltage at 1.62 V.
+     - The mirrors use pfet_01v8_lvt with wide-swing cascodes, and the analysis writes a headroom table. Second review case 1 shows that the wide-swing stack itself is not enough.
+     - Crossing run at ss, -40 C, 1.62 V with V_DS - V_DSAT of MN2 and every mirror and cascode, and a supply sweep. Not built, oscillator analysis and schematic.
+   * - 7
+     - converter_widened not caught at the boundary factor
+     - high
+     - A widening of 1.8 saturates the TC code and the drift improves to 0.66%. A calibration that stops on an out-of-range code voids the run.
+     - The analysis picks the factor where the drift after a clamped calibration exceeds 1.5% by 30%. The calibration clamps the code with a note.
+     - The converter_widened fault through signoff, and a calibration tcltest just past each end of the TC range. Not built, oscillator faults.
+   * - 8
+     - formula_match sums the wrong R and misses device capacitance
+     - medium
+     - Summing every resistor counts both halves of the TC pairs (+17%). Leaving out MN3's gate costs 2.4%.
+     - R along the path that TCTRIM selects, C with MN3, the reset switch and the mirror drain from their extracted sizes.
+     - tcltest on a small extracted fixture at TCTRIM 0 and 63, and the trim bench at tt. Not built, oscillator trim bench.
+   * - 9
+     - Odd unit counts have no exact common centroid
+     - medium
+     - 1 or 3 units per device in one row, or an odd count per row in two rows, leave the centroids half a pitch apart.
+     - The pair proc accepts only even counts in one or two rows, and 4 units a device on a 3 by 3 grid with a centre dummy. Other counts stop it with an error.
+     - tests/pattern.test accepts 2 and 4 and refuses 1 and 3 units in one and two rows, and tests/pair.test checks the gate centroids of five arrangements. Done in Primitives I. The geometry check over every sweep point follows in Primitives II.
+   * - 10
+     - CI budget short in the fault line, run times unmeasured
+     - medium
+     - converter_widened alone needs 17 to 20 CPU minutes, which takes the total over 100.
+     - Each fault is budgeted at what it reruns, and a benchmark of one trim and one drift run fixes the table.
+     - The benchmark script on the extracted netlist, and a timed faults-only run. Not built, oscillator benchmark.
+   * - 11
+     - Jitter row limited to tt without a reason
+     - medium
+     - The specification names no corner for jitter, so a tt-only row eases it.
+     - The locked jitter row has no corner restriction.
+     - A whole signoff run with the jitter row at five corners. Not built, oscillator jitter bench.
+   * - 12
+     - Cascode bias does not track the lvt PMOS
+     - high
+     - At fs and 85 C the reference cascode sits in triode and f rises 5.7% from 27 C with ideal R and C.
+     - The cascode bias must keep every mirror device and cascode saturated at every corner and temperature.
+     - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. Not built, oscillator schematic.
+
+Second review
+-------------
+
+We ran the shortest simulation for each case that the present tree can run. Both runs are ``make review``, with the decks in ``benches/review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 38 20 18
+
+   * - #
+     - Case
+     - What we found
+     - Rule
+     - Status
+   * - S1
+     - No cascode bias saturates the reference stack at fs, 85 C
+     - Holds for the plan. A diode-connected pfet_01v8_lvt of W/L 10/2 at 100 nA has a V_SG of 0.137 V at fs and 85 C, against 0.393 V at tt and 27 C and 0.672 V at sf and -40 C. The reference device and its cascode share that 0.137 V, while each needs about 4kT/q, or 0.12 V, in weak inversion.
+     - The PMOS reference branch needs more drop than one V_SG, for example a level shift between the cascode drain and the gate line. The headroom table covers fs at 85 C and ss and sf at -40 C and 1.62 V.
+     - Not built. The rule stands in the pending rows of the oscillator's analysis and schematic.
+   * - S2
+     - The start-up test can pass with a start-up circuit that does not work
+     - Holds for the plan by calculation, not simulated because the oscillator is not built. A 10 us ramp drives about 18 nA through 0.1 pF of gate line, which can start the loop alone. A 10 ms ramp gives 18 pA, and a dip to 0.3 V is not tested at all.
+     - The startup bench also runs a 10 ms ramp and a dip to 0.3 V with recovery, at -40 and 85 C and 1.62 V, and a run whose CLK never reaches its final period fails.
+     - Not built. The rule stands in the pending row of the startup rows.
+   * - S3
+     - A brown-out threshold from a bare V_BE moves by about 0.5 V over temperature
+     - Holds for the plan. A pnp_05v5 of 3.4 by 3.4 um at 1 uA has a V_BE of 0.804, 0.680 and 0.566 V at -40, 27 and 85 C. A trip point set to 1.5 V at 27 C moves to 1.77 V at -40 C, above the 1.62 V minimum supply, and to 1.25 V at 85 C.
+     - The threshold is temperature compensated, for example V_BE plus a PTAT term or a divider of unlike resistors, with a trip window below 1.62 V that holds from -40 to 85 C.
+     - Not built. The rule stands in the pending row of the monitor.
