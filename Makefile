@@ -5,9 +5,9 @@ SOURCES := $(wildcard tcl/glacialtick/*.tcl) cells/sweep.tcl cells/build.tcl
 CELLS := $(shell sed -n 's/^ *"\(gt_[A-Za-z0-9_]*\)",*$$/\1/p' signoff/prims.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test signoff check clean review
+.PHONY: all cells geometry test signoff check clean review
 
-all: signoff
+all: geometry signoff
 
 # LAYOUTS AND NETLISTS
 cells: build/cells/built
@@ -22,6 +22,12 @@ build/cells/built: $(SOURCES) signoff/prims.toml
 	done
 	@echo "$(words $(CELLS)) cells built"
 	touch $@
+
+# GEOMETRY CHECK
+geometry: cells
+	rm -rf build/geometry
+	$(MAGIC) tools/geometry_extract.tcl < /dev/null > build/geometry.log 2>&1 || { tail -20 build/geometry.log; exit 1; }
+	tclsh tools/geometry.tcl build/geometry
 
 # TESTS AND SIGN-OFF
 test:
@@ -42,7 +48,7 @@ signoff: cells
 	    test $$status -eq 0 || { echo "$$config: signoff exited $$status"; exit 1; }; \
 	done
 
-check: test signoff
+check: test geometry signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,570 @@
+namespace eval geometry {
+    variable tap_layers {
+        ptap {psubdiff psubdiffcont}
+        ntap {nsubdiff nsubdiffcont}
+    }
+    variable metal1_layers {metal1 viali via1}
+    variable gate_layers {nmos pmos pmoslvt}
+    # Magic's internal unit under magscale 1 2, the database unit of this check
+    variable unit_nm 5
+}
+
+# READING
+proc geometry::read_lines {path what} {
+    if {![file exists $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# Rectangles by layer from a flat .mag
+proc geometry::read_mag {path} {
+    set lines [read_lines $path "layout"]
+    if {[lindex $lines 0] ne "magic"} {
+        error "layout $path does not start with 'magic'"
+    }
+    set layers [dict create]
+    set layer ""
+    set scale_seen 0
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number == 1 || [string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {$section eq "end"} {
+                set ended 1
+                break
+            }
+            set layer $section
+            continue
+        }
+        switch -regexp -matchvar match -- $line {
+            {^tech \S+$} - {^timestamp \d+$} {}
+            {^magscale (\d+) (\d+)$} {
+                if {[lrange $match 1 2] ne {1 2}} {
+                    error "layout $path line $number: magscale [lrange $match 1 2] is not the kit's 1 2"
+                }
+                set scale_seen 1
+            }
+            {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} {
+                if {$layer eq "" || $layer eq "labels"} {
+                    error "layout $path line $number: rect outside a layer section"
+                }
+                dict lappend layers $layer [lrange $match 1 4]
+            }
+            {^(rlabel|flabel|port|string|properties|use|transform|box|array) } {}
+            default {
+                error "layout $path line $number: cannot read '$line'"
+            }
+        }
+    }
+    if {!$scale_seen} {
+        error "layout $path has no magscale line"
+    }
+    if {!$ended} {
+        error "layout $path has no '<< end >>'"
+    }
+    return $layers
+}
+
+# MOS devices from a flat .ext, nets resolved through equiv lines
+proc geometry::read_ext {path} {
+    set lines [read_lines $path "extraction"]
+    set devices {}
+    set aliases [dict create]
+    set scale_seen 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "extraction $path line $number: cannot read '$line'"
+        }
+        switch -- [lindex $line 0] {
+            scale {
+                if {[lrange $line 1 end] ne {1000 1 500000}} {
+                    error "extraction $path line $number: scale [lrange $line 1 end] is not the kit's 5 nm unit"
+                }
+                set scale_seen 1
+            }
+            equiv {
+                dict set aliases [lindex $line 2] [lindex $line 1]
+            }
+            device {
+                lappend devices [parse_device $line "extraction $path line $number"]
+            }
+            timestamp - version - tech - style - resistclasses - parameters - port -
+            node - substrate - cap - merge - use - killnode - attr - resist - fet - distance {}
+            default {
+                error "extraction $path line $number: cannot read '$line'"
+            }
+        }
+    }
+    if {!$scale_seen} {
+        error "extraction $path has no scale line"
+    }
+    set resolved {}
+    foreach device $devices {
+        foreach key {gate diffusions substrate} {
+            dict set device $key [lmap net [dict get $device $key] {resolve $aliases $net}]
+        }
+        lappend resolved $device
+    }
+    return $resolved
+}
+
+proc geometry::resolve {aliases net} {
+    set seen {}
+    while {[dict exists $aliases $net] && $net ni $seen} {
+        lappend seen $net
+        set net [dict get $aliases $net]
+    }
+    return $net
+}
+
+# device msubckt MODEL x y x+1 y+1 parameters... substrate {gate length attributes} {terminal length attributes}...
+proc geometry::parse_device {line where} {
+    if {[lindex $line 1] ne "msubckt" || [llength $line] < 7} {
+        error "$where: cannot read device '$line'"
+    }
+    set model [lindex $line 2]
+    lassign [lrange $line 3 6] x y
+    if {![string is integer -strict $x] || ![string is integer -strict $y]} {
+        error "$where: device position '[lrange $line 3 6]' is not a point"
+    }
+    set rest [lrange $line 7 end]
+    while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+        set rest [lrange $rest 1 end]
+    }
+    set terminals [lrange $rest 1 end]
+    if {[llength $terminals] != 9} {
+        error "$where: device $model at $x $y has not a gate and two diffusion terminals"
+    }
+    return [dict create model $model x $x y $y substrate [list [lindex $rest 0]] \
+        gate [list [lindex $terminals 0]] \
+        diffusions [list [lindex $terminals 3] [lindex $terminals 6]]]
+}
+
+# TOPOLOGY
+# Rectangles that share an edge or area are one shape, as in Magic
+
+proc geometry::touching {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set overlap_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set overlap_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    return [expr {$overlap_x >= 0 && $overlap_y >= 0 && ($overlap_x > 0 || $overlap_y > 0)}]
+}
+
+proc geometry::shapes {rects} {
+    set count [llength $rects]
+    set parent [lsearch -all $rects *]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[touching [lindex $rects $i] [lindex $rects $j]]} {
+                set root_i [find_root $parent $i]
+                set root_j [find_root $parent $j]
+                if {$root_i != $root_j} {
+                    lset parent $root_j $root_i
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend groups [find_root $parent $i] [lindex $rects $i]
+    }
+    return [dict values $groups]
+}
+
+proc geometry::find_root {parent index} {
+    while {[lindex $parent $index] != $index} {
+        set index [lindex $parent $index]
+    }
+    return $index
+}
+
+# Holes of one shape on the grid of its own edges: a dict of the edge lists
+# and, for each hole, the set of grid cells it covers
+proc geometry::holes {rects} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+    array set covered {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set i1 [lsearch -sorted -integer $xs $x1]
+        set i2 [lsearch -sorted -integer $xs $x2]
+        set j1 [lsearch -sorted -integer $ys $y1]
+        set j2 [lsearch -sorted -integer $ys $y2]
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
+                set covered($i,$j) 1
+            }
+        }
+    }
+
+    # Empty cells joined across corners too, the dual of edge-joined metal
+    array set region {}
+    set holes {}
+    set label 0
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {[info exists covered($i,$j)] || [info exists region($i,$j)]} {
+                continue
+            }
+            incr label
+            set region($i,$j) $label
+            set queue [list [list $i $j]]
+            set cells {}
+            set outside 0
+            while {[llength $queue]} {
+                set queue [lassign $queue cell]
+                lassign $cell ci cj
+                lappend cells $ci,$cj
+                if {$ci == 0 || $cj == 0 || $ci == $columns - 1 || $cj == $rows - 1} {
+                    set outside 1
+                }
+                foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+                    set ni [expr {$ci + $di}]
+                    set nj [expr {$cj + $dj}]
+                    if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
+                        continue
+                    }
+                    if {[info exists covered($ni,$nj)] || [info exists region($ni,$nj)]} {
+                        continue
+                    }
+                    set region($ni,$nj) $label
+                    lappend queue [list $ni $nj]
+                }
+            }
+            if {!$outside} {
+                lappend holes $cells
+            }
+        }
+    }
+    return [dict create xs $xs ys $ys holes $holes]
+}
+
+# Whether a point lies in a hole's cells
+proc geometry::in_hole {topology hole x y} {
+    set xs [dict get $topology xs]
+    set ys [dict get $topology ys]
+    set i [lsearch -sorted -real -bisect $xs $x]
+    set j [lsearch -sorted -real -bisect $ys $y]
+    if {$i < 0 || $j < 0 || $i >= [llength $xs] - 1 || $j >= [llength $ys] - 1} {
+        return 0
+    }
+    return [expr {"$i,$j" in $hole}]
+}
+
+proc geometry::layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {
+            lappend rects {*}[dict get $layers $name]
+        }
+    }
+    return $rects
+}
+
+proc geometry::um {units} {
+    variable unit_nm
+    return [format %.3f [expr {$units * $unit_nm / 1000.0}]]
+}
+
+# DEVICES
+# Each extracted MOS device with its gate rectangle from the flat layout
+proc geometry::units {layers devices} {
+    variable gate_layers
+    set gates [layer_rects $layers $gate_layers]
+    set result {}
+    foreach device $devices {
+        if {![string match *fet* [dict get $device model]]} {
+            continue
+        }
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set found {}
+        foreach rect $gates {
+            if {[lindex $rect 0] == $x && [lindex $rect 1] == $y} {
+                set found $rect
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "device [dict get $device model] at [um $x] [um $y] um has no gate rectangle in the layout"
+        }
+        lassign $found x1 y1 x2 y2
+        set nets [lsort -unique [concat [dict get $device gate] [dict get $device diffusions]]]
+        dict set device rect $found
+        dict set device centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        dict set device dummy [expr {[llength $nets] == 1}]
+        lappend result $device
+    }
+    return $result
+}
+
+# PAIR
+proc geometry::check_pair {cell parameters units} {
+    set results {}
+    set active [lmap unit $units {expr {[dict get $unit dummy] ? [continue] : $unit}}]
+    set dummies [lmap unit $units {expr {[dict get $unit dummy] ? $unit : [continue]}}]
+    if {[llength $active] == 0} {
+        return [list [list fail "$cell: no unit device besides dummies"]]
+    }
+
+    # Source is the diffusion net that every unit shares
+    set common [lsort -unique [dict get [lindex $active 0] diffusions]]
+    foreach unit $active {
+        set common [lmap net $common {expr {$net in [dict get $unit diffusions] ? $net : [continue]}}]
+    }
+    if {[llength $common] != 1} {
+        return [list [list fail "$cell: [llength $common] diffusion nets are common to all units ([join $common {, }]), so A and B cannot be told apart"]]
+    }
+    set source [lindex $common 0]
+    set groups [dict create]
+    foreach unit $active {
+        set other [lmap net [lsort -unique [dict get $unit diffusions]] {expr {$net eq $source ? [continue] : $net}}]
+        if {[llength $other] != 1} {
+            return [list [list fail "$cell: a unit at [um [lindex [dict get $unit centre] 0]] [um [lindex [dict get $unit centre] 1]] um has both diffusions on $source"]]
+        }
+        dict lappend groups [lindex $other 0] $unit
+    }
+    if {[dict size $groups] != 2} {
+        return [list [list fail "$cell: units fall into [dict size $groups] devices ([join [dict keys $groups] {, }]) around the source $source, not two"]]
+    }
+
+    # Centroids within one database unit
+    set expected [dict get $parameters units]
+    set centroids {}
+    foreach net [lsort [dict keys $groups]] {
+        set members [dict get $groups $net]
+        if {[llength $members] != $expected} {
+            lappend results [list fail "$cell: device $net has [llength $members] units, its parameters call for $expected"]
+        }
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach unit $members {
+            lassign [dict get $unit centre] x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+        }
+        lappend centroids $net [list [expr {$sum_x / [llength $members]}] [expr {$sum_y / [llength $members]}]]
+    }
+    lassign $centroids net_a centre_a net_b centre_b
+    set dx [expr {[lindex $centre_a 0] - [lindex $centre_b 0]}]
+    set dy [expr {[lindex $centre_a 1] - [lindex $centre_b 1]}]
+    set offset [format "offset %.1f %.1f nm" [expr {$dx * $geometry::unit_nm}] [expr {$dy * $geometry::unit_nm}]]
+    set where "centroid of $net_a at [um [lindex $centre_a 0]] [um [lindex $centre_a 1]] um and of $net_b at [um [lindex $centre_b 0]] [um [lindex $centre_b 1]] um, $offset"
+    if {abs($dx) < 1 && abs($dy) < 1} {
+        lappend results [list pass "$cell: $where"]
+    } else {
+        lappend results [list fail "$cell: pair off centroid, $where"]
+    }
+
+    lappend results {*}[check_dummies $cell $parameters $units $dummies]
+    return $results
+}
+
+# Dummies at both ends of every row, and the centre of a 3 by 3 grid
+proc geometry::check_dummies {cell parameters units dummies} {
+    set rows [dict get $parameters rows]
+    set expected [expr {2 * $rows + ($rows == 3)}]
+    set results {}
+    if {[llength $dummies] != $expected} {
+        lappend results [list fail "$cell: [llength $dummies] dummies, its parameters call for $expected"]
+    }
+    set by_row [dict create]
+    foreach unit $units {
+        dict lappend by_row [lindex [dict get $unit rect] 1] $unit
+    }
+    if {[dict size $by_row] != $rows} {
+        lappend results [list fail "$cell: units stand in [dict size $by_row] rows, its parameters call for $rows"]
+        return $results
+    }
+    set row_index 0
+    foreach y [lsort -integer [dict keys $by_row]] {
+        set row [lsort -real -command compare_x [dict get $by_row $y]]
+        foreach end [list [lindex $row 0] [lindex $row end]] {
+            if {![dict get $end dummy]} {
+                lappend results [list fail "$cell: row at [um $y] um ends in a unit at [um [lindex [dict get $end centre] 0]] um, not in a dummy"]
+            }
+        }
+        if {$rows == 3 && $row_index == 1} {
+            set middle [lindex $row [expr {[llength $row] / 2}]]
+            if {![dict get $middle dummy]} {
+                lappend results [list fail "$cell: the centre of the 3 by 3 grid holds no dummy"]
+            }
+        }
+        incr row_index
+    }
+    if {![llength $results]} {
+        lappend results [list pass "$cell: [llength $dummies] dummies at the row ends"]
+    }
+    return $results
+}
+
+proc geometry::compare_x {a b} {
+    return [expr {[lindex [dict get $a centre] 0] < [lindex [dict get $b centre] 0] ? -1 : 1}]
+}
+
+# RINGS
+# Each tap shape and the first-metal shape on it are closed, with one hole
+# that holds every device of the cell
+proc geometry::check_rings {cell expected layers units} {
+    variable tap_layers
+    variable metal1_layers
+    set results {}
+    set metal_shapes [shapes [layer_rects $layers $metal1_layers]]
+    foreach kind [lsort [dict keys $tap_layers]] {
+        set wanted [expr {[dict exists $expected $kind] ? [dict get $expected $kind] : 0}]
+        set taps [shapes [layer_rects $layers [dict get $tap_layers $kind]]]
+        if {[llength $taps] != $wanted} {
+            lappend results [list fail "$cell: [llength $taps] $kind shapes, its parameters call for $wanted rings"]
+            continue
+        }
+        foreach tap $taps {
+            lassign [bbox $tap] x1 y1 x2 y2
+            set name "$kind ring at [um $x1] [um $y1] um"
+            set on_tap [lmap shape $metal_shapes {expr {[overlaps $shape $tap] ? $shape : [continue]}}]
+            if {[llength $on_tap] != 1} {
+                lappend results [list fail "$cell: $name has [llength $on_tap] first-metal shapes on it, not one"]
+                set on_tap {}
+            }
+            foreach {layer rects} [list tap $tap "first metal" [lindex $on_tap 0]] {
+                if {$rects eq {}} {
+                    continue
+                }
+                lappend results [check_hole $cell "$name, $layer" $rects $units]
+            }
+        }
+    }
+    return $results
+}
+
+proc geometry::check_hole {cell name rects units} {
+    set topology [holes $rects]
+    set count [llength [dict get $topology holes]]
+    if {$count != 1} {
+        return [list fail "$cell: $name has $count holes, not one"]
+    }
+    set hole [lindex [dict get $topology holes] 0]
+    set outside 0
+    foreach unit $units {
+        lassign [dict get $unit centre] x y
+        if {![in_hole $topology $hole $x $y]} {
+            incr outside
+        }
+    }
+    if {$outside} {
+        return [list fail "$cell: $name leaves $outside of [llength $units] devices outside its hole"]
+    }
+    return [list pass "$cell: $name is closed around [llength $units] devices"]
+}
+
+proc geometry::bbox {rects} {
+    set x1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 3}]]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc geometry::overlaps {first second} {
+    foreach a $first {
+        lassign $a ax1 ay1 ax2 ay2
+        foreach b $second {
+            lassign $b bx1 by1 bx2 by2
+            if {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# CELL
+proc geometry::expected_rings {primitive parameters} {
+    switch -- $primitive {
+        pair {
+            set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "nfet_01v8"}]
+            return [expr {[string match pfet* $type] ? {ntap 1 ptap 1} : {ptap 1}}]
+        }
+        guardring {
+            return [expr {[dict get $parameters kind] eq "nwell" ? {ntap 1} : {ptap 1}}]
+        }
+        default {
+            error "geometry: no check for primitive '$primitive'"
+        }
+    }
+}
+
+proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
+    if {[catch {
+        set layers [read_mag $mag_path]
+        set units [units $layers [read_ext $ext_path]]
+        set expected [expected_rings $primitive $parameters]
+        if {[llength $units] == 0} {
+            error "the extraction holds no MOS device"
+        }
+        set results {}
+        if {$primitive eq "pair"} {
+            lappend results {*}[check_pair $cell [dict merge {units 2 rows 1} $parameters] $units]
+        }
+        lappend results {*}[check_rings $cell $expected $layers $units]
+    } message]} {
+        return [list [list fail "$cell: $message"]]
+    }
+    return $results
+}
+
+# MAIN
+# tclsh tools/geometry.tcl DIRECTORY, with DIRECTORY/CELL_flat.mag and .ext
+# flattened and extracted by tools/geometry_extract.tcl
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh tools/geometry.tcl DIRECTORY"
+        exit 2
+    }
+    set directory [lindex $argv 0]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root cells sweep.tcl]
+    set failures 0
+    set cells 0
+    foreach {cell primitive parameters} $sweep {
+        incr cells
+        set results [geometry::check_cell $cell $primitive $parameters \
+            [file join $directory ${cell}_flat.mag] [file join $directory ${cell}_flat.ext]]
+        foreach result $results {
+            lassign $result status message
+            puts "[string toupper $status] $message"
+            if {$status ne "pass"} {
+                incr failures
+            }
+        }
+    }
+    if {$failures} {
+        puts "geometry: $failures misses in $cells cells"
+        exit 1
+    }
+    puts "geometry: $cells cells clean"
+}
