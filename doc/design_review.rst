@@ -45,7 +45,7 @@ First review
      - high
      - Magic names a finger's diffusions in the order it meets them, so grouping by drain mixes the units of a clean ABBA pair.
      - Units are classified by the unordered pair of their diffusion nets, A and B by the net not common to all units.
-     - tcltest cases on a shared ABBA point and a separate-unit point, clean and with pair_off_centroid. Not built, Primitives II.
+     - tests/geometry.test passes a clean shared ABBA case and a clean separate-unit case and fails their centroid faults. The pair_off_centroid fault through signoff fails all six pair points. Done in Primitives II.
    * - 6
      - PMOS headroom at ss, -40 C, 1.62 V
      - high
@@ -69,7 +69,7 @@ First review
      - medium
      - 1 or 3 units per device in one row, or an odd count per row in two rows, leave the centroids half a pitch apart.
      - The pair proc accepts only even counts in one or two rows, and 4 units a device on a 3 by 3 grid with a centre dummy. Other counts stop it with an error.
-     - tests/pattern.test accepts 2 and 4 and refuses 1 and 3 units in one and two rows, and tests/pair.test checks the gate centroids of five arrangements. Done in Primitives I. The geometry check over every sweep point follows in Primitives II.
+     - tests/pattern.test accepts 2 and 4 and refuses 1 and 3 units in one and two rows, and tests/pair.test checks the gate centroids of five arrangements. Done in Primitives I. The geometry check passes every sweep point, built from source in CI, since Primitives II.
    * - 10
      - CI budget short in the fault line, run times unmeasured
      - medium

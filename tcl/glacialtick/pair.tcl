@@ -67,6 +67,7 @@ proc glacialtick::mos_row {device w l islands y0} {
             lappend straps [list $net $column_x [expr {$column_x + $licon}] [expr {$lowest - $li_margin}]]
             if {$index < $count} {
                 set gate_x [expr {$column_x + $licon + $gate_spacing}]
+                set next_column_x [expr {$gate_x + $l + $gate_spacing}]
                 set net [lindex $island_gates $index]
                 lappend shapes [list poly $gate_x [expr {$y1 - [rule poly_gate_extension]}] \
                     [expr {$gate_x + $l}] [expr {$pc_y2 + [rule licon_poly_enclosure]}]]
@@ -75,7 +76,7 @@ proc glacialtick::mos_row {device w l islands y0} {
                 lappend shapes [list pc $pc_x $pc_y1 [expr {$pc_x + $licon}] $pc_y2]
                 lappend straps [list $net $pc_x [expr {$pc_x + $licon}] [expr {$pc_y1 - $li_margin}]]
                 lappend gates [list $net $gate_x $y1 [expr {$gate_x + $l}] $y2]
-                set column_x [expr {$gate_x + $l + $gate_spacing}]
+                set column_x $next_column_x
             }
         }
         set x [expr {$x + $width + [rule diff_spacing]}]

@@ -1,0 +1,97 @@
+#!/usr/bin/env bash
+# Writes the geometry check's cases into this folder. Coordinates are Magic
+# internal units of 5 nm, gates 20 by 40 units, the ring 20 units wide.
+set -euo pipefail
+cd "$(dirname "$0")"
+
+mag_head='magic
+tech sky130A
+magscale 1 2
+timestamp 0'
+ext_head='timestamp 0
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000'
+
+# Ring of tap and first metal with its inner edge at x1 y1 x2 y2
+ring() {
+    local x1=$1 y1=$2 x2=$3 y2=$4
+    local outer="rect $((x1 - 20)) $((y1 - 20)) $((x2 + 20)) $y1
+rect $((x1 - 20)) $y2 $((x2 + 20)) $((y2 + 20))
+rect $((x1 - 20)) $y1 $x1 $y2
+rect $x2 $y1 $((x2 + 20)) $y2"
+    printf '<< psubdiff >>\n%s\n<< metal1 >>\n%s\n' "$outer" "$outer"
+}
+
+# Gate rectangles at x,y points
+gates() {
+    echo "<< nmos >>"
+    for point in "$@"; do
+        echo "rect ${point%,*} ${point#*,} $((${point%,*} + 20)) $((${point#*,} + 40))"
+    done
+}
+
+# device X Y GATE DIFFUSION DIFFUSION
+device() {
+    echo "device msubckt sky130_fd_pr__nfet_01v8 $1 $2 $(($1 + 1)) $(($2 + 1)) l=20 w=40 \"B\" \"$3\" 40 0 \"$4\" 40 0 \"$5\" 40 0"
+}
+
+# Row of six slots, D A B B A D, with the A positions given
+abba_mag() {
+    { echo "$mag_head"; gates 0,0 "$1",0 80,0 120,0 160,0 200,0; ring -40 -40 260 80; echo "<< end >>"; }
+}
+abba_ext() {
+    { echo "$ext_head"; device 0 0 B B B; device "$1" 0 GA DA S; device 80 0 GB S DB
+      device 120 0 GB DB S; device 160 0 GA S DA; device 200 0 B B B; }
+}
+
+# CLEAN PAIRS
+abba_mag 40 > abba_shared.mag
+abba_ext 40 > abba_shared.ext
+
+{ echo "$mag_head"; gates 0,0 40,0 80,0 120,0 0,100 40,100 80,100 120,100; ring -40 -40 180 180; echo "<< end >>"; } > separate_two_rows.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 GA S DA; device 80 0 GB S DB; device 120 0 B B B
+  device 0 100 B B B; device 40 100 GB S DB; device 80 100 GA S DA; device 120 100 B B B; } > separate_two_rows.ext
+
+# CENTROID LIMIT
+# One A unit 1 unit right is half a database unit of centroid, 2 units is one
+abba_mag 41 > abba_half_unit.mag
+abba_ext 41 > abba_half_unit.ext
+abba_mag 42 > abba_one_unit.mag
+abba_ext 42 > abba_one_unit.ext
+
+# UNEQUAL CENTROIDS IN BOTH ORDERS
+abba_mag 40 > aabb.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 GA DA S; device 80 0 GA S DA
+  device 120 0 GB DB S; device 160 0 GB S DB; device 200 0 B B B; } > aabb.ext
+abba_mag 40 > bbaa.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 GB DB S; device 80 0 GB S DB
+  device 120 0 GA DA S; device 160 0 GA S DA; device 200 0 B B B; } > bbaa.ext
+
+# MISSING DUMMY
+{ echo "$mag_head"; gates 0,0 40,0 80,0 120,0 160,0; ring -40 -40 260 80; echo "<< end >>"; } > abba_no_dummy.mag
+abba_ext 40 | grep -v ' 200 0 ' > abba_no_dummy.ext
+
+# RINGS
+# A one-unit gap in the tap's bottom side, first metal left closed
+abba_mag 40 | sed 's/^rect -60 -60 280 -40$/rect -60 -60 100 -40\nrect 101 -60 280 -40/' \
+    | awk '/<< metal1 >>/ { metal = 1 } metal && /^rect 101 -60 280 -40$/ { next } metal && /^rect -60 -60 100 -40$/ { print "rect -60 -60 280 -40"; next } { print }' > ring_gap.mag
+abba_ext 40 > ring_gap.ext
+
+# A tap bar across the interior above the units
+abba_mag 40 | sed 's/^<< metal1 >>$/rect -40 55 260 65\n<< metal1 >>/' > ring_second_hole.mag
+abba_ext 40 > ring_second_hole.ext
+
+# A ring that closes around the first three slots only
+{ echo "$mag_head"; gates 0,0 40,0 80,0 120,0 160,0 200,0; ring -40 -40 110 80; echo "<< end >>"; } > ring_short.mag
+abba_ext 40 > ring_short.ext
+
+# GARBLED AND MISSING INPUT
+abba_mag 40 | sed 's/^rect 40 0 60 40$/rect 40 0 60/' > garbled_layout.mag
+abba_ext 40 > garbled_layout.ext
+abba_mag 40 > garbled_device.mag
+abba_ext 40 | sed 's/^\(device .* 80 0 81 1 l=20 w=40 "B" "GB" 40 0\).*/\1/' > garbled_device.ext
+abba_mag 40 | sed 's/^magscale 1 2$/magscale 1 1/' > wrong_scale.mag
+abba_ext 40 > wrong_scale.ext
+abba_ext 40 > missing_layout.ext

@@ -1,0 +1,124 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools geometry.tcl]
+set cases [file join $root tests cases geometry]
+
+# Statuses and messages of one case, checked as a pair or ring
+proc run_case {name {primitive pair} {parameters {type nfet_01v8 units 2 rows 1}}} {
+    global cases
+    return [geometry::check_cell $name $primitive $parameters \
+        [file join $cases $name.mag] [file join $cases $name.ext]]
+}
+
+proc statuses {results} {
+    return [lsort -unique [lmap result $results {lindex $result 0}]]
+}
+
+proc failures {results} {
+    return [lmap result $results {expr {[lindex $result 0] eq "fail" ? [lindex $result 1] : [continue]}}]
+}
+
+# CLEAN PAIRS
+test geometry-abba-shared "a clean ABBA pair with shared diffusion passes" -body {
+    set results [run_case abba_shared]
+    list [statuses $results] [string match "*offset 0.0 0.0 nm*" [lindex $results 0 1]]
+} -result {pass 1}
+
+test geometry-separate "a clean pair of separate units in two rows passes" -body {
+    statuses [run_case separate_two_rows pair {type nfet_01v8 units 2 rows 2}]
+} -result pass
+
+# Hand calculation: one of two A units moved by 1 unit of 5 nm moves the A centroid by 2.5 nm
+test geometry-half-unit "a centroid half a database unit off passes" -body {
+    set results [run_case abba_half_unit]
+    list [statuses $results] [string match "*offset 2.5 0.0 nm*" [lindex $results 0 1]]
+} -result {pass 1}
+
+test geometry-one-unit "a centroid one database unit off fails" -body {
+    failures [run_case abba_one_unit]
+} -match glob -result {{abba_one_unit: pair off centroid, centroid of DA at 0.555 0.100 um and of DB at 0.550 0.100 um, offset 5.0 0.0 nm}}
+
+# UNEQUAL CENTROIDS
+# Hand calculation: A at 50 and 90, B at 130 and 170 units, 80 units or 400 nm apart
+test geometry-a-left "A left of B fails with a negative offset" -body {
+    failures [run_case aabb]
+} -match glob -result {{*pair off centroid*offset -400.0 0.0 nm}}
+
+test geometry-b-left "B left of A fails with a positive offset" -body {
+    failures [run_case bbaa]
+} -match glob -result {{*pair off centroid*offset 400.0 0.0 nm}}
+
+test geometry-no-dummy "a missing end dummy fails" -body {
+    failures [run_case abba_no_dummy]
+} -match glob -result {{*1 dummies, its parameters call for 2} {*ends in a unit at 0.850 um, not in a dummy}}
+
+test geometry-unit-count "units against the count that the parameters call for" -body {
+    failures [run_case abba_shared pair {type nfet_01v8 units 4 rows 1}]
+} -match glob -result {{*device DA has 2 units, its parameters call for 4} {*device DB has 2 units*}}
+
+# RINGS
+test geometry-ring-closed "a closed ring around its contents passes" -body {
+    set results [run_case abba_shared guardring {kind ptap}]
+    list [statuses $results] [llength $results] [lindex $results 0 1]
+} -result {pass 2 {abba_shared: ptap ring at -0.300 -0.300 um, tap is closed around 6 devices}}
+
+test geometry-ring-gap "a ring with a one-grid gap fails on its tap" -body {
+    set results [run_case ring_gap guardring {kind ptap}]
+    list [failures $results] [lindex $results 1 0]
+} -result {{{ring_gap: ptap ring at -0.300 -0.300 um, tap has 0 holes, not one}} pass}
+
+test geometry-ring-second-hole "a ring with a second hole fails" -body {
+    failures [run_case ring_second_hole guardring {kind ptap}]
+} -result {{ring_second_hole: ptap ring at -0.300 -0.300 um, tap has 2 holes, not one}}
+
+test geometry-ring-short "a ring that leaves devices outside fails" -body {
+    failures [run_case ring_short guardring {kind ptap}]
+} -match glob -result {{*tap leaves 3 of 6 devices outside its hole} {*first metal leaves 3 of 6 devices outside its hole}}
+
+test geometry-ring-count "a pfet pair without its n-well ring fails" -body {
+    failures [run_case abba_shared pair {type pfet_01v8 units 2 rows 1}]
+} -result {{abba_shared: 0 ntap shapes, its parameters call for 1 rings}}
+
+# MISSING AND GARBLED INPUT
+test geometry-missing-layout "a missing layout fails" -body {
+    failures [run_case missing_layout]
+} -match glob -result {{missing_layout: layout */missing_layout.mag is missing}}
+
+test geometry-missing-extraction "an extraction missing beside its layout fails" -body {
+    geometry::check_cell abba pair {units 2 rows 1} [file join $cases abba_shared.mag] [file join $cases nothing.ext]
+} -match glob -result {{fail {abba: extraction */nothing.ext is missing}}}
+
+test geometry-garbled-layout "a garbled rect line fails" -body {
+    failures [run_case garbled_layout]
+} -match glob -result {{garbled_layout: layout * line 7: cannot read 'rect 40 0 60'}}
+
+test geometry-garbled-device "a device line without its terminals fails" -body {
+    failures [run_case garbled_device]
+} -match glob -result {{garbled_device: extraction * line 8: device sky130_fd_pr__nfet_01v8 at 80 0 has not a gate and two diffusion terminals}}
+
+test geometry-wrong-scale "a layout on another grid fails" -body {
+    failures [run_case wrong_scale]
+} -match glob -result {{*magscale 1 1 is not the kit's 1 2}}
+
+test geometry-unknown-primitive "a primitive without a check fails" -body {
+    failures [run_case abba_shared nokit {}]
+} -result {{abba_shared: geometry: no check for primitive 'nokit'}}
+
+# COMMAND
+test geometry-command-missing "the command exits 1 on a folder without cells" -setup {
+    set empty [makeDirectory geometry_empty]
+} -body {
+    set status [catch {exec tclsh [file join $root tools geometry.tcl] $empty} output]
+    list $status [regexp {geometry: (\d+) misses in (\d+) cells} $output]
+} -cleanup {
+    removeDirectory geometry_empty
+} -result {1 1}
+
+test geometry-command-usage "the command without a folder exits 2" -body {
+    set status [catch {exec tclsh [file join $root tools geometry.tcl]} output options]
+    list $status [lindex [dict get $options -errorcode] end] $output
+} -result {1 2 {usage: tclsh tools/geometry.tcl DIRECTORY}}
+
+cleanupTests

@@ -20,14 +20,25 @@ A pfet pair sits in an n-well ring that is its bulk B, with a p-tap ring outside
 
 The sweep points that are built and signed off are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`.
 
+## Geometry check
+
+`tools/geometry.tcl` proves the matching geometry from the layout as Magic writes it, never from the generator's tables. `tools/geometry_extract.tcl` flattens and extracts every sweep point into `build/geometry`, and the check then reads each flat `.mag` and `.ext`.
+
+- A pair's units are classified by the unordered pair of their diffusion nets, because Magic's choice of drain is arbitrary. The source is the net common to all units, and A and B are named by the other net. A unit with every terminal on one net is a dummy.
+- The A and B centroids of the gate rectangles must agree within one database unit, Magic's 5 nm internal unit, in x and in y. Each device must hold the units its parameters call for, and every row must end in a dummy at both sides, with a centre dummy on the 3 by 3 grid.
+- Each tap ring and the first-metal shape on it must be one shape with exactly one hole, and that hole must hold every device of the cell.
+
+The check prints one line per finding with the cell and the measured values, and exits 1 on any miss. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
+
 ## Commands
 
 The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command.
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source into `build/` and runs `signoff run` whole on every configuration |
-| `make check` | runs the tests, then the same build and sign-off. This is what `.ci/run` calls |
+| `make` | builds every layout and netlist from source into `build/`, runs the geometry check and runs `signoff run` whole on every configuration |
+| `make check` | runs the tests, then the same build, geometry check and sign-off. This is what `.ci/run` calls |
+| `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
 | `make cells` | builds the layouts and netlists alone |
 
@@ -39,8 +50,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
+| `tools` | geometry check and its Magic extraction script |
 | `signoff` | configurations, copies of the locked limits, pending list |
-| `tests` | tcltest suites and their runner |
-| `doc` | design notes |
+| `tests` | tcltest suites and their runner, cases we write in `tests/cases`, fault patches in `tests/faults` |
+| `doc` | design notes and the design review table |
+| `benches/review` | operating points behind the review table, run by `make review` |
 
 The placement patterns, shapes and subcircuits are plain Tcl and run in tclsh, so the tests need no Magic. Painting needs Magic, started with the kit's `sky130A.magicrc`.
