@@ -13,4 +13,14 @@ set sweep {
     gt_pair_p_w2l1_u4r1  pair {type pfet_01v8 w 2 l 1 units 4 rows 1}
     gt_pair_p_w4l2_u2r2  pair {type pfet_01v8 w 4 l 2 units 2 rows 2}
     gt_pair_p_w1l4_u2r1  pair {type pfet_01v8 w 1 l 4 units 2 rows 1 style separate}
+    gt_mirror_n_w2l2_1to1    mirror {type nfet_01v8 w 2 l 2 m 1 n 1}
+    gt_mirror_n_w2l4_1to2    mirror {type nfet_01v8 w 2 l 4 m 1 n 2}
+    gt_mirror_n_w2l2_1to4    mirror {type nfet_01v8 w 2 l 2 m 1 n 4}
+    gt_mirror_n_w2l4_2to3    mirror {type nfet_01v8 w 2 l 4 m 2 n 3}
+    gt_mirror_p_w4l2_1to1    mirror {type pfet_01v8 w 4 l 2 m 1 n 1}
+    gt_mirror_p_w4l4_1to2    mirror {type pfet_01v8 w 4 l 4 m 1 n 2}
+    gt_mirror_p_w4l2_1to4    mirror {type pfet_01v8 w 4 l 2 m 1 n 4}
+    gt_mirror_p_w4l4_2to3    mirror {type pfet_01v8 w 4 l 4 m 2 n 3}
+    gt_mirror_lvt_w10l2_1to1 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 1}
+    gt_mirror_lvt_w10l2_1to4 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 4}
 }

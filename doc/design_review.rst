@@ -51,7 +51,7 @@ First review
      - high
      - A pfet_01v8 of W/L 20/2 at 100 nA needs 1.05 V of V_SG at ss and -40 C, which leaves MN2 no drain voltage at 1.62 V.
      - The mirrors use pfet_01v8_lvt with wide-swing cascodes, and the analysis writes a headroom table. Second review case 1 shows that the wide-swing stack itself is not enough.
-     - Crossing run at ss, -40 C, 1.62 V with V_DS - V_DSAT of MN2 and every mirror and cascode, and a supply sweep. Not built, oscillator analysis and schematic.
+     - The mirror bench at ss_hh prints the input V_SG of each PMOS point, 1.109 V for pfet_01v8 of W/L 4/2 against 0.618 V for pfet_01v8_lvt of W/L 10/2 at 100 nA. The crossing run at ss, -40 C, 1.62 V with V_DS - V_DSAT of MN2 and every mirror and cascode, and the supply sweep, are not built, oscillator analysis and schematic.
    * - 7
      - converter_widened not caught at the boundary factor
      - high

@@ -81,6 +81,30 @@ test geometry-ring-count "a pfet pair without its n-well ring fails" -body {
     failures [run_case abba_shared pair {type pfet_01v8 units 2 rows 1}]
 } -result {{abba_shared: 0 ntap shapes, its parameters call for 1 rings}}
 
+# MIRRORS
+test geometry-mirror-clean "a clean 1:2 mirror passes with both centroids at the centre" -body {
+    set results [run_case mirror_1to2 mirror {type nfet_01v8 m 1 n 2}]
+    list [statuses $results] [lindex $results 0 1]
+} -result {pass {mirror_1to2: centroid of IN at 0.450 0.100 um against the centre 0.450 0.100 um, offset 0.0 0.0 nm}}
+
+# Hand calculation: the input moves 2 units to 92 while the span's centre stays at 90
+test geometry-mirror-off "a 1:2 mirror with its input two units off the centre fails" -body {
+    failures [run_case mirror_1to2_off mirror {type nfet_01v8 m 1 n 2}]
+} -result {{mirror_1to2_off: mirror off centroid, centroid of IN at 0.460 0.100 um against the centre 0.450 0.100 um, offset 10.0 0.0 nm}}
+
+test geometry-mirror-odd "a 1:1 mirror has no common centroid and passes with a note" -body {
+    set results [run_case mirror_1to1 mirror {type nfet_01v8 m 1 n 1}]
+    list [statuses $results] [string match "*allowed because m and n are both odd" [lindex $results 0 1]]
+} -result {pass 1}
+
+test geometry-mirror-count "a mirror against other counts fails" -body {
+    failures [run_case mirror_1to2 mirror {type nfet_01v8 m 2 n 1}]
+} -result {{mirror_1to2: device IN has 1 units, its parameters call for 2} {mirror_1to2: device OUT has 2 units, its parameters call for 1}}
+
+test geometry-mirror-gate "an output unit whose gate is off the input fails" -body {
+    failures [run_case mirror_open_gate mirror {type nfet_01v8 m 1 n 2}]
+} -result {{mirror_open_gate: the units' gates are on IN, X, not on the input device's drain}}
+
 # MISSING AND GARBLED INPUT
 test geometry-missing-layout "a missing layout fails" -body {
     failures [run_case missing_layout]

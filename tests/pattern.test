@@ -56,33 +56,88 @@ test centroid-missing "a symbol that is absent is an error" -body {
 } -returnCodes error -result {pattern has no unit 'B'}
 
 # DIFFUSION ISLANDS
+set pair $glacialtick::pair_terminals
+
 test islands-shared-abba "ABBA shares one island with drains at the ends" -body {
-    lindex [glacialtick::row_islands {A B B A} shared] 1
+    lindex [glacialtick::row_islands {A B B A} shared $pair] 1
 } -result {gates {GA GB GB GA} nodes {DA S DB S DA}}
 
 test islands-shared-dummies "dummy islands close the row at both ends" -body {
-    set islands [glacialtick::row_islands {A B} shared]
+    set islands [glacialtick::row_islands {A B} shared $pair]
     list [llength $islands] [lindex $islands 0] [lindex $islands end]
 } -result {3 {gates B nodes {B B}} {gates B nodes {B B}}}
 
 test islands-separate "separate units put the source on the left" -body {
-    lrange [glacialtick::row_islands {A B} separate] 1 2
+    lrange [glacialtick::row_islands {A B} separate $pair] 1 2
 } -result {{gates GA nodes {S DA}} {gates GB nodes {S DB}}}
 
 test islands-centre-dummy "a centre dummy has every terminal on the bulk" -body {
-    lindex [glacialtick::row_islands {B D B} separate] 2
+    lindex [glacialtick::row_islands {B D B} separate $pair] 2
 } -result {gates B nodes {B B}}
 
 test islands-shared-drain-change "a change of device on a drain cannot share diffusion" -body {
-    glacialtick::row_islands {A B A} shared
+    glacialtick::row_islands {A B A} shared $pair
 } -returnCodes error -match glob -result {*changes device on a drain*}
 
 test islands-shared-dummy "a centre dummy cannot share diffusion" -body {
-    glacialtick::row_islands {B D B} shared
+    glacialtick::row_islands {B D B} shared $pair
 } -returnCodes error -match glob -result {*centre dummy cannot share diffusion*}
 
+test islands-unknown-unit "a unit without terminals is refused" -body {
+    glacialtick::row_islands {A C} separate $pair
+} -returnCodes error -match glob -result {*unit 'C' with no terminals*}
+
 test islands-style "an unknown style is refused" -body {
-    glacialtick::row_islands {A B} merged
+    glacialtick::row_islands {A B} merged $pair
 } -returnCodes error -match glob -result {*style must be shared or separate*}
+
+# MIRROR PATTERNS
+foreach {m n row exact} {
+    1 1 {I O} 0
+    1 2 {O I O} 1
+    1 4 {O O I O O} 1
+    2 3 {O I O I O} 1
+    2 2 {O I I O} 1
+    4 2 {O I I I I O} 1
+    3 5 {O O I I O I O O} 0
+} {
+    test mirror-pattern-$m-$n "mirror $m:$n" -body {
+        set pattern [glacialtick::mirror_pattern $m $n]
+        list [dict get $pattern row] [dict get $pattern exact]
+    } -result [list $row $exact]
+
+    test mirror-pattern-count-$m-$n "mirror $m:$n holds m inputs and n outputs" -body {
+        set row [dict get [glacialtick::mirror_pattern $m $n] row]
+        list [llength [lsearch -all $row I]] [llength [lsearch -all $row O]]
+    } -result [list $m $n]
+}
+
+test mirror-pattern-centroid "an exact mirror row puts both centroids at the centre" -body {
+    set row [dict get [glacialtick::mirror_pattern 2 3] row]
+    list [glacialtick::pattern_centroid [list $row] I] [glacialtick::pattern_centroid [list $row] O]
+} -result {{2.0 0.0} {2.0 0.0}}
+
+test mirror-pattern-palindrome "every exact row from 1:1 to 6:6 reads the same both ways" -body {
+    set wrong {}
+    for {set m 1} {$m <= 6} {incr m} {
+        for {set n 1} {$n <= 6} {incr n} {
+            set pattern [glacialtick::mirror_pattern $m $n]
+            set row [dict get $pattern row]
+            if {[dict get $pattern exact] != !($m % 2 && $n % 2) ||
+                ([dict get $pattern exact] && $row ne [lreverse $row])} {
+                lappend wrong $m:$n
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test mirror-pattern-zero "a mirror without input units is refused" -body {
+    glacialtick::mirror_pattern 0 2
+} -returnCodes error -match glob -result {*m must be a positive integer*}
+
+test mirror-pattern-garbled "a garbled count is refused" -body {
+    glacialtick::mirror_pattern 1 x
+} -returnCodes error -match glob -result {*n must be a positive integer, got 'x'*}
 
 cleanupTests

@@ -323,71 +323,126 @@ proc geometry::units {layers devices} {
     return $result
 }
 
-# PAIR
-proc geometry::check_pair {cell parameters units} {
-    set results {}
+# UNITS AND DEVICES
+# The source is the diffusion net that every unit shares, and each device is
+# named by its unit's other diffusion net
+proc geometry::classify {cell units} {
     set active [lmap unit $units {expr {[dict get $unit dummy] ? [continue] : $unit}}]
-    set dummies [lmap unit $units {expr {[dict get $unit dummy] ? $unit : [continue]}}]
     if {[llength $active] == 0} {
-        return [list [list fail "$cell: no unit device besides dummies"]]
+        error "no unit device besides dummies"
     }
-
-    # Source is the diffusion net that every unit shares
     set common [lsort -unique [dict get [lindex $active 0] diffusions]]
     foreach unit $active {
         set common [lmap net $common {expr {$net in [dict get $unit diffusions] ? $net : [continue]}}]
     }
     if {[llength $common] != 1} {
-        return [list [list fail "$cell: [llength $common] diffusion nets are common to all units ([join $common {, }]), so A and B cannot be told apart"]]
+        error "[llength $common] diffusion nets are common to all units ([join $common {, }]), so the devices cannot be told apart"
     }
     set source [lindex $common 0]
     set groups [dict create]
     foreach unit $active {
         set other [lmap net [lsort -unique [dict get $unit diffusions]] {expr {$net eq $source ? [continue] : $net}}]
         if {[llength $other] != 1} {
-            return [list [list fail "$cell: a unit at [um [lindex [dict get $unit centre] 0]] [um [lindex [dict get $unit centre] 1]] um has both diffusions on $source"]]
+            lassign [dict get $unit centre] x y
+            error "a unit at [um $x] [um $y] um has both diffusions on $source"
         }
         dict lappend groups [lindex $other 0] $unit
     }
     if {[dict size $groups] != 2} {
-        return [list [list fail "$cell: units fall into [dict size $groups] devices ([join [dict keys $groups] {, }]) around the source $source, not two"]]
+        error "units fall into [dict size $groups] devices ([join [dict keys $groups] {, }]) around the source $source, not two"
     }
+    return $groups
+}
 
-    # Centroids within one database unit
-    set expected [dict get $parameters units]
+proc geometry::centroid {members} {
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach unit $members {
+        lassign [dict get $unit centre] x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    return [list [expr {$sum_x / [llength $members]}] [expr {$sum_y / [llength $members]}]]
+}
+
+proc geometry::offset_text {dx dy} {
+    variable unit_nm
+    return [format "offset %.1f %.1f nm" [expr {$dx * $unit_nm}] [expr {$dy * $unit_nm}]]
+}
+
+proc geometry::count_check {cell net members expected} {
+    if {[llength $members] != $expected} {
+        return [list [list fail "$cell: device $net has [llength $members] units, its parameters call for $expected"]]
+    }
+    return {}
+}
+
+# PAIR
+proc geometry::check_pair {cell parameters units} {
+    set groups [classify $cell $units]
+    set results {}
     set centroids {}
     foreach net [lsort [dict keys $groups]] {
         set members [dict get $groups $net]
-        if {[llength $members] != $expected} {
-            lappend results [list fail "$cell: device $net has [llength $members] units, its parameters call for $expected"]
-        }
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach unit $members {
-            lassign [dict get $unit centre] x y
-            set sum_x [expr {$sum_x + $x}]
-            set sum_y [expr {$sum_y + $y}]
-        }
-        lappend centroids $net [list [expr {$sum_x / [llength $members]}] [expr {$sum_y / [llength $members]}]]
+        lappend results {*}[count_check $cell $net $members [dict get $parameters units]]
+        lappend centroids $net [centroid $members]
     }
+
+    # Centroids within one database unit
     lassign $centroids net_a centre_a net_b centre_b
     set dx [expr {[lindex $centre_a 0] - [lindex $centre_b 0]}]
     set dy [expr {[lindex $centre_a 1] - [lindex $centre_b 1]}]
-    set offset [format "offset %.1f %.1f nm" [expr {$dx * $geometry::unit_nm}] [expr {$dy * $geometry::unit_nm}]]
-    set where "centroid of $net_a at [um [lindex $centre_a 0]] [um [lindex $centre_a 1]] um and of $net_b at [um [lindex $centre_b 0]] [um [lindex $centre_b 1]] um, $offset"
+    set where "centroid of $net_a at [um [lindex $centre_a 0]] [um [lindex $centre_a 1]] um and of $net_b at [um [lindex $centre_b 0]] [um [lindex $centre_b 1]] um, [offset_text $dx $dy]"
     if {abs($dx) < 1 && abs($dy) < 1} {
         lappend results [list pass "$cell: $where"]
     } else {
         lappend results [list fail "$cell: pair off centroid, $where"]
     }
+    set dummies [lmap unit $units {expr {[dict get $unit dummy] ? $unit : [continue]}}]
+    lappend results {*}[check_dummies $cell [dict get $parameters rows] $units $dummies]
+    return $results
+}
 
-    lappend results {*}[check_dummies $cell $parameters $units $dummies]
+# MIRROR
+# The input is the device whose drain is its gate. Each device's centroid must
+# lie at the centre of the units' span, unless m and n are both odd.
+proc geometry::check_mirror {cell parameters units} {
+    set groups [classify $cell $units]
+    set gate_nets [lsort -unique [concat {*}[lmap unit $units {expr {[dict get $unit dummy] ? [continue] : [dict get $unit gate]}}]]]
+    if {[llength $gate_nets] != 1 || [lindex $gate_nets 0] ni [dict keys $groups]} {
+        return [list [list fail "$cell: the units' gates are on [join $gate_nets {, }], not on the input device's drain"]]
+    }
+    set input [lindex $gate_nets 0]
+    set output [lindex [lmap net [dict keys $groups] {expr {$net eq $input ? [continue] : $net}}] 0]
+    set results {}
+    lappend results {*}[count_check $cell $input [dict get $groups $input] [dict get $parameters m]]
+    lappend results {*}[count_check $cell $output [dict get $groups $output] [dict get $parameters n]]
+
+    set active [concat [dict get $groups $input] [dict get $groups $output]]
+    lassign [bbox [lmap unit $active {dict get $unit rect}]] x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set exact [expr {!([dict get $parameters m] % 2 && [dict get $parameters n] % 2)}]
+    foreach net [list $input $output] {
+        lassign [centroid [dict get $groups $net]] x y
+        set dx [expr {$x - $centre_x}]
+        set dy [expr {$y - $centre_y}]
+        set where "centroid of $net at [um $x] [um $y] um against the centre [um $centre_x] [um $centre_y] um, [offset_text $dx $dy]"
+        if {abs($dx) < 1 && abs($dy) < 1} {
+            lappend results [list pass "$cell: $where"]
+        } elseif {!$exact} {
+            lappend results [list pass "$cell: $where, allowed because m and n are both odd"]
+        } else {
+            lappend results [list fail "$cell: mirror off centroid, $where"]
+        }
+    }
+    set dummies [lmap unit $units {expr {[dict get $unit dummy] ? $unit : [continue]}}]
+    lappend results {*}[check_dummies $cell 1 $units $dummies]
     return $results
 }
 
 # Dummies at both ends of every row, and the centre of a 3 by 3 grid
-proc geometry::check_dummies {cell parameters units dummies} {
-    set rows [dict get $parameters rows]
+proc geometry::check_dummies {cell rows units dummies} {
     set expected [expr {2 * $rows + ($rows == 3)}]
     set results {}
     if {[llength $dummies] != $expected} {
@@ -505,7 +560,7 @@ proc geometry::overlaps {first second} {
 # CELL
 proc geometry::expected_rings {primitive parameters} {
     switch -- $primitive {
-        pair {
+        pair - mirror {
             set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "nfet_01v8"}]
             return [expr {[string match pfet* $type] ? {ntap 1 ptap 1} : {ptap 1}}]
         }
@@ -527,8 +582,13 @@ proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
             error "the extraction holds no MOS device"
         }
         set results {}
-        if {$primitive eq "pair"} {
-            lappend results {*}[check_pair $cell [dict merge {units 2 rows 1} $parameters] $units]
+        switch -- $primitive {
+            pair {
+                lappend results {*}[check_pair $cell [dict merge {units 2 rows 1} $parameters] $units]
+            }
+            mirror {
+                lappend results {*}[check_mirror $cell $parameters $units]
+            }
         }
         lappend results {*}[check_rings $cell $expected $layers $units]
     } message]} {

@@ -49,6 +49,38 @@ proc glacialtick::swap_devices {row} {
     return [string map {A B B A} $row]
 }
 
+# Interdigitated mirror row, I for input units and O for output units. A row
+# that reads the same both ways puts each device's centroid at the centre,
+# which needs at most one of m and n odd. With both odd the centre holds an
+# I O pair, the nearest symmetric row, and exact is 0.
+proc glacialtick::mirror_pattern {m n} {
+    foreach {name value} [list m $m n $n] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "mirror: $name must be a positive integer, got '$value'"
+        }
+    }
+    set half_input [expr {$m / 2}]
+    set half_output [expr {$n / 2}]
+    set half [expr {$half_input + $half_output}]
+    set left {}
+    for {set slot 0} {$slot < $half} {incr slot} {
+        set before [expr {$slot * $half_input / $half}]
+        set after [expr {($slot + 1) * $half_input / $half}]
+        lappend left [expr {$after > $before ? "I" : "O"}]
+    }
+    set exact 1
+    switch -- [expr {$m % 2}][expr {$n % 2}] {
+        00 {set centre {}}
+        10 {set centre I}
+        01 {set centre O}
+        11 {
+            set centre {I O}
+            set exact 0
+        }
+    }
+    return [dict create row [concat $left $centre [lreverse $left]] exact $exact]
+}
+
 # Centroid of one symbol, in slot units
 proc glacialtick::pattern_centroid {pattern symbol} {
     set count 0
@@ -75,43 +107,46 @@ proc glacialtick::pattern_centroid {pattern symbol} {
 
 # DIFFUSION ISLANDS
 # An island is a dict of gates (gate nets, left to right) and nodes (diffusion
-# nets, one more than gates). Shared style puts a whole row on one island and
-# needs every change of device to fall on the common source. Separate style
-# gives each unit its own island, source on the left. Dummy islands with every
-# terminal on the bulk net close each row at both ends.
+# nets, one more than gates). terminals maps each unit symbol to its gate and
+# drain nets, and every unit has its source on S. Shared style puts a whole row
+# on one island and needs every change of device to fall on the source.
+# Separate style gives each unit its own island, source on the left. Dummy
+# islands with every terminal on the bulk net close each row at both ends.
 
-proc glacialtick::row_islands {row style} {
-    set gate_net {A GA B GB D B}
-    set drain_net {A DA B DB}
-    set islands {}
-    lappend islands [dict create gates B nodes {B B}]
+proc glacialtick::row_islands {row style terminals} {
+    set dummy [dict create gates B nodes {B B}]
+    foreach unit $row {
+        if {$unit ne "D" && ![dict exists $terminals $unit]} {
+            error "row '$row' holds a unit '$unit' with no terminals"
+        }
+    }
+    set islands [list $dummy]
     switch -- $style {
         separate {
             foreach unit $row {
                 if {$unit eq "D"} {
-                    lappend islands [dict create gates B nodes {B B}]
+                    lappend islands $dummy
                 } else {
-                    lappend islands [dict create gates [dict get $gate_net $unit] \
-                        nodes [list S [dict get $drain_net $unit]]]
+                    lappend islands [dict create gates [dict get $terminals $unit gate] \
+                        nodes [list S [dict get $terminals $unit drain]]]
                 }
             }
         }
         shared {
             if {"D" in $row} {
-                error "pair: a row with a centre dummy cannot share diffusion, use style separate"
+                error "a row with a centre dummy cannot share diffusion, use style separate"
             }
-            set first [lindex $row 0]
-            set nodes [list [dict get $drain_net $first]]
+            set previous [lindex $row 0]
+            set nodes [list [dict get $terminals $previous drain]]
             set gates {}
-            set previous $first
             foreach unit $row {
                 set node [lindex $nodes end]
                 if {$unit ne $previous && $node ne "S"} {
-                    error "pair: row '$row' changes device on a drain and cannot share diffusion"
+                    error "row '$row' changes device on a drain and cannot share diffusion, use style separate"
                 }
-                lappend gates [dict get $gate_net $unit]
+                lappend gates [dict get $terminals $unit gate]
                 if {$node eq "S"} {
-                    lappend nodes [dict get $drain_net $unit]
+                    lappend nodes [dict get $terminals $unit drain]
                 } else {
                     lappend nodes S
                 }
@@ -120,9 +155,9 @@ proc glacialtick::row_islands {row style} {
             lappend islands [dict create gates $gates nodes $nodes]
         }
         default {
-            error "pair: style must be shared or separate, got '$style'"
+            error "style must be shared or separate, got '$style'"
         }
     }
-    lappend islands [dict create gates B nodes {B B}]
+    lappend islands $dummy
     return $islands
 }

@@ -87,6 +87,23 @@ abba_ext 40 > ring_second_hole.ext
 { echo "$mag_head"; gates 0,0 40,0 80,0 120,0 160,0 200,0; ring -40 -40 110 80; echo "<< end >>"; } > ring_short.mag
 abba_ext 40 > ring_short.ext
 
+# MIRRORS
+# device X Y GATE DIFFUSION DIFFUSION as above, D O I O D and D I O D rows
+mirror_mag() {
+    { echo "$mag_head"; gates "$@"; ring -40 -40 220 80; echo "<< end >>"; }
+}
+mirror_mag 0,0 40,0 80,0 120,0 160,0 > mirror_1to2.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 IN S OUT; device 80 0 IN IN S
+  device 120 0 IN OUT S; device 160 0 B B B; } > mirror_1to2.ext
+mirror_mag 0,0 40,0 82,0 120,0 160,0 > mirror_1to2_off.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 IN S OUT; device 82 0 IN IN S
+  device 120 0 IN OUT S; device 160 0 B B B; } > mirror_1to2_off.ext
+mirror_mag 0,0 40,0 80,0 120,0 > mirror_1to1.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 IN IN S; device 80 0 IN S OUT; device 120 0 B B B; } > mirror_1to1.ext
+mirror_mag 0,0 40,0 80,0 120,0 160,0 > mirror_open_gate.mag
+{ echo "$ext_head"; device 0 0 B B B; device 40 0 X S OUT; device 80 0 IN IN S
+  device 120 0 IN OUT S; device 160 0 B B B; } > mirror_open_gate.ext
+
 # GARBLED AND MISSING INPUT
 abba_mag 40 | sed 's/^rect 40 0 60 40$/rect 40 0 60/' > garbled_layout.mag
 abba_ext 40 > garbled_layout.ext
