@@ -54,7 +54,7 @@ clean:
 	rm -rf build
 
 # REVIEW RUNS
-# Operating points behind the second review's cases in doc/design_review.rst
+# Operating points behind the cases and findings in doc/design_review.rst
 REVIEW_DIODE := fs,85 tt,27 sf,-40 ss,-40
 
 review:
@@ -66,6 +66,8 @@ review:
 	    (cd build/review && ngspice -b lvt_diode_$$corner.sp > lvt_diode_$$corner.out 2>&1) || exit 1; \
 	    echo "lvt diode $$corner $$temp C: $$(grep '^vsg' build/review/lvt_diode_$$corner.out)"; \
 	done
-	@sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/review/pnp_vbe.sp > build/review/pnp_vbe.sp
-	@(cd build/review && ngspice -b pnp_vbe.sp > pnp_vbe.out 2>&1) || exit 1
-	@grep '^vbe at' build/review/pnp_vbe.out
+	@for deck in pnp_vbe pd_taps xpo_temperature; do \
+	    sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" benches/review/$$deck.sp > build/review/$$deck.sp; \
+	    (cd build/review && ngspice -b $$deck.sp > $$deck.out 2>&1) || exit 1; \
+	done
+	@grep -h '^vbe at\|^p+ tap error\|^xhigh_po at' build/review/pnp_vbe.out build/review/pd_taps.out build/review/xpo_temperature.out

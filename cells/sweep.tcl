@@ -23,4 +23,8 @@ set sweep {
     gt_mirror_p_w4l4_2to3    mirror {type pfet_01v8 w 4 l 4 m 2 n 3}
     gt_mirror_lvt_w10l2_1to1 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 1}
     gt_mirror_lvt_w10l2_1to4 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 4}
+    gt_string_p_w1l5_3x2     resstring {segments {{pd 3 1 5} {pd 3 1 5}}}
+    gt_string_x_w069l10_2x2  resstring {segments {{xpo 2 0.69 10} {xpo 2 0.69 10}}}
+    gt_string_px_ratio197    resstring {segments {{pd 4 1 5} {xpo 1 0.69 0.635}}}
+    gt_string_px_tcpair      resstring {segments {{pd 2 1 5} {xpo 1 0.69 0.625}}}
 }

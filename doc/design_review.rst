@@ -21,7 +21,7 @@ First review
      - high
      - An xhigh_po unit of 0.35 um is 29% above rsh times squares and one of 0.69 um 9% above. The p+ width moves R_P by 4.5% with the MOS corner. formula_match reads about -6% at ff_ll and the TC pairs are unequal.
      - Every resistor comes from the kit's full model at the run's corners and temperature. R_N uses xhigh_po of 0.69 um or wider.
-     - Model reader tcltest against an ngspice operating point within 0.1%, and the string rows. Not built, Primitives IV.
+     - analysis/resmodel.tcl reads the full expressions from the cards. tests/resmodel.test compares it with ngspice operating points of xhigh_po at 0.69 and 0.35 um and res_generic_pd at ss and ff. The card view misses by 0.49% and 0.38%, which findings 13 and 14 explain, and the ngspice view lands within 0.1%. The string rows are open on findings 13 and 14.
    * - 2
      - Calibration temperatures and the resistor bow
      - high
@@ -39,7 +39,7 @@ First review
      - high
      - A tap between equal p+ and xhigh_po segments sits at 0.556 at ss_hh and 0.454 at ff_ll against 0.500.
      - The row compares each tap with the ratio from the kit's full model at the run's corner and temperature.
-     - resstring bench at ss_hh on a mixed point. Not built, Primitives IV.
+     - The resstring bench compares every tap with the cards at the run's corner and temperature. Its mixed points miss by 6.8 to 9.1% at ss_hh and ff_ll, from finding 14. Open.
    * - 5
      - Geometry check grouping by drain net
      - high
@@ -88,6 +88,31 @@ First review
      - At fs and 85 C the reference cascode sits in triode and f rises 5.7% from 27 C with ideal R and C.
      - The cascode bias must keep every mirror device and cascode saturated at every corner and temperature.
      - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. Not built, oscillator schematic.
+
+Found while building the primitives
+-----------------------------------
+
+These come from ngspice itself, with the kit's models as signoff loads them. The runs are ``make review`` and the resstring bench of ``signoff run signoff/prims.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - Finding
+     - Severity
+     - What we found
+     - What follows
+   * - 13
+     - res_generic_pd loses precision in ngspice
+     - high
+     - The kit's pd2nw diode at each end of the p+ resistor has a series resistance of 900e-12. Its internal node carries a conductance so large that its elimination leaves a noise conductance on the resistor's terminal. Two equal units of 1 by 80 um tap 4.4% off their midpoint, and two of 1 by 5 um 0.02% off. The solver choice moves the error, KLU to 2.9%, and a 0 V source in series with the diode removes it. In the string bench the p+ taps miss by 0.2 to 0.4% and the p+ TC by up to 3,900 ppm/K.
+     - Every simulation of R_P is affected, and the error grows with junction area, so the oscillator's long R_P string is worse. It may be what kept the schematic sketch with kit resistors from oscillating. A p+ body current is read inside the model, @r.x1.r0[i], where an exact value is needed.
+   * - 14
+     - ngspice drops the res_xhigh_po body TC and the rpdiff tref
+     - high
+     - The xhigh_po body is written with v(t1,t2) in its value, so ngspice makes it a behavioural resistor and drops the model's tc1 and tc2. A unit of 0.69 by 10 um reads 31,543 ohm at 25 C and 31,530 ohm at 85 C, where the cards give 27,187 ohm at 85 C. ngspice also takes tnom and not tref, so rpdiff is referred to 27 C instead of the card's 30 C.
+     - Signoff's simulations of the oscillator see a R_N with almost no TC, so a TC trim sized from the cards is wrong in every drift run, and one sized from ngspice is wrong in silicon. This needs a decision before the oscillator's analysis. The model reader gives both views from the same cards.
 
 Second review
 -------------

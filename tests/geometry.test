@@ -105,6 +105,26 @@ test geometry-mirror-gate "an output unit whose gate is off the input fails" -bo
     failures [run_case mirror_open_gate mirror {type nfet_01v8 m 1 n 2}]
 } -result {{mirror_open_gate: the units' gates are on IN, X, not on the input device's drain}}
 
+# STRINGS
+set string_parameters {segments {{pd 2 1 5} {pd 1 1 5}}}
+
+test geometry-string-clean "a p+ string with a dummy at both ends passes" -body {
+    set results [run_case string_pd resstring $string_parameters]
+    list [statuses $results] [lindex $results 0 1]
+} -result {pass {string_pd: the pd group of 3 units has a dummy at both ends}}
+
+test geometry-string-no-dummy "a string whose right end is a unit fails" -body {
+    failures [run_case string_no_dummy resstring $string_parameters]
+} -result {{string_no_dummy: the pd group reads DRRRR from the left, not DRRRD}}
+
+test geometry-string-count "a string against another unit count fails" -body {
+    failures [run_case string_pd resstring {segments {{pd 4 1 5}}}]
+} -result {{string_pd: 5 pd units, its parameters call for 6 with the dummies}}
+
+test geometry-string-foreign "a resistor of another kind fails" -body {
+    failures [run_case string_foreign resstring $string_parameters]
+} -match glob -result {{string_foreign: resistor sky130_fd_pr__res_generic_nd at 0.200 0.000 um is no string unit}}
+
 # MISSING AND GARBLED INPUT
 test geometry-missing-layout "a missing layout fails" -body {
     failures [run_case missing_layout]
@@ -120,7 +140,7 @@ test geometry-garbled-layout "a garbled rect line fails" -body {
 
 test geometry-garbled-device "a device line without its terminals fails" -body {
     failures [run_case garbled_device]
-} -match glob -result {{garbled_device: extraction * line 8: device sky130_fd_pr__nfet_01v8 at 80 0 has not a gate and two diffusion terminals}}
+} -match glob -result {{garbled_device: extraction * line 8: device sky130_fd_pr__nfet_01v8 at 80 0 has not a gate or body and two terminals}}
 
 test geometry-wrong-scale "a layout on another grid fails" -body {
     failures [run_case wrong_scale]

@@ -132,7 +132,7 @@ proc geometry::resolve {aliases net} {
 
 # device msubckt MODEL x y x+1 y+1 parameters... substrate {gate length attributes} {terminal length attributes}...
 proc geometry::parse_device {line where} {
-    if {[lindex $line 1] ne "msubckt" || [llength $line] < 7} {
+    if {[lindex $line 1] ni {msubckt rsubckt} || [llength $line] < 7} {
         error "$where: cannot read device '$line'"
     }
     set model [lindex $line 2]
@@ -146,9 +146,9 @@ proc geometry::parse_device {line where} {
     }
     set terminals [lrange $rest 1 end]
     if {[llength $terminals] != 9} {
-        error "$where: device $model at $x $y has not a gate and two diffusion terminals"
+        error "$where: device $model at $x $y has not a gate or body and two terminals"
     }
-    return [dict create model $model x $x y $y substrate [list [lindex $rest 0]] \
+    return [dict create model $model x $x y $y class [lindex $line 1] substrate [list [lindex $rest 0]] \
         gate [list [lindex $terminals 0]] \
         diffusions [list [lindex $terminals 3] [lindex $terminals 6]]]
 }
@@ -298,7 +298,7 @@ proc geometry::units {layers devices} {
     set gates [layer_rects $layers $gate_layers]
     set result {}
     foreach device $devices {
-        if {![string match *fet* [dict get $device model]]} {
+        if {[dict get $device class] ne "msubckt"} {
             continue
         }
         set x [dict get $device x]
@@ -482,10 +482,66 @@ proc geometry::compare_x {a b} {
     return [expr {[lindex [dict get $a centre] 0] < [lindex [dict get $b centre] 0] ? -1 : 1}]
 }
 
+# RESISTOR STRING
+# String resistors by kind, each with its body's lower-left point as centre
+proc geometry::resistors {devices} {
+    set result {}
+    foreach device $devices {
+        if {[dict get $device class] ne "rsubckt"} {
+            continue
+        }
+        set model [dict get $device model]
+        if {[string match *res_generic_pd* $model]} {
+            set kind pd
+        } elseif {[string match *res_xhigh_po* $model]} {
+            set kind xpo
+        } else {
+            error "resistor $model at [um [dict get $device x]] [um [dict get $device y]] um is no string unit"
+        }
+        dict set device kind $kind
+        dict set device centre [list [expr {[dict get $device x] + 0.5}] [expr {[dict get $device y] + 0.5}]]
+        dict set device dummy [expr {[llength [lsort -unique [dict get $device diffusions]]] == 1}]
+        lappend result $device
+    }
+    return $result
+}
+
+# Each kind's group ends in a dummy at both sides, with no dummy inside it
+proc geometry::check_resstring {cell parameters resistors} {
+    set results {}
+    set kinds [lsort -unique [lmap segment [dict get $parameters segments] {lindex $segment 0}]]
+    foreach kind $kinds {
+        set group [lsort -real -command compare_x [lmap unit $resistors {expr {[dict get $unit kind] eq $kind ? $unit : [continue]}}]]
+        set expected 2
+        foreach segment [dict get $parameters segments] {
+            if {[lindex $segment 0] eq $kind} {
+                incr expected [lindex $segment 1]
+            }
+        }
+        if {[llength $group] != $expected} {
+            lappend results [list fail "$cell: [llength $group] $kind units, its parameters call for $expected with the dummies"]
+            continue
+        }
+        set pattern [join [lmap unit $group {expr {[dict get $unit dummy] ? "D" : "R"}}] ""]
+        set inner [string repeat R [expr {$expected - 2}]]
+        if {$pattern ne "D${inner}D"} {
+            lappend results [list fail "$cell: the $kind group reads $pattern from the left, not D${inner}D"]
+        } else {
+            lappend results [list pass "$cell: the $kind group of [expr {$expected - 2}] units has a dummy at both ends"]
+        }
+    }
+    foreach unit $resistors {
+        if {[dict get $unit kind] ni $kinds} {
+            lappend results [list fail "$cell: a [dict get $unit kind] unit that its parameters do not call for"]
+        }
+    }
+    return $results
+}
+
 # RINGS
 # Each tap shape and the first-metal shape on it are closed, with one hole
 # that holds every device of the cell
-proc geometry::check_rings {cell expected layers units} {
+proc geometry::check_rings {cell expected layers units {contents {}}} {
     variable tap_layers
     variable metal1_layers
     set results {}
@@ -505,11 +561,12 @@ proc geometry::check_rings {cell expected layers units} {
                 lappend results [list fail "$cell: $name has [llength $on_tap] first-metal shapes on it, not one"]
                 set on_tap {}
             }
+            set held [expr {[dict exists $contents $kind] ? [dict get $contents $kind] : $units}]
             foreach {layer rects} [list tap $tap "first metal" [lindex $on_tap 0]] {
                 if {$rects eq {}} {
                     continue
                 }
-                lappend results [check_hole $cell "$name, $layer" $rects $units]
+                lappend results [check_hole $cell "$name, $layer" $rects $held]
             }
         }
     }
@@ -567,6 +624,10 @@ proc geometry::expected_rings {primitive parameters} {
         guardring {
             return [expr {[dict get $parameters kind] eq "nwell" ? {ntap 1} : {ptap 1}}]
         }
+        resstring {
+            set kinds [lmap segment [dict get $parameters segments] {lindex $segment 0}]
+            return [expr {"pd" in $kinds ? {ntap 1 ptap 1} : {ptap 1}}]
+        }
         default {
             error "geometry: no check for primitive '$primitive'"
         }
@@ -576,21 +637,29 @@ proc geometry::expected_rings {primitive parameters} {
 proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
     if {[catch {
         set layers [read_mag $mag_path]
-        set units [units $layers [read_ext $ext_path]]
+        set devices [read_ext $ext_path]
         set expected [expected_rings $primitive $parameters]
-        if {[llength $units] == 0} {
-            error "the extraction holds no MOS device"
-        }
         set results {}
-        switch -- $primitive {
-            pair {
-                lappend results {*}[check_pair $cell [dict merge {units 2 rows 1} $parameters] $units]
+        if {$primitive eq "resstring"} {
+            set resistors [resistors $devices]
+            lappend results {*}[check_resstring $cell $parameters $resistors]
+            set wells [lmap unit $resistors {expr {[dict get $unit kind] eq "pd" ? $unit : [continue]}}]
+            lappend results {*}[check_rings $cell $expected $layers $resistors [dict create ntap $wells]]
+        } else {
+            set units [units $layers $devices]
+            if {[llength $units] == 0} {
+                error "the extraction holds no MOS device"
             }
-            mirror {
-                lappend results {*}[check_mirror $cell $parameters $units]
+            switch -- $primitive {
+                pair {
+                    lappend results {*}[check_pair $cell [dict merge {units 2 rows 1} $parameters] $units]
+                }
+                mirror {
+                    lappend results {*}[check_mirror $cell $parameters $units]
+                }
             }
+            lappend results {*}[check_rings $cell $expected $layers $units]
         }
-        lappend results {*}[check_rings $cell $expected $layers $units]
     } message]} {
         return [list [list fail "$cell: $message"]]
     }

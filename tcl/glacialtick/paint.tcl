@@ -6,10 +6,11 @@ namespace eval glacialtick {
     variable paint_order {
         nwell
         ndiff pdiff psd nsd
-        poly
+        pdiffres
+        poly xpolyres
         nmos pmos pmoslvt
         li
-        ndc pdc psc nsc pc
+        ndc pdc psc nsc pc xpc
         m1 mcon
         m2 v1
     }

@@ -24,6 +24,11 @@ rect $x2 $y1 $((x2 + 20)) $y2"
     printf '<< psubdiff >>\n%s\n<< metal1 >>\n%s\n' "$outer" "$outer"
 }
 
+# n-tap ring with its first metal, inner edge at x1 y1 x2 y2
+nring() {
+    ring "$@" | sed 's/^<< psubdiff >>$/<< nsubdiff >>/'
+}
+
 # Gate rectangles at x,y points
 gates() {
     echo "<< nmos >>"
@@ -103,6 +108,24 @@ mirror_mag 0,0 40,0 80,0 120,0 > mirror_1to1.mag
 mirror_mag 0,0 40,0 80,0 120,0 160,0 > mirror_open_gate.mag
 { echo "$ext_head"; device 0 0 B B B; device 40 0 X S OUT; device 80 0 IN IN S
   device 120 0 IN OUT S; device 160 0 B B B; } > mirror_open_gate.ext
+
+# STRINGS
+# resistor X Y MODEL BODY TERMINAL TERMINAL, a body's lower-left point
+resistor() {
+    echo "device rsubckt $3 $1 $2 $(($1 + 1)) $(($2 + 1)) l=200 w=40 \"$4\" \"a_$1_$2#\" 0 0 \"$5\" 40 0 \"$6\" 40 0"
+}
+pd=sky130_fd_pr__res_generic_pd
+string_mag() {
+    { echo "$mag_head"; nring -40 -40 220 240; ring -100 -100 280 300; echo "<< end >>"; }
+}
+string_mag > string_pd.mag
+{ echo "$ext_head"; resistor 0 0 $pd NW NW NW; resistor 40 0 $pd NW T0 n0; resistor 80 0 $pd NW n0 T1
+  resistor 120 0 $pd NW T1 T2; resistor 160 0 $pd NW NW NW; } > string_pd.ext
+string_mag > string_no_dummy.mag
+{ echo "$ext_head"; resistor 0 0 $pd NW NW NW; resistor 40 0 $pd NW T0 n0; resistor 80 0 $pd NW n0 T1
+  resistor 120 0 $pd NW T1 T2; resistor 160 0 $pd NW T2 T3; } > string_no_dummy.ext
+string_mag > string_foreign.mag
+{ echo "$ext_head"; resistor 0 0 $pd NW NW NW; resistor 40 0 sky130_fd_pr__res_generic_nd NW T0 n0; } > string_foreign.ext
 
 # GARBLED AND MISSING INPUT
 abba_mag 40 | sed 's/^rect 40 0 60 40$/rect 40 0 60/' > garbled_layout.mag

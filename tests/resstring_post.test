@@ -1,0 +1,107 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases resstring]
+source [file join $root analysis resmodel.tcl]
+set model [resmodel::load $env(PDK_ROOT)]
+
+# Post script in a run folder of its own, with the case's log as run.log
+proc run_post {log {environment {}}} {
+    global root cases
+    set folder [makeDirectory resstring_run]
+    file copy -force [file join $cases cells.spice] $folder
+    if {$log ne ""} {
+        file copy -force [file join $cases $log] [file join $folder run.log]
+    }
+    set settings [dict merge [dict create SIGNOFF_DIR $folder SIGNOFF_PROCESS tt SIGNOFF_RES typ \
+        SIGNOFF_TEMP 27 PDK_ROOT $::env(PDK_ROOT)] $environment]
+    set status [catch {exec env {*}[lmap {key value} $settings {string cat $key = $value}] \
+        tclsh [file join $root benches resstring_post.tcl] 2>@1} output]
+    removeDirectory resstring_run
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc figures {output name} {
+    return [lmap {match value} [regexp -all -inline -line "^$name = (\\S+)$" $output] {set value}]
+}
+
+# Hand calculation: two equal units put T1 at half of 0.2 V
+test post-tap-exact "a tap at half the string is no error" -body {
+    lassign [run_post run.log] status output
+    list $status [figures $output tap_err_pct]
+} -result {0 0.00000}
+
+test post-tap-high "a tap 0.4 mV high reads +0.4 %" -body {
+    lassign [run_post run_off.log] status output
+    figures $output tap_err_pct
+} -result 0.40000
+
+# Hand calculation: currents of 1.0001, 1 and 0.9999 x 100 uA at 26, 27 and 28 C are +100 ppm/K
+test post-tc "the TC error is the simulated TC less the cards' TC" -body {
+    lassign [run_post run_off.log] status output
+    set card [resmodel::tc_ppm $model pd 1 5 tt nom]
+    expr {abs([figures $output tc_err_ppm] - (100.0 - $card)) < 0.01}
+} -result 1
+
+test post-tc-flat "a flat current reads minus the cards' TC" -body {
+    lassign [run_post run.log] status output
+    expr {abs([figures $output tc_err_ppm] + [resmodel::tc_ppm $model pd 1 5 tt nom]) < 0.01}
+} -result 1
+
+test post-corner "the run's corner and temperature enter the cards' tap" -body {
+    lassign [run_post run.log {SIGNOFF_PROCESS ss SIGNOFF_RES high SIGNOFF_TEMP -40}] status output
+    list $status [figures $output tap_err_pct]
+} -result {0 0.00000}
+
+# MISSING AND GARBLED INPUT
+test post-no-current "a log without the 28 C current fails" -body {
+    run_post run_no_current.log
+} -result {1 {resstring_post: two_units has no current at 28 C}}
+
+test post-garbled "a current that is no number fails" -body {
+    run_post run_garbled.log
+} -result {1 {resstring_post: two_units has no current at 28 C}}
+
+test post-no-log "a run without its log fails" -body {
+    lassign [run_post ""] status output
+    list $status [string match "*run.log is missing" $output]
+} -result {1 1}
+
+test post-no-corner "a run without its resistor corner fails" -body {
+    run_post run.log {SIGNOFF_RES {}}
+} -result {1 {resstring_post: SIGNOFF_RES is not set}}
+
+test post-bad-corner "an unknown resistor corner fails" -body {
+    run_post run.log {SIGNOFF_RES nokit}
+} -result {1 {resmodel: no res corner 'nokit'}}
+
+# DECK
+test bench-resstring-current "the committed string deck is what its generator writes" -setup {
+    set output [makeFile {} resstring_generated.sp]
+} -body {
+    exec tclsh [file join $root benches resstring.tcl] [file join $root cells sweep.tcl] $output
+    set channel [open $output]
+    set generated [read $channel]
+    close $channel
+    set channel [open [file join $root benches resstring.sp]]
+    set committed [read $channel]
+    close $channel
+    expr {$generated eq $committed}
+} -cleanup {
+    removeFile resstring_generated.sp
+} -result 1
+
+test bench-resstring-none "a sweep without string points is an error" -setup {
+    set sweep_file [makeFile {set sweep {cell_r guardring {kind ptap}}} string_sweep.tcl]
+    set output [makeFile {} string_small.sp]
+} -body {
+    catch {exec tclsh [file join $root benches resstring.tcl] $sweep_file $output} message
+    string match "*the sweep holds no resstring point*" $message
+} -cleanup {
+    removeFile string_sweep.tcl
+    removeFile string_small.sp
+} -result 1
+
+cleanupTests

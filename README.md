@@ -11,12 +11,14 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `guardring` | closed p-tap ring, or n-tap ring in an n-well, contacted to local interconnect and first metal all round | built |
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
-| `resstring` | segmented res_xhigh_po and res_generic_pd string | not built |
+| `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built |
 | `caparray` | binary cap_mim_m3_1 array with a dummy ring | not built |
 
 The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
 
 The mirror places its m input units and n output units in one row that reads the same both ways, so that each device's centroid lies at the centre of the row. That needs at most one of m and n odd. For m and n both odd the proc says so, and puts an input and an output unit side by side at the centre.
+
+A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list.
 
 A pfet pair or mirror sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
@@ -27,6 +29,9 @@ The sweep points that are built and signed off are listed in `cells/sweep.tcl`. 
 | Bench | Deck | Prints |
 |---|---|---|
 | mirror | `benches/mirror.sp`, typed out by `benches/mirror.tcl` from the sweep | `ratio_err_pct` for every mirror point, the output current against n/m times the input current at 100 nA a unit, with the output drain held at the input's drain voltage |
+| resstring | `benches/resstring.sp`, typed out by `benches/resstring.tcl`, with the post script `benches/resstring_post.tcl` | `tap_err_pct` for every inner tap against the cards' ratio at the run's corner and temperature, and `tc_err_ppm` for every string, its TC from the currents at 26, 27 and 28 C against the cards' |
+
+The string post script reads the run's extracted netlist, takes each resistor's value from `analysis/resmodel.tcl`, and solves the network for the taps. The reader takes every coefficient from the kit's model cards and stops when one cannot be read. It gives the cards' value and, for diagnosis, what ngspice makes of the same cards, which differs as findings 13 and 14 of the design review table say.
 
 The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The primitive cells are extracted with wire resistance, so the straps' resistance enters the ratio.
 
@@ -37,7 +42,8 @@ The mirror deck's parameter `form` selects the long form, which sweeps every out
 - A pair's units are classified by the unordered pair of their diffusion nets, because Magic's choice of drain is arbitrary. The source is the net common to all units, and A and B are named by the other net. A unit with every terminal on one net is a dummy.
 - The A and B centroids of the gate rectangles must agree within one database unit, Magic's 5 nm internal unit, in x and in y. Each device must hold the units its parameters call for, and every row must end in a dummy at both sides, with a centre dummy on the 3 by 3 grid.
 - A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, unless m and n are both odd, and both row ends must be dummies.
-- Each tap ring and the first-metal shape on it must be one shape with exactly one hole, and that hole must hold every device of the cell.
+- A string's groups must each read dummy, units, dummy from the left, with the unit count its segments call for.
+- Each tap ring and the first-metal shape on it must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units.
 
 The check prints one line per finding with the cell and the measured values, and exits 1 on any miss. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
 
@@ -62,6 +68,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
 | `tools` | geometry check and its Magic extraction script |
+| `analysis` | the resistor model reader |
 | `signoff` | configurations, copies of the locked limits, pending list |
 | `tests` | tcltest suites and their runner, cases we write in `tests/cases`, fault patches in `tests/faults` |
 | `doc` | design notes and the design review table |
