@@ -1,13 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set sweep_file [file join $root cells sweep.tcl]
-set output [file join $root benches mirror.sp]
-if {[llength $argv] == 2} {
-    lassign $argv sweep_file output
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: tclsh benches/mirror.tcl \[SWEEP OUTPUT\]"
-    exit 2
-}
-source $sweep_file
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 # Input current of one unit, A
 set unit_current 1e-07
@@ -69,6 +60,4 @@ lappend deck "  dc vsweep 0.3 \$&stop 0.02"
 lappend deck "  wrdata mirror_sweep [join [lmap point $points {format i(vsense%d) [lindex $point 0]}]]"
 lappend deck "end" ".endc" ".end"
 
-set channel [open $output w]
-puts $channel [join $deck \n]
-close $channel
+write_deck $deck

@@ -1,15 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 package require glacialtick
-set sweep_file [file join $root cells sweep.tcl]
-set output [file join $root benches resstring.sp]
-if {[llength $argv] == 2} {
-    lassign $argv sweep_file output
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: tclsh benches/resstring.tcl \[SWEEP OUTPUT\]"
-    exit 2
-}
-source $sweep_file
 
 # Across each string, V
 set string_voltage 0.2
@@ -73,6 +63,4 @@ foreach temperature {26 27 28} {
 lappend deck "echo \"string voltage $string_voltage V\""
 lappend deck ".endc" ".end"
 
-set channel [open $output w]
-puts $channel [join $deck \n]
-close $channel
+write_deck $deck

@@ -29,39 +29,39 @@ proc figures {output name} {
 
 # Hand calculation: two equal units put T1 at half of 0.2 V
 test post-tap-exact "a tap at half the string is no error" -body {
-    lassign [run_post run.log] status output
+    lassign [run_post run_exact.txt] status output
     list $status [figures $output tap_err_pct]
 } -result {0 0.00000}
 
 test post-tap-high "a tap 0.4 mV high reads +0.4 %" -body {
-    lassign [run_post run_off.log] status output
+    lassign [run_post run_off.txt] status output
     figures $output tap_err_pct
 } -result 0.40000
 
 # Hand calculation: currents of 1.0001, 1 and 0.9999 x 100 uA at 26, 27 and 28 C are +100 ppm/K
 test post-tc "the TC error is the simulated TC less the cards' TC" -body {
-    lassign [run_post run_off.log] status output
+    lassign [run_post run_off.txt] status output
     set card [resmodel::tc_ppm $model pd 1 5 tt nom]
     expr {abs([figures $output tc_err_ppm] - (100.0 - $card)) < 0.01}
 } -result 1
 
 test post-tc-flat "a flat current reads minus the cards' TC" -body {
-    lassign [run_post run.log] status output
+    lassign [run_post run_exact.txt] status output
     expr {abs([figures $output tc_err_ppm] + [resmodel::tc_ppm $model pd 1 5 tt nom]) < 0.01}
 } -result 1
 
 test post-corner "the run's corner and temperature enter the cards' tap" -body {
-    lassign [run_post run.log {SIGNOFF_PROCESS ss SIGNOFF_RES high SIGNOFF_TEMP -40}] status output
+    lassign [run_post run_exact.txt {SIGNOFF_PROCESS ss SIGNOFF_RES high SIGNOFF_TEMP -40}] status output
     list $status [figures $output tap_err_pct]
 } -result {0 0.00000}
 
 # MISSING AND GARBLED INPUT
 test post-no-current "a log without the 28 C current fails" -body {
-    run_post run_no_current.log
+    run_post run_no_current.txt
 } -result {1 {resstring_post: two_units has no current at 28 C}}
 
 test post-garbled "a current that is no number fails" -body {
-    run_post run_garbled.log
+    run_post run_garbled.txt
 } -result {1 {resstring_post: two_units has no current at 28 C}}
 
 test post-no-log "a run without its log fails" -body {
@@ -70,11 +70,11 @@ test post-no-log "a run without its log fails" -body {
 } -result {1 1}
 
 test post-no-corner "a run without its resistor corner fails" -body {
-    run_post run.log {SIGNOFF_RES {}}
+    run_post run_exact.txt {SIGNOFF_RES {}}
 } -result {1 {resstring_post: SIGNOFF_RES is not set}}
 
 test post-bad-corner "an unknown resistor corner fails" -body {
-    run_post run.log {SIGNOFF_RES nokit}
+    run_post run_exact.txt {SIGNOFF_RES nokit}
 } -result {1 {resmodel: no res corner 'nokit'}}
 
 # DECK
