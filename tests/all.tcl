@@ -3,7 +3,12 @@ package require tcltest
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 set tcltest::testSingleFile false
-tcltest::configure -verbose {e}
+
+# Scratch files of the tests stay out of the tree
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+tcltest::configure -verbose {e} -tmpdir $scratch
 
 # LISTED MISSES
 # A case named here fails without failing the run, and is printed

@@ -105,8 +105,11 @@ let r = 0.1 / $current
 echo \"resistance \$&r\"
 .endc
 .end" resmodel_case.sp]
-    set output [exec ngspice -b $deck 2>@1]
+    set status [catch {exec ngspice -b $deck 2>@1} output]
     removeFile resmodel_case.sp
+    if {$status} {
+        error "ngspice failed on the resmodel case: $output"
+    }
     if {![regexp {resistance (\S+)} $output -> value]} {
         error "ngspice printed no resistance: $output"
     }
