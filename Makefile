@@ -48,7 +48,7 @@ signoff: cells
 	    test $$status -eq 0 || { echo "$$config: signoff exited $$status"; exit 1; }; \
 	done
 
-check: test geometry signoff
+check: cells test geometry signoff
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ First review
      - high
      - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
      - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
-     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis. The array generator refuses a base and bit count that fill no odd grid, so the analysis must pick a base that does, such as 68 or 98 with 7 bits instead of 83.
    * - 4
      - string_ratio against the drawn ratio
      - high
@@ -75,7 +75,7 @@ First review
      - medium
      - converter_widened alone needs 17 to 20 CPU minutes, which takes the total over 100.
      - Each fault is budgeted at what it reruns, and a benchmark of one trim and one drift run fixes the table.
-     - The benchmark script on the extracted netlist, and a timed faults-only run. Not built, oscillator benchmark.
+     - The benchmark script on the extracted netlist, and a timed faults-only run. Not built, oscillator benchmark. The extraction of the 7-bit array is timed in doc/benchmarks.md.
    * - 11
      - Jitter row limited to tt without a reason
      - medium
@@ -92,7 +92,7 @@ First review
 Found while building the primitives
 -----------------------------------
 
-These come from ngspice itself, with the kit's models as signoff loads them. The runs are ``make review`` and the resstring bench of ``signoff run signoff/prims.toml``.
+Findings 13 and 14 come from ngspice itself, with the kit's models as signoff loads them, and finding 15 from our array layout. The runs are ``make review`` and the resstring and caparray benches of ``signoff run signoff/prims.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,11 @@ These come from ngspice itself, with the kit's models as signoff loads them. The
      - high
      - The xhigh_po body is written with v(t1,t2) in its value, so ngspice makes it a behavioural resistor and drops the model's tc1 and tc2. A unit of 0.69 by 10 um reads 31,543 ohm at 25 C and 31,530 ohm at 85 C, where the cards give 27,187 ohm at 85 C. ngspice also takes tnom and not tref, so rpdiff is referred to 27 C instead of the card's 30 C.
      - Signoff's simulations of the oscillator see a R_N with almost no TC, so a TC trim sized from the cards is wrong in every drift run, and one sized from ngspice is wrong in silicon. This needs a decision before the oscillator's analysis. The model reader gives both views from the same cards.
+   * - 15
+     - The MIM array's bottom-plate routing breaks its steps
+     - high
+     - Every group has a bus in every column gap under the top plate's sheet, so its wiring is about the same whatever its size. In the 7-bit array that wiring couples 9 fF (bit 0) to 160 fF (bit 6) to TOP, and neighbouring buses couple about 16 fF to each other. A floating group still adds about its own wiring, and at transition k the k - 1 lower groups all float, so the caparray bench reads 0.1 to 6.8 LSB against 0.5.
+     - The bottom-plate wiring of each group must scale with its units, or be shielded from the top plate and from the other groups. The generator, its geometry check and the bench stand, and cap_dnl stays open until the routing is redrawn.
 
 Second review
 -------------

@@ -125,6 +125,28 @@ test geometry-string-foreign "a resistor of another kind fails" -body {
     failures [run_case string_foreign resstring $string_parameters]
 } -match glob -result {{string_foreign: resistor sky130_fd_pr__res_generic_nd at 0.200 0.000 um is no string unit}}
 
+# CAPACITOR ARRAYS
+set cap_parameters {bits 2 base 6 unit 4}
+
+test geometry-cap-clean "a clean array passes with every group at the centre" -body {
+    set results [run_case cap_clean caparray $cap_parameters]
+    list [statuses $results] [lindex $results 0 1]
+} -result {pass {cap_clean: the dummy ring of 16 units is closed}}
+
+# Hand calculation: B1 at y 200 and 100 is 50 units or 250 nm low, and BASE,
+# taking the freed place at y 200, is 100 units over its 6 units, 83.3 nm, high
+test geometry-cap-off "a group off the centre fails, and so does the group that moved" -body {
+    failures [run_case cap_off caparray $cap_parameters]
+} -result {{cap_off: group off centroid, centroid of B1 against the centre, offset 0.0 -250.0 nm} {cap_off: group off centroid, centroid of BASE against the centre, offset 0.0 83.3 nm}}
+
+test geometry-cap-hole "a missing unit leaves the grid unfilled" -body {
+    failures [run_case cap_hole caparray $cap_parameters]
+} -result {{cap_hole: 24 units on 5 columns and 5 rows leave the grid unfilled}}
+
+test geometry-cap-inner-dummy "a dummy inside the ring fails" -body {
+    failures [run_case cap_inner_dummy caparray $cap_parameters]
+} -result {{cap_inner_dummy: 1 units break the dummy ring, a dummy inside or a unit on the ring} {cap_inner_dummy: group BASE has 5 units, its parameters call for 6} {cap_inner_dummy: group off centroid, centroid of BASE against the centre, offset 100.0 100.0 nm}}
+
 # MISSING AND GARBLED INPUT
 test geometry-missing-layout "a missing layout fails" -body {
     failures [run_case missing_layout]

@@ -132,7 +132,7 @@ proc geometry::resolve {aliases net} {
 
 # device msubckt MODEL x y x+1 y+1 parameters... substrate {gate length attributes} {terminal length attributes}...
 proc geometry::parse_device {line where} {
-    if {[lindex $line 1] ni {msubckt rsubckt} || [llength $line] < 7} {
+    if {[lindex $line 1] ni {msubckt rsubckt csubckt} || [llength $line] < 7} {
         error "$where: cannot read device '$line'"
     }
     set model [lindex $line 2]
@@ -145,6 +145,13 @@ proc geometry::parse_device {line where} {
         set rest [lrange $rest 1 end]
     }
     set terminals [lrange $rest 1 end]
+    if {[lindex $line 1] eq "csubckt"} {
+        if {[llength $terminals] != 6} {
+            error "$where: device $model at $x $y has not a top and a bottom plate"
+        }
+        return [dict create model $model x $x y $y class csubckt substrate {} gate {} \
+            diffusions [list [lindex $terminals 0] [lindex $terminals 3]]]
+    }
     if {[llength $terminals] != 9} {
         error "$where: device $model at $x $y has not a gate or body and two terminals"
     }
@@ -538,6 +545,76 @@ proc geometry::check_resstring {cell parameters resistors} {
     return $results
 }
 
+# CAPACITOR ARRAY
+# Units on a full grid, dummies exactly on its outer ring, each group's count
+# and centroid against the centre of the active units
+proc geometry::check_caparray {cell parameters devices} {
+    set units [lmap device $devices {expr {[dict get $device class] eq "csubckt" ? $device : [continue]}}]
+    if {![llength $units]} {
+        error "the extraction holds no MIM unit"
+    }
+    set xs [lsort -integer -unique [lmap unit $units {dict get $unit x}]]
+    set ys [lsort -integer -unique [lmap unit $units {dict get $unit y}]]
+    set results {}
+    if {[llength $units] != [llength $xs] * [llength $ys]} {
+        return [list [list fail "$cell: [llength $units] units on [llength $xs] columns and [llength $ys] rows leave the grid unfilled"]]
+    }
+    set misplaced 0
+    set groups [dict create]
+    set tops {}
+    foreach unit $units {
+        lassign [dict get $unit diffusions] top bottom
+        set outer [expr {[dict get $unit x] in [list [lindex $xs 0] [lindex $xs end]] ||
+            [dict get $unit y] in [list [lindex $ys 0] [lindex $ys end]]}]
+        set dummy [expr {$top eq $bottom}]
+        if {$outer != $dummy} {
+            incr misplaced
+            continue
+        }
+        if {!$dummy} {
+            lappend tops $top
+            dict lappend groups $bottom [list [dict get $unit x] [dict get $unit y]]
+        }
+    }
+    if {$misplaced} {
+        lappend results [list fail "$cell: $misplaced units break the dummy ring, a dummy inside or a unit on the ring"]
+    } else {
+        lappend results [list pass "$cell: the dummy ring of [expr {2 * ([llength $xs] + [llength $ys]) - 4}] units is closed"]
+    }
+    if {[llength [lsort -unique $tops]] != 1} {
+        lappend results [list fail "$cell: the active top plates are on [join [lsort -unique $tops] {, }], not one net"]
+    }
+
+    set active [concat {*}[dict values $groups]]
+    set centre_x [expr {([tcl::mathfunc::min {*}[lmap point $active {lindex $point 0}]] + [tcl::mathfunc::max {*}[lmap point $active {lindex $point 0}]]) / 2.0}]
+    set centre_y [expr {([tcl::mathfunc::min {*}[lmap point $active {lindex $point 1}]] + [tcl::mathfunc::max {*}[lmap point $active {lindex $point 1}]]) / 2.0}]
+    foreach net [lsort [dict keys $groups]] {
+        set points [dict get $groups $net]
+        if {[regexp {^B(\d+)$} $net -> bit]} {
+            set expected [expr {1 << $bit}]
+        } elseif {$net eq "BASE"} {
+            set expected [dict get $parameters base]
+        } else {
+            lappend results [list fail "$cell: a group on $net, which is no bit or base"]
+            continue
+        }
+        if {[llength $points] != $expected} {
+            lappend results [list fail "$cell: group $net has [llength $points] units, its parameters call for $expected"]
+        }
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double([llength $points])}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double([llength $points])}]
+        set dx [expr {$x - $centre_x}]
+        set dy [expr {$y - $centre_y}]
+        set where "centroid of $net against the centre, [offset_text $dx $dy]"
+        if {abs($dx) < 1 && abs($dy) < 1} {
+            lappend results [list pass "$cell: $where"]
+        } else {
+            lappend results [list fail "$cell: group off centroid, $where"]
+        }
+    }
+    return $results
+}
+
 # RINGS
 # Each tap shape and the first-metal shape on it are closed, with one hole
 # that holds every device of the cell
@@ -624,6 +701,9 @@ proc geometry::expected_rings {primitive parameters} {
         guardring {
             return [expr {[dict get $parameters kind] eq "nwell" ? {ntap 1} : {ptap 1}}]
         }
+        caparray {
+            return {}
+        }
         resstring {
             set kinds [lmap segment [dict get $parameters segments] {lindex $segment 0}]
             return [expr {"pd" in $kinds ? {ntap 1 ptap 1} : {ptap 1}}]
@@ -640,7 +720,9 @@ proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
         set devices [read_ext $ext_path]
         set expected [expected_rings $primitive $parameters]
         set results {}
-        if {$primitive eq "resstring"} {
+        if {$primitive eq "caparray"} {
+            lappend results {*}[check_caparray $cell $parameters $devices]
+        } elseif {$primitive eq "resstring"} {
             set resistors [resistors $devices]
             lappend results {*}[check_resstring $cell $parameters $resistors]
             set wells [lmap unit $resistors {expr {[dict get $unit kind] eq "pd" ? $unit : [continue]}}]

@@ -13,6 +13,9 @@ namespace eval glacialtick {
         ndc pdc psc nsc pc xpc
         m1 mcon
         m2 v1
+        m3 v2
+        mimcap
+        m4 mimcc v3
     }
 }
 

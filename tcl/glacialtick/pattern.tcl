@@ -161,3 +161,81 @@ proc glacialtick::row_islands {row style terminals} {
     lappend islands $dummy
     return $islands
 }
+
+# BINARY CAPACITOR ARRAY
+# Active grid of odd rows and columns inside the dummy ring. Bit 0 takes the
+# centre, every other group takes point-symmetric pairs of positions, so each
+# group's centroid is the centre. Pairs go out from the centre, each to the
+# group with the largest share still to place, which interleaves the groups.
+proc glacialtick::cap_grid {bits base} {
+    foreach {name value minimum} [list bits $bits 1 base $base 0] {
+        if {![string is integer -strict $value] || $value < $minimum} {
+            error "caparray: $name must be an integer of $minimum or more, got '$value'"
+        }
+    }
+    set count [expr {$base + (1 << $bits) - 1}]
+    for {set rows 1} {$rows * $rows <= $count} {incr rows 2} {
+        foreach columns [list $rows [expr {$rows + 2}]] {
+            if {$rows * $columns == $count} {
+                return [list $rows $columns]
+            }
+        }
+    }
+    set nearest {}
+    for {set rows 1} {[llength $nearest] < 3 && $rows < 99} {incr rows 2} {
+        foreach columns [list $rows [expr {$rows + 2}]] {
+            set other [expr {$rows * $columns - (1 << $bits) + 1}]
+            if {$other >= 0 && abs($other - $base) <= 40} {
+                lappend nearest $other
+            }
+        }
+    }
+    error "caparray: $count units fill no odd grid of equal or two more columns, try a base of [join [lsort -integer -unique $nearest] {, }]"
+}
+
+proc glacialtick::cap_pattern {bits base} {
+    lassign [cap_grid $bits $base] rows columns
+    set centre_row [expr {$rows / 2}]
+    set centre_column [expr {$columns / 2}]
+    set grid [lrepeat $rows [lrepeat $columns {}]]
+    lset grid $centre_row $centre_column 0
+
+    # Point-symmetric pairs, nearest the centre first
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set dy [expr {$row - $centre_row}]
+            set dx [expr {$column - $centre_column}]
+            if {$dy > 0 || ($dy == 0 && $dx > 0)} {
+                lappend pairs [list [expr {$dx * $dx + $dy * $dy}] [expr {atan2($dy, $dx)}] $row $column]
+            }
+        }
+    }
+    set pairs [lsort -real -index 1 $pairs]
+    set pairs [lsort -integer -index 0 $pairs]
+
+    set wanted [dict create]
+    for {set bit 1} {$bit < $bits} {incr bit} {
+        dict set wanted $bit [expr {1 << ($bit - 1)}]
+    }
+    if {$base} {
+        dict set wanted base [expr {$base / 2}]
+    }
+    set left $wanted
+    foreach pair $pairs {
+        lassign $pair distance angle row column
+        set best ""
+        set best_share -1.0
+        dict for {group total} $wanted {
+            set share [expr {double([dict get $left $group]) / $total}]
+            if {$share > $best_share} {
+                set best $group
+                set best_share $share
+            }
+        }
+        dict incr left $best -1
+        lset grid $row $column $best
+        lset grid [expr {2 * $centre_row - $row}] [expr {2 * $centre_column - $column}] $best
+    }
+    return $grid
+}

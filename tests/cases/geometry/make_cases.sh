@@ -127,6 +127,42 @@ string_mag > string_no_dummy.mag
 string_mag > string_foreign.mag
 { echo "$ext_head"; resistor 0 0 $pd NW NW NW; resistor 40 0 sky130_fd_pr__res_generic_nd NW T0 n0; } > string_foreign.ext
 
+# CAPACITOR ARRAYS
+# mim X Y TOP BOTTOM on a 5 by 5 grid of pitch 100, a 3 by 3 active core
+mim() {
+    echo "device csubckt sky130_fd_pr__cap_mim_m3_1 $1 $2 $(($1 + 1)) $(($2 + 1)) w=80 l=80 \"None\" \"$3\" 320 0 \"$4\" 0 0"
+}
+cap_ext() {
+    echo "$ext_head"
+    for y in 0 100 200 300 400; do
+        for x in 0 100 200 300 400; do
+            if [ $x = 0 ] || [ $y = 0 ] || [ $x = 400 ] || [ $y = 400 ]; then
+                mim $x $y VSS VSS
+            else
+                mim $x $y TOP "$("$@" $x $y)"
+            fi
+        done
+    done
+}
+clean_group() {
+    case "$1,$2" in
+        200,200) echo B0 ;; 100,200|300,200) echo B1 ;; *) echo BASE ;;
+    esac
+}
+off_group() {
+    case "$1,$2" in
+        200,200) echo B0 ;; 100,200|300,100) echo B1 ;; *) echo BASE ;;
+    esac
+}
+{ echo "$mag_head"; echo "<< end >>"; } > cap_clean.mag
+cap_ext clean_group > cap_clean.ext
+cp cap_clean.mag cap_off.mag
+cap_ext off_group > cap_off.ext
+cp cap_clean.mag cap_hole.mag
+cap_ext clean_group | grep -v ' 300 300 301 301 ' > cap_hole.ext
+cp cap_clean.mag cap_inner_dummy.mag
+cap_ext clean_group | sed 's/ 100 100 101 101 \(.*\) "TOP" 320 0 "BASE"/ 100 100 101 101 \1 "VSS" 320 0 "VSS"/' > cap_inner_dummy.ext
+
 # GARBLED AND MISSING INPUT
 abba_mag 40 | sed 's/^rect 40 0 60 40$/rect 40 0 60/' > garbled_layout.mag
 abba_ext 40 > garbled_layout.ext

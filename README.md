@@ -12,13 +12,15 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
 | `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built |
-| `caparray` | binary cap_mim_m3_1 array with a dummy ring | not built |
+| `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built, steps not met |
 
 The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
 
 The mirror places its m input units and n output units in one row that reads the same both ways, so that each device's centroid lies at the centre of the row. That needs at most one of m and n odd. For m and n both odd the proc says so, and puts an input and an output unit side by side at the centre.
 
 A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list.
+
+A capacitor array puts its units on an odd grid, bit 0 at the centre and every other group in point-symmetric pairs, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names bases that do. The top plates share one sheet of fourth metal, TOP. Each group's bottom plates reach its port, BASE or B0 to B(b-1), through buses of first metal in the column gaps.
 
 A pfet pair or mirror sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
@@ -29,6 +31,7 @@ The sweep points that are built and signed off are listed in `cells/sweep.tcl`. 
 | Bench | Deck | Prints |
 |---|---|---|
 | mirror | `benches/mirror.sp`, typed out by `benches/mirror.tcl` from the sweep | `ratio_err_pct` for every mirror point, the output current against n/m times the input current at 100 nA a unit, with the output drain held at the input's drain voltage |
+| caparray | `benches/caparray.sp`, typed out by `benches/caparray.tcl` | `dnl_lsb` at each major code transition of every array, the step against the mean unit less one, measured by an AC run of one copy of the array a code with the off groups floating |
 | resstring | `benches/resstring.sp`, typed out by `benches/resstring.tcl`, with the post script `benches/resstring_post.tcl` | `tap_err_pct` for every inner tap against the cards' ratio at the run's corner and temperature, and `tc_err_ppm` for every string, its TC from the currents at 26, 27 and 28 C against the cards' |
 
 The string post script reads the run's extracted netlist, takes each resistor's value from `analysis/resmodel.tcl`, and solves the network for the taps. The reader takes every coefficient from the kit's model cards and stops when one cannot be read. It gives the cards' value and, for diagnosis, what ngspice makes of the same cards, which differs as findings 13 and 14 of the design review table say.
@@ -43,6 +46,7 @@ The mirror deck's parameter `form` selects the long form, which sweeps every out
 - The A and B centroids of the gate rectangles must agree within one database unit, Magic's 5 nm internal unit, in x and in y. Each device must hold the units its parameters call for, and every row must end in a dummy at both sides, with a centre dummy on the 3 by 3 grid.
 - A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, unless m and n are both odd, and both row ends must be dummies.
 - A string's groups must each read dummy, units, dummy from the left, with the unit count its segments call for.
+- An array's units must fill a grid whose outer ring is all dummies, with each group's unit count and its centroid at the centre of the active units within one database unit.
 - Each tap ring and the first-metal shape on it must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units.
 
 The check prints one line per finding with the cell and the measured values, and exits 1 on any miss. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
@@ -58,6 +62,8 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
 | `make cells` | builds the layouts and netlists alone |
+| `make review` | runs the operating points behind the design review table |
+| `benches/benchmark_extraction.sh` | times the extraction of the 7-bit array into doc/benchmarks.md |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
 

@@ -1,0 +1,7 @@
+# Benchmarks
+
+Written by benches/benchmark_extraction.sh, which times one run of `signoff extract signoff/prims.toml gt_cap_b7_base16_u4`.
+
+| Cell | MIM units | Parasitics | Cores | Wall time, s |
+|---|---|---|---|---|
+| gt_cap_b7_base16_u4 | 195 | c | 8 | 1.4 |
