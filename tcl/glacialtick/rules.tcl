@@ -1,5 +1,5 @@
 # Values in nm, from the SKY130 design rules as coded in the drc section of the
-# kit's Magic technology file (sky130A.tech). Magic's via1 type carries its
+# kit's Magic technology file. Magic's via1 type carries its
 # metal enclosure, so via1 below is the painted size, not the cut.
 
 namespace eval glacialtick {

@@ -11,7 +11,7 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `guardring` | closed p-tap ring, or n-tap ring in an n-well, contacted to local interconnect and first metal all round | built |
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
-| `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built |
+| `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows not met |
 | `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built, steps not met |
 
 The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
@@ -24,7 +24,7 @@ A capacitor array puts its units on an odd grid, bit 0 at the centre and every o
 
 A pfet pair or mirror sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
-The sweep points that are built and signed off are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`.
+The sweep points that are built are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`, and `signoff/pending` says which rows they do not meet yet and why.
 
 ## Benches
 
@@ -36,7 +36,7 @@ The sweep points that are built and signed off are listed in `cells/sweep.tcl`. 
 
 The string post script reads the run's extracted netlist, takes each resistor's value from `analysis/resmodel.tcl`, and solves the network for the taps. The reader takes every coefficient from the kit's model cards and stops when one cannot be read. It gives the cards' value and, for diagnosis, what ngspice makes of the same cards, which differs as findings 13 and 14 of the design review table say.
 
-The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The primitive cells are extracted with wire resistance, so the straps' resistance enters the ratio.
+The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The MOS cells are extracted with wire resistance, so the straps' resistance enters the mirror ratio. The strings and arrays, which hold no MOS device, are extracted with capacitance only.
 
 ## Geometry check
 
