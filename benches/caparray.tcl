@@ -16,10 +16,7 @@ lappend deck "* The cap_mim_m3_1 model is linear, so the bias does not move the 
 # POINTS
 set points {}
 set copy 0
-foreach {cell primitive parameters} $sweep {
-    if {$primitive ne "caparray"} {
-        continue
-    }
+foreach {cell parameters} [sweep_points caparray] {
     set bits [dict get $parameters bits]
     set full [expr {(1 << $bits) - 1}]
     set codes [list 0 $full]
@@ -49,9 +46,6 @@ foreach {cell primitive parameters} $sweep {
         dict set copies $code $copy
     }
     lappend points [list $cell $bits $copies]
-}
-if {![llength $points]} {
-    error "benches/caparray.tcl: the sweep holds no caparray point"
 }
 
 # CONTROL

@@ -17,3 +17,17 @@ proc write_deck {lines} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# Sweep points of one primitive, as cell and parameters
+proc sweep_points {primitive} {
+    set points {}
+    foreach {cell kind parameters} $::sweep {
+        if {$kind eq $primitive} {
+            lappend points $cell $parameters
+        }
+    }
+    if {![llength $points]} {
+        error "benches/$::generator: the sweep holds no $primitive point"
+    }
+    return $points
+}

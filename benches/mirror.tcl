@@ -17,10 +17,7 @@ lappend deck "vsweep sweep 0 0"
 # POINTS
 set points {}
 set index 0
-foreach {cell primitive parameters} $sweep {
-    if {$primitive ne "mirror"} {
-        continue
-    }
+foreach {cell parameters} [sweep_points mirror] {
     incr index
     set m [dict get $parameters m]
     set n [dict get $parameters n]
@@ -40,9 +37,6 @@ foreach {cell primitive parameters} $sweep {
     }
     set bias [expr {[string match nfet* $type] ? "v(in$index)" : "v(vdd) - v(in$index)"}]
     lappend points [list $index $cell [expr {$n * $unit_current}] $bias]
-}
-if {![llength $points]} {
-    error "benches/mirror.tcl: the sweep holds no mirror point"
 }
 
 # CONTROL

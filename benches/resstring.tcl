@@ -14,10 +14,7 @@ lappend deck "vdd vdd 0 {vdd}"
 # POINTS
 set points {}
 set index 0
-foreach {cell primitive parameters} $sweep {
-    if {$primitive ne "resstring"} {
-        continue
-    }
+foreach {cell parameters} [sweep_points resstring] {
     incr index
     set ports [dict get [glacialtick::resstring_layout $parameters] ports]
     set taps [lsearch -all -inline -regexp $ports {^T\d+$}]
@@ -37,9 +34,6 @@ foreach {cell primitive parameters} $sweep {
     lappend deck "vtop$index top$index 0 $string_voltage"
     lappend deck "x$index [join $nodes] $cell"
     lappend points [list $index $cell [lrange $taps 1 end-1]]
-}
-if {![llength $points]} {
-    error "benches/resstring.tcl: the sweep holds no resstring point"
 }
 
 # CONTROL

@@ -3,7 +3,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools geometry.tcl]
-set cases [file join $root tests cases geometry]
+set cases [makeDirectory geometry_cases]
+exec bash [file join $root tests cases geometry make_cases.sh] $cases
 
 # Statuses and messages of one case, checked as a pair or ring
 proc run_case {name {primitive pair} {parameters {type nfet_01v8 units 2 rows 1}}} {
@@ -187,4 +188,5 @@ test geometry-command-usage "the command without a folder exits 2" -body {
     list $status [lindex [dict get $options -errorcode] end] $output
 } -result {1 2 {usage: tclsh tools/geometry.tcl DIRECTORY}}
 
+removeDirectory geometry_cases
 cleanupTests

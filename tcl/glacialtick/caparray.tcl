@@ -86,7 +86,6 @@ proc glacialtick::caparray_layout {parameters} {
         dict set join_y $group [expr {$join_top - $index * $join_pitch}]
         incr index
     }
-    set top_y [expr {($rows - 1) * $pitch + $side}]
     set half_bus [expr {$bus_width / 2}]
     set via [rule via1_size]
     foreach unit $units {

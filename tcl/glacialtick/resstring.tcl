@@ -86,7 +86,6 @@ proc glacialtick::resistor_unit {kind w l x} {
     foreach {y1 y2} [list 0 $head [expr {$head + $body}] $top] end {bottom top} {
         lappend shapes [list [dict get $unit head_layer] $x $y1 $x2 $y2]
         if {$kind eq "xpo"} {
-            set outer [expr {$end eq "bottom" ? $y1 : $y2}]
             set side [dict get $unit mcon_side]
             if {$end eq "bottom"} {
                 set my1 [expr {$y1 + [dict get $unit mcon_outer]}]
@@ -141,7 +140,6 @@ proc glacialtick::box_centre {box} {
 
 proc glacialtick::resstring_layout {parameters} {
     variable resistor_units
-    variable xpo_widths
     variable group_gap
     set parameters [resstring_parameters $parameters]
     set segments [dict get $parameters segments]
@@ -183,7 +181,6 @@ proc glacialtick::resstring_layout {parameters} {
     set boxes [dict create]
     set pd_units [lmap unit $units {expr {[dict get $unit kind] eq "pd" ? $unit : [continue]}}]
     set ring_shapes_list {}
-    set labels {}
     if {[llength $pd_units]} {
         set pd_shapes [concat {*}[lmap unit $pd_units {dict get $unit geometry shapes}]]
         set well_box [grow_box [shapes_bbox $pd_shapes] 500]
@@ -198,7 +195,6 @@ proc glacialtick::resstring_layout {parameters} {
 
     # STRING WIRING
     set real [lmap unit $units {expr {[dict get $unit role] eq "dummy" ? [continue] : $unit}}]
-    set nets {}
     set end bottom
     set previous {}
     set tap 0

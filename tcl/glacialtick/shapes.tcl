@@ -47,14 +47,11 @@ proc glacialtick::cut_count {length size pitch margin} {
     return [expr {$room / $pitch + 1}]
 }
 
-# Bounding box of shapes, optionally of some layers only
-proc glacialtick::shapes_bbox {shapes {layers {}}} {
+# Bounding box of shapes
+proc glacialtick::shapes_bbox {shapes} {
     set box {}
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
-        if {[llength $layers] && $layer ni $layers} {
-            continue
-        }
         if {$box eq {}} {
             set box [list $x1 $y1 $x2 $y2]
         } else {

@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
-# Writes the geometry check's cases into this folder. Coordinates are Magic
-# internal units of 5 nm, gates 20 by 40 units, the ring 20 units wide.
+# Writes the geometry check's cases into the folder given, where
+# tests/geometry.test runs it. Coordinates are Magic internal units of 5 nm,
+# gates 20 by 40 units, the ring 20 units wide.
 set -euo pipefail
-cd "$(dirname "$0")"
+[ $# -eq 1 ] || { echo "usage: make_cases.sh FOLDER" >&2; exit 2; }
+mkdir -p "$1"
+cd "$1"
 
 mag_head='magic
 tech sky130A
