@@ -30,4 +30,5 @@ set sweep {
     gt_cap_b3_base2_u4       caparray {bits 3 base 2 unit 4}
     gt_cap_b5_base4_u3       caparray {bits 5 base 4 unit 3}
     gt_cap_b7_base16_u4      caparray {bits 7 base 16 unit 4}
+    gt_cap_b7_base68_u315    caparray {bits 7 base 68 unit 3.15}
 }

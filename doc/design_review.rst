@@ -33,7 +33,7 @@ First review
      - high
      - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
      - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
-     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis. The array generator refuses a base and bit count that fill no odd grid, so the analysis must pick a base that does, such as 68 or 98 with 7 bits instead of 83.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis. The array generator takes a base whose count fills a grid of odd rows and columns and names the nearest that do, 82 or 86 for 83 with 7 bits, so the analysis must pick such a base.
    * - 4
      - string_ratio against the drawn ratio
      - high
@@ -117,7 +117,7 @@ Findings 13 and 14 come from ngspice itself, with the kit's models as signoff lo
      - The MIM array's bottom-plate routing breaks its steps
      - high
      - Every group has a bus in every column gap under the top plate's sheet, so its wiring is about the same whatever its size. In the 7-bit array that wiring couples 9 fF (bit 0) to 160 fF (bit 6) to TOP, and neighbouring buses couple about 16 fF to each other. A floating group still adds about its own wiring, and at transition k the k - 1 lower groups all float, so the caparray bench reads 0.1 to 6.8 LSB against 0.5.
-     - The bottom-plate wiring of each group must scale with its units, or be shielded from the top plate and from the other groups. The generator, its geometry check and the bench stand, and cap_dnl stays open until the routing is redrawn.
+     - A shield to ground does not help, because a floating group's step falls by its wiring's coupling to ground as it rises by that to TOP. Primitives VI redraws the routing: each group is routed only to its own units, about one pitch a unit, and the grid takes five rows where it can so that the ways out stay short (doc/caparray.md). The caparray bench of ``signoff run signoff/prims.toml`` meets cap_dnl at every array point and corner, worst 0.28 LSB (gt_cap_b7_base16_u4 at ff_ll), and tests/cap_hand.test reproduces every step of the 7-bit base-68 array from its extraction within 0.01 LSB. Done.
 
 Second review
 -------------

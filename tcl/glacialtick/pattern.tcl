@@ -163,10 +163,12 @@ proc glacialtick::row_islands {row style terminals} {
 }
 
 # BINARY CAPACITOR ARRAY
-# Active grid of odd rows and columns inside the dummy ring. Bit 0 takes the
-# centre, every other group takes point-symmetric pairs of positions, so each
-# group's centroid is the centre. Pairs go out from the centre, each to the
-# group with the largest share still to place, which interleaves the groups.
+# Active grid of odd rows and columns inside the dummy ring, five rows where
+# the count allows. Units are numbered along a serpentine that runs up even
+# columns and down odd ones, which maps index i to N - 1 - i under point
+# reflection. Bit 0 takes the centre index, and every other group takes the
+# two runs just outside the groups below it, so each group's centroid is the
+# centre and each half is a chain of neighbouring units.
 proc glacialtick::cap_grid {bits base} {
     foreach {name value minimum} [list bits $bits 1 base $base 0] {
         if {![string is integer -strict $value] || $value < $minimum} {
@@ -174,68 +176,75 @@ proc glacialtick::cap_grid {bits base} {
         }
     }
     set count [expr {$base + (1 << $bits) - 1}]
-    for {set rows 1} {$rows * $rows <= $count} {incr rows 2} {
-        foreach columns [list $rows [expr {$rows + 2}]] {
-            if {$rows * $columns == $count} {
-                return [list $rows $columns]
-            }
-        }
+    set grid [cap_grid_of $count]
+    if {$grid ne ""} {
+        return $grid
     }
     set nearest {}
-    for {set rows 1} {[llength $nearest] < 3 && $rows < 99} {incr rows 2} {
-        foreach columns [list $rows [expr {$rows + 2}]] {
-            set other [expr {$rows * $columns - (1 << $bits) + 1}]
-            if {$other >= 0 && abs($other - $base) <= 40} {
+    foreach step {-1 1} {
+        for {set other [expr {$base + $step}]} {$other >= 0 && abs($other - $base) <= 40} {incr other $step} {
+            if {[cap_grid_of [expr {$other + (1 << $bits) - 1}]] ne ""} {
                 lappend nearest $other
+                break
             }
         }
     }
-    error "caparray: $count units fill no odd grid of equal or two more columns, try a base of [join [lsort -integer -unique $nearest] {, }]"
+    error "caparray: $count units fill no grid of odd rows and columns, try a base of [join [lsort -integer $nearest] { or }]"
+}
+
+# Rows and columns for a count, empty when none fits. Five rows where they
+# fit, since every unit is then within two rows of the edge and its group's
+# wiring stays short, else the fewest odd rows of three or more, and one row
+# for a count of three or less.
+proc glacialtick::cap_grid_of {count} {
+    if {$count % 2 == 0} {
+        return {}
+    }
+    if {$count <= 3} {
+        return [list 1 $count]
+    }
+    if {$count % 5 == 0 && $count >= 25} {
+        return [list 5 [expr {$count / 5}]]
+    }
+    for {set rows 3} {$rows * $rows <= $count} {incr rows 2} {
+        if {$count % $rows == 0} {
+            return [list $rows [expr {$count / $rows}]]
+        }
+    }
+    return {}
+}
+
+# Row and column of serpentine index i
+proc glacialtick::cap_position {index rows} {
+    set column [expr {$index / $rows}]
+    set step [expr {$index % $rows}]
+    set row [expr {$column % 2 ? $rows - 1 - $step : $step}]
+    return [list $row $column]
 }
 
 proc glacialtick::cap_pattern {bits base} {
     lassign [cap_grid $bits $base] rows columns
-    set centre_row [expr {$rows / 2}]
-    set centre_column [expr {$columns / 2}]
+    set centre [expr {($rows * $columns - 1) / 2}]
     set grid [lrepeat $rows [lrepeat $columns {}]]
-    lset grid $centre_row $centre_column 0
+    lset grid {*}[cap_position $centre $rows] 0
 
-    # Point-symmetric pairs, nearest the centre first
-    set pairs {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set dy [expr {$row - $centre_row}]
-            set dx [expr {$column - $centre_column}]
-            if {$dy > 0 || ($dy == 0 && $dx > 0)} {
-                lappend pairs [list [expr {$dx * $dx + $dy * $dy}] [expr {atan2($dy, $dx)}] $row $column]
-            }
-        }
-    }
-    set pairs [lsort -real -index 1 $pairs]
-    set pairs [lsort -integer -index 0 $pairs]
-
-    set wanted [dict create]
+    # Runs out from the centre, half of each group on either side
+    set halves {}
     for {set bit 1} {$bit < $bits} {incr bit} {
-        dict set wanted $bit [expr {1 << ($bit - 1)}]
+        lappend halves $bit [expr {1 << ($bit - 1)}]
     }
     if {$base} {
-        dict set wanted base [expr {$base / 2}]
+        lappend halves base [expr {$base / 2}]
     }
-    set left $wanted
-    foreach pair $pairs {
-        lassign $pair distance angle row column
-        set best ""
-        set best_share -1.0
-        dict for {group total} $wanted {
-            set share [expr {double([dict get $left $group]) / $total}]
-            if {$share > $best_share} {
-                set best $group
-                set best_share $share
-            }
+    set low $centre
+    set high $centre
+    foreach {group half} $halves {
+        for {set step 1} {$step <= $half} {incr step} {
+            lset grid {*}[cap_position [expr {$low - $step}] $rows] $group
+            lset grid {*}[cap_position [expr {$high + $step}] $rows] $group
         }
-        dict incr left $best -1
-        lset grid $row $column $best
-        lset grid [expr {2 * $centre_row - $row}] [expr {2 * $centre_column - $column}] $best
+        set low [expr {$low - $half}]
+        set high [expr {$high + $half}]
     }
     return $grid
 }

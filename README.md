@@ -12,7 +12,7 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
 | `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows not met |
-| `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built, steps not met |
+| `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built |
 
 The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
 
@@ -20,7 +20,7 @@ The mirror places its m input units and n output units in one row that reads the
 
 A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list.
 
-A capacitor array puts its units on an odd grid, bit 0 at the centre and every other group in point-symmetric pairs, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names bases that do. The top plates share one sheet of fourth metal, TOP. Each group's bottom plates reach its port, BASE or B0 to B(b-1), through buses of first metal in the column gaps.
+A capacitor array puts its units on a grid of odd rows and columns, five rows where the count allows. Bit 0 takes the centre, and every other group takes two runs of neighbouring units, one on either side of the groups below it along a serpentine through the columns, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names the nearest bases that do. The top plates share one sheet of fourth metal, TOP. Each group is routed on its own from unit to unit through the gaps to its port, BASE or B0 to B(b-1), in a channel below the array, so that its wiring grows with its units. doc/caparray.md says why.
 
 A pfet pair or mirror sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
@@ -63,7 +63,8 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
 | `make cells` | builds the layouts and netlists alone |
 | `make review` | runs the operating points behind the design review table |
-| `benches/benchmark_extraction.sh` | times the extraction of the 7-bit array into doc/benchmarks.md |
+| `benches/benchmark_extraction.sh` | times the extraction of the 7-bit arrays into doc/benchmarks.md |
+| `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
 
