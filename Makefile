@@ -5,9 +5,11 @@ SOURCES := $(wildcard tcl/glacialtick/*.tcl) cells/sweep.tcl cells/build.tcl
 CELLS := $(shell sed -n 's/^ *"\(gt_[A-Za-z0-9_]*\)",*$$/\1/p' signoff/prims.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells geometry test signoff check clean review
+ADJUNCT := build/models/card_adjunct.spice
 
-all: geometry signoff
+.PHONY: all cells geometry test signoff cardview check clean review
+
+all: geometry signoff cardview
 
 # LAYOUTS AND NETLISTS
 cells: build/cells/built
@@ -48,7 +50,16 @@ signoff: cells
 	    test $$status -eq 0 || { echo "$$config: signoff exited $$status"; exit 1; }; \
 	done
 
-check: cells test geometry signoff
+# CARD VIEW
+# The adjunct is made from the kit's cards at build time and never committed
+$(ADJUNCT): analysis/resmodel.tcl
+	tclsh analysis/resmodel.tcl adjunct $@
+
+# Reruns signoff's string runs with the kit's resistors in the card view
+cardview: $(ADJUNCT)
+	tclsh tools/cardview.tcl signoff/prims.toml resstring
+
+check: cells test geometry signoff cardview
 
 clean:
 	rm -rf build

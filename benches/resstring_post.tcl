@@ -64,7 +64,7 @@ proc string_resistors {subcircuit cell} {
         foreach word [lrange $words 1 end] {
             if {[regexp {^([A-Za-z_]+)=(.+)$} $word -> key value]} {
                 dict set parameters [string tolower $key] $value
-            } elseif {$model eq "" && [string match sky130_fd_pr__* $word]} {
+            } elseif {$model eq "" && ([string match sky130_fd_pr__* $word] || [string match gt_card_* $word])} {
                 set model $word
             } elseif {$model eq ""} {
                 lappend nodes $word
@@ -73,18 +73,16 @@ proc string_resistors {subcircuit cell} {
         if {[llength $nodes] != 3} {
             error "resstring_post: $cell instance [lindex $words 0] has [llength $nodes] nodes, not three"
         }
-        if {[regexp {^sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$} $model -> whole fraction]} {
-            set kind xpo
+        # The card view's own check renames the kit's units to gt_card_ subcircuits
+        set kinds {xhigh_po xpo high_po hpo generic_pd pd}
+        if {[regexp {^(?:sky130_fd_pr__|gt_card_)res_(xhigh_po|high_po)_(\d)p(\d\d)$} $model -> device whole fraction]} {
             set w "$whole.$fraction"
-        } elseif {$model eq "sky130_fd_pr__res_xhigh_po"} {
-            set kind xpo
-            set w [dict get $parameters w]
-        } elseif {$model eq "sky130_fd_pr__res_generic_pd"} {
-            set kind pd
+        } elseif {[regexp {^(?:sky130_fd_pr__|gt_card_)res_(xhigh_po|high_po|generic_pd)$} $model -> device] && [dict exists $parameters w]} {
             set w [dict get $parameters w]
         } else {
             error "resstring_post: $cell instance [lindex $words 0] is '$model', not a string resistor"
         }
+        set kind [dict get $kinds $device]
         if {![dict exists $parameters l]} {
             error "resstring_post: $cell instance [lindex $words 0] has no l"
         }
@@ -253,7 +251,9 @@ proc main {} {
     }
 }
 
-if {[catch main message]} {
-    puts stderr $message
-    exit 1
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -27,6 +27,8 @@ set sweep {
     gt_string_x_w069l10_2x2  resstring {segments {{xpo 2 0.69 10} {xpo 2 0.69 10}}}
     gt_string_px_ratio197    resstring {segments {{pd 4 1 5} {xpo 1 0.69 0.635}}}
     gt_string_px_tcpair      resstring {segments {{pd 2 1 5} {xpo 1 0.69 0.625}}}
+    gt_string_h_w035l20_2x2  resstring {segments {{hpo 2 0.35 20} {hpo 2 0.35 20}}}
+    gt_string_hx_tcpair      resstring {segments {{hpo 1 0.35 30.58} {xpo 1 0.69 10}}}
     gt_cap_b3_base2_u4       caparray {bits 3 base 2 unit 4}
     gt_cap_b5_base4_u3       caparray {bits 5 base 4 unit 3}
     gt_cap_b7_base16_u4      caparray {bits 7 base 16 unit 4}

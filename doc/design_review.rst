@@ -107,12 +107,12 @@ Findings 13 and 14 come from ngspice itself, with the kit's models as signoff lo
      - res_generic_pd loses precision in ngspice
      - high
      - The kit's pd2nw diode at each end of the p+ resistor has a series resistance of 900e-12. Its internal node carries a conductance so large that its elimination leaves a noise conductance on the resistor's terminal. Two equal units of 1 by 80 um tap 4.4% off their midpoint, and two of 1 by 5 um 0.02% off. The solver choice moves the error, KLU to 2.9%, and a 0 V source in series with the diode removes it. In the string bench the p+ taps miss by 0.2 to 0.4% and the p+ TC by up to 3,900 ppm/K.
-     - Every simulation of R_P is affected, and the error grows with junction area, so the oscillator's long R_P string is worse. It may be what kept the schematic sketch with kit resistors from oscillating. A p+ body current is read inside the model, @r.x1.r0[i], where an exact value is needed.
+     - Every simulation of R_P is affected, and the error grows with junction area, so the oscillator's long R_P string is worse. It may be what kept the schematic sketch with kit resistors from oscillating. A p+ body current is read inside the model, @r.x1.r0[i], where an exact value is needed. R_P moves to res_high_po, which has no junction. The model adjunct's p+ unit puts each diode behind a 0 V source, and two of its units of 1 by 80 um tap their midpoint 1.6e-8 V off at 1 V (tests/adjunct.test), where the kit's are 21.9 mV off. The card-view own check uses it, and string_ratio stays pending with a 'tool:' reason.
    * - 14
      - ngspice drops the res_xhigh_po body TC and the rpdiff tref
      - high
      - The xhigh_po body is written with v(t1,t2) in its value, so ngspice makes it a behavioural resistor and drops the model's tc1 and tc2. A unit of 0.69 by 10 um reads 31,543 ohm at 25 C and 31,530 ohm at 85 C, where the cards give 27,187 ohm at 85 C. ngspice also takes tnom and not tref, so rpdiff is referred to 27 C instead of the card's 30 C.
-     - Signoff's simulations of the oscillator see a R_N with almost no TC, so a TC trim sized from the cards is wrong in every drift run, and one sized from ngspice is wrong in silicon. This needs a decision before the oscillator's analysis. The model reader gives both views from the same cards.
+     - Signoff's simulations of the oscillator see a R_N with almost no TC, so a TC trim sized from the cards is wrong in every drift run, and one sized from ngspice is wrong in silicon. We design to the cards, and the model reader gives both views from the same cards. The model adjunct's xhigh_po carries its body's tc1, tc2 and tnom in its value and equals the card view within 0.001% at -40 and 85 C (tests/adjunct.test). The card-view own check, ``make cardview``, meets string_ratio and string_tc at every string point and corner, worst -0.050% and 2.6 ppm/K. signoff's runs cannot meet them, and both rows stay pending with 'tool:' reasons.
    * - 15
      - The MIM array's bottom-plate routing breaks its steps
      - high

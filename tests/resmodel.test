@@ -78,6 +78,19 @@ test resmodel-hand-xpo "an xhigh_po unit at 25 C against the hand value" -body {
     format %.1f [resmodel::resistance $model xpo 0.69 10 tt nom 25]
 } -result 31543.1
 
+# 325 ohm/sq, (100.247 / 0.349) squares, tnom 30, and one head of 345.8312 / 0.5048 at 27 C
+test resmodel-hand-hpo "a high_po unit at tt and 27 C against the hand value" -body {
+    format %.1f [resmodel::resistance $model hpo 0.35 100 tt nom 27]
+} -result 100457.5
+
+test resmodel-hpo-head-tc "a high_po head model that gains a TC stops the reader" -setup {
+    set pdk [edited_pdk resmodel_pdk models_resistors.spice {/^\.model rhead_model r/{n;s/$/ tc1 = 1e-3/}}]
+} -body {
+    resmodel::load $pdk
+} -cleanup {
+    removeDirectory resmodel_pdk
+} -returnCodes error -match glob -result {resmodel: cannot read a high_po head model without TC in */models_resistors.spice}
+
 test resmodel-tc-sign "p+ rises and xhigh_po falls with temperature on the cards" -body {
     list [expr {[resmodel::tc_ppm $model pd 1 5 tt nom] > 1000}] [expr {[resmodel::tc_ppm $model xpo 0.69 10 tt nom] < -2000}]
 } -result {1 1}
@@ -93,9 +106,35 @@ set cases {
     pd_ff  {pd 1 20 ff nom {x1 t 0 t sky130_fd_pr__res_generic_pd w=1 l=20} {@r.x1.r0[i]}}
 }
 
-proc ngspice_resistance {corner instance current} {
+# The kit's library at a MOS corner and a resistor corner, as signoff writes it
+proc corner_header {mos res} {
+    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set rescap [dict get {nom res_typical__cap_typical low res_low__cap_low high res_high__cap_high} $res]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file [list parameters_fet_$mos parameters_res_$res parameters_cap_nom models_global models_fet \
+            models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $combined/continuous/$file.spice"
+    }
+    foreach file [list corners/$mos.spice corners/$mos/specialized_cells.spice rescap/$rescap.spice rescap/${rescap}__lin.spice] {
+        lappend lines ".include $combined/$file"
+    }
+    return [join $lines \n]
+}
+
+proc ngspice_resistance {corner instance current {res ""}} {
+    if {$res eq ""} {
+        set library ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"
+    } else {
+        set library [corner_header $corner $res]
+    }
     set deck [makeFile "* resmodel case
-.lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner
+$library
 .temp 27
 v1 t 0 0.1
 $instance
@@ -125,6 +164,24 @@ dict for {name case} $cases {
             expr {abs($value / $simulated - 1) < 1e-3 ? "within" : [format "%.3f %%" [expr {100 * ($value / $simulated - 1)}]]}
         } -result within
     }
+}
+
+# high_po, which ngspice follows, at the corners that set the R times C range
+set cases {
+    hpo035_tt    {0.35 100 tt nom}
+    hpo069_tt    {0.69 20 tt nom}
+    hpo035_ss_ll {0.35 100 ss low}
+    hpo069_ss_ll {0.69 20 ss low}
+    hpo035_ff_hh {0.35 100 ff high}
+    hpo069_ff_hh {0.69 20 ff high}
+}
+dict for {name case} $cases {
+    lassign $case w l mos res
+    set simulated [ngspice_resistance $mos "x1 t 0 0 sky130_fd_pr__res_high_po w=$w l=$l" {-i(v1)} $res]
+    test resmodel-ngspice-$name "$name on the cards within 0.1% of ngspice" -body {
+        set value [resmodel::resistance $model hpo $w $l $mos $res 27]
+        expr {abs($value / $simulated - 1) < 1e-3 ? "within" : [format "%.3f %%" [expr {100 * ($value / $simulated - 1)}]]}
+    } -result within
 }
 
 cleanupTests

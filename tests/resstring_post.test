@@ -77,6 +77,27 @@ test post-bad-corner "an unknown resistor corner fails" -body {
     run_post run_exact.txt {SIGNOFF_RES nokit}
 } -result {1 {resmodel: no res corner 'nokit'}}
 
+# MODELS
+source [file join $root benches resstring_post.tcl]
+
+test post-kinds "kit, card-view and high_po units read as their kinds and widths" -body {
+    string_resistors {instances {
+        {X1 A n1 VSS sky130_fd_pr__res_high_po_0p35 l=30.58}
+        {X2 n1 n2 VSS gt_card_res_xhigh_po_0p69 l=10}
+        {X3 n2 n3 NW gt_card_res_generic_pd w=1 l=5}
+        {X4 n3 B VSS sky130_fd_pr__res_xhigh_po w=0.69 l=10}
+        {X5 NW NW NW sky130_fd_pr__res_generic_pd w=1 l=5}
+    }} case
+} -result {{A n1 hpo 0.35 30.58} {n1 n2 xpo 0.69 10} {n2 n3 pd 1 5} {n3 B xpo 0.69 10}}
+
+test post-foreign "a device that is no string unit fails" -body {
+    string_resistors {instances {{X1 D G S sky130_fd_pr__nfet_01v8 w=1 l=1}}} case
+} -returnCodes error -result {resstring_post: case instance X1 is 'sky130_fd_pr__nfet_01v8', not a string resistor}
+
+test post-no-width "a generic unit without w fails" -body {
+    string_resistors {instances {{X1 A B VSS sky130_fd_pr__res_high_po l=1}}} case
+} -returnCodes error -result {resstring_post: case instance X1 is 'sky130_fd_pr__res_high_po', not a string resistor}
+
 # DECK
 test bench-resstring-current "the committed string deck is what its generator writes" -setup {
     set output [makeFile {} resstring_generated.sp]

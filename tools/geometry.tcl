@@ -502,6 +502,8 @@ proc geometry::resistors {devices} {
             set kind pd
         } elseif {[string match *res_xhigh_po* $model]} {
             set kind xpo
+        } elseif {[string match *res_high_po* $model]} {
+            set kind hpo
         } else {
             error "resistor $model at [um [dict get $device x]] [um [dict get $device y]] um is no string unit"
         }

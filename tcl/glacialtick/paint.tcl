@@ -7,7 +7,7 @@ namespace eval glacialtick {
         nwell
         ndiff pdiff psd nsd
         pdiffres
-        poly xpolyres
+        poly xpolyres ppolyres
         nmos pmos pmoslvt
         li
         ndc pdc psc nsc pc xpc

@@ -1,18 +1,26 @@
 # RESISTOR STRING
 # Units stand upright left to right in string order, joined head to head in a
 # serpentine. p+ diffusion units (pd) share one n-well ring, the well port NW.
-# xhigh_po units (xpo) sit on the substrate. Each kind's group has a dummy at
-# both ends, and a p-tap ring, the port VSS, closes around the whole string.
+# xhigh_po (xpo) and high_po (hpo) units sit on the substrate. Each kind's
+# group has a dummy at both ends, and a p-tap ring, the port VSS, closes
+# around the whole string.
 
 namespace eval glacialtick {
     # Unit geometry in nm from the kit's resistor generator and rules
     variable resistor_units {
         xpo {head 2160 body_delta -160 gap 600 mcon_side 80 mcon_outer 90 mcon_inner 85
              metal_side 30 metal_end 60 body_layer xpolyres head_layer xpc bulk VSS}
+        hpo {head 2160 body_delta -160 gap 600 mcon_side 80 mcon_outer 90 mcon_inner 85
+             metal_side 30 metal_end 60 body_layer ppolyres head_layer xpc bulk VSS}
         pd  {head 515 body_delta 0 gap 600 contact_outer 60 contact_side 60 li_side 80
              body_layer pdiffres head_layer pdiff bulk NW}
     }
-    variable xpo_widths {690 0p69 1410 1p41 2850 2p85 5730 5p73}
+    # Poly units come in the widths that the kit names
+    variable poly_widths {
+        xpo {690 0p69 1410 1p41 2850 2p85 5730 5p73}
+        hpo {350 0p35 690 0p69 1410 1p41 2850 2p85 5730 5p73}
+    }
+    variable poly_models {xpo sky130_fd_pr__res_xhigh_po hpo sky130_fd_pr__res_high_po}
     variable group_gap 2400
 }
 
@@ -32,21 +40,23 @@ proc glacialtick::resstring_parameters {parameters} {
             error "resstring: segment '$segment' is not {kind count w l}"
         }
         lassign $segment kind count w l
-        if {$kind ni {pd xpo}} {
-            error "resstring: segment kind must be pd or xpo, got '$kind'"
+        if {$kind ni {pd xpo hpo}} {
+            error "resstring: segment kind must be pd, xpo or hpo, got '$kind'"
         }
         if {![string is integer -strict $count] || $count < 1} {
             error "resstring: segment '$segment' needs a positive unit count"
         }
         set w_nm [nm $w "resstring w"]
         set l_nm [nm $l "resstring l"]
-        if {$kind eq "xpo"} {
-            variable xpo_widths
-            if {![dict exists $xpo_widths $w_nm]} {
-                error "resstring: xhigh_po units come in 0.69, 1.41, 2.85 and 5.73 um, got $w um"
+        if {$kind in {xpo hpo}} {
+            variable poly_widths
+            set widths [dict get $poly_widths $kind]
+            if {![dict exists $widths $w_nm]} {
+                set names [lmap {nm suffix} $widths {expr {$nm / 1000.0}}]
+                error "resstring: $kind units come in [join [lrange $names 0 end-1] {, }] and [lindex $names end] um, got $w um"
             }
             if {$l_nm < 500} {
-                error "resstring: an xhigh_po unit needs l of 0.5 um or more, got $l um"
+                error "resstring: an $kind unit needs l of 0.5 um or more, got $l um"
             }
         } elseif {$w_nm < 420 || $l_nm < 2100} {
             error "resstring: a p+ diffusion unit needs w of 0.42 um and l of 2.1 um or more, got $w by $l um"
@@ -85,7 +95,7 @@ proc glacialtick::resistor_unit {kind w l x} {
     set heads {}
     foreach {y1 y2} [list 0 $head [expr {$head + $body}] $top] end {bottom top} {
         lappend shapes [list [dict get $unit head_layer] $x $y1 $x2 $y2]
-        if {$kind eq "xpo"} {
+        if {$kind in {xpo hpo}} {
             set side [dict get $unit mcon_side]
             if {$end eq "bottom"} {
                 set my1 [expr {$y1 + [dict get $unit mcon_outer]}]
@@ -215,8 +225,11 @@ proc glacialtick::resstring_layout {parameters} {
                 lassign [box_centre $exit_box] ax ay
                 lassign [box_centre $entry] bx by
                 set wide [expr {$half + [rule met2_via1_enclosure_one]}]
-                lappend shapes [list v1 [expr {$ax - $half}] [expr {$ay - $half}] [expr {$ax + $half}] [expr {$ay + $half}]]
-                lappend shapes [list v1 [expr {$bx - $half}] [expr {$by - $half}] [expr {$bx + $half}] [expr {$by + $half}]]
+                foreach {x y} [list $ax $ay $bx $by] {
+                    # First metal past the via upright, since a 0.35 um head is narrower than the via
+                    lappend shapes [list m1 [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]]
+                    lappend shapes [list v1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+                }
                 lappend shapes [list m2 [expr {min($ax, $bx) - $wide}] [expr {$ay - $half}] [expr {max($ax, $bx) + $wide}] [expr {$ay + $half}]]
                 lappend shapes [list m2 [expr {$bx - $half}] [expr {min($ay, $by) - $wide}] [expr {$bx + $half}] [expr {max($ay, $by) + $wide}]]
             }
@@ -267,14 +280,16 @@ proc glacialtick::resstring_layout {parameters} {
 
 proc glacialtick::resistor_instance {name unit nodes} {
     variable resistor_units
-    variable xpo_widths
-    set bulk [dict get $resistor_units [dict get $unit kind] bulk]
-    if {[dict get $unit kind] eq "pd"} {
+    variable poly_widths
+    variable poly_models
+    set kind [dict get $unit kind]
+    set bulk [dict get $resistor_units $kind bulk]
+    if {$kind eq "pd"} {
         return [list $name [list {*}$nodes $bulk] sky130_fd_pr__res_generic_pd \
             [list w [dict get $unit w_um] l [dict get $unit l_um]]]
     }
-    set suffix [dict get $xpo_widths [dict get $unit w]]
-    return [list $name [list {*}$nodes $bulk] sky130_fd_pr__res_xhigh_po_$suffix [list l [dict get $unit l_um]]]
+    set suffix [dict get $poly_widths $kind [dict get $unit w]]
+    return [list $name [list {*}$nodes $bulk] [dict get $poly_models $kind]_$suffix [list l [dict get $unit l_um]]]
 }
 
 proc glacialtick::resstring {name parameters directory} {

@@ -1,0 +1,5 @@
+include = "signoff/unit.limits.toml"
+
+[[bench]]
+name = "probe"
+deck = "probe.sp"

@@ -11,14 +11,14 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `guardring` | closed p-tap ring, or n-tap ring in an n-well, contacted to local interconnect and first metal all round | built |
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
-| `resstring` | series string of res_generic_pd units in an n-well and res_xhigh_po units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows not met |
+| `resstring` | series string of res_generic_pd units (pd) in an n-well, and res_xhigh_po (xpo) and res_high_po (hpo) units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows met in the card view only |
 | `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built |
 
 The pair accepts only arrangements with an exact common centroid. These are an even number of units per device in one row (ABBA, ABBAABBA), an even number in two rows (the second row the mirror of the first), or 4 units per device on a 3 by 3 grid with a centre dummy. Any other count stops the proc with an error that names the reason.
 
 The mirror places its m input units and n output units in one row that reads the same both ways, so that each device's centroid lies at the centre of the row. That needs at most one of m and n odd. For m and n both odd the proc says so, and puts an input and an output unit side by side at the centre.
 
-A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list.
+A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list. Poly units come in the widths that the kit names, 0.69 to 5.73 um for xhigh_po and 0.35 to 5.73 um for high_po.
 
 A capacitor array puts its units on a grid of odd rows and columns, five rows where the count allows. Bit 0 takes the centre, and every other group takes two runs of neighbouring units, one on either side of the groups below it along a serpentine through the columns, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names the nearest bases that do. The top plates share one sheet of fourth metal, TOP. Each group is routed on its own from unit to unit through the gaps to its port, BASE or B0 to B(b-1), in a channel below the array, so that its wiring grows with its units. doc/caparray.md says why.
 
@@ -35,6 +35,14 @@ The sweep points that are built are listed in `cells/sweep.tcl`. Each is one cel
 | resstring | `benches/resstring.sp`, typed out by `benches/resstring.tcl`, with the post script `benches/resstring_post.tcl` | `tap_err_pct` for every inner tap against the cards' ratio at the run's corner and temperature, and `tc_err_ppm` for every string, its TC from the currents at 26, 27 and 28 C against the cards' |
 
 The string post script reads the run's extracted netlist, takes each resistor's value from `analysis/resmodel.tcl`, and solves the network for the taps. The reader takes every coefficient from the kit's model cards and stops when one cannot be read. It gives the cards' value and, for diagnosis, what ngspice makes of the same cards, which differs as findings 13 and 14 of the design review table say.
+
+## Card view
+
+signoff simulates the kit's models in ngspice 45 as they are. ngspice drops the body TC of res_xhigh_po and loses precision on every res_generic_pd terminal (findings 13 and 14), so the string rows cannot be met in signoff's runs, and they stand in `signoff/pending` with reasons that start with 'tool:'. We design to the cards, and a check of our own stands in for those rows.
+
+- `make` writes the model adjunct, `build/models/card_adjunct.spice`, from the kit's card text with `tclsh analysis/resmodel.tcl adjunct`. It holds `gt_card_res_xhigh_po`, whose body carries its model's tc1, tc2 and tnom in its value, with the kit's width wrappers, and `gt_card_res_generic_pd`, whose diodes sit behind 0 V sources and whose body is referred to the card's tref. The names are our own, because ngspice stops with "Mismatch: 17 formal but 3 actual params" when a kit subcircuit that holds .param lines is defined twice. The adjunct is never committed.
+- `tclsh tools/cardview.tcl CONFIG BENCH` copies each corner's run folder that signoff left in `build/signoff/NAME/spec/BENCH`, renames every res_xhigh_po and res_generic_pd instance to the adjunct's subcircuit, includes the adjunct under the deck's title, and reruns ngspice with signoff's start-up file and the bench's post script. It judges each figure against the bench's rows and fails on a miss, on a missing run folder or figure, and on a run that fails. `make cardview` runs it on the string bench, and `make check` runs it after signoff.
+- res_high_po needs no adjunct, because ngspice follows its model.
 
 The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The MOS cells are extracted with wire resistance, so the straps' resistance enters the mirror ratio. The strings and arrays, which hold no MOS device, are extracted with capacitance only.
 
@@ -57,10 +65,11 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source into `build/`, runs the geometry check and runs `signoff run` whole on every configuration |
+| `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, and then the card-view check |
 | `make check` | runs the tests, then the same build, geometry check and sign-off. This is what `.ci/run` calls |
 | `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
+| `make cardview` | writes the model adjunct and reruns signoff's string runs in the card view |
 | `make cells` | builds the layouts and netlists alone |
 | `make review` | runs the operating points behind the design review table |
 | `benches/benchmark_extraction.sh` | times the extraction of the 7-bit arrays into doc/benchmarks.md |
@@ -74,8 +83,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
-| `tools` | geometry check and its Magic extraction script |
-| `analysis` | the resistor model reader |
+| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader |
+| `analysis` | the resistor model reader, which also writes the model adjunct |
 | `signoff` | configurations, copies of the locked limits, pending list |
 | `tests` | tcltest suites and their runner, cases we write in `tests/cases`, fault patches in `tests/faults` |
 | `doc` | design notes and the design review table |
