@@ -29,11 +29,13 @@ build/cells/built: $(SOURCES) signoff/prims.toml
 geometry: cells
 	rm -rf build/geometry
 	$(MAGIC) tools/geometry_extract.tcl < /dev/null > build/geometry.log 2>&1 || { tail -20 build/geometry.log; exit 1; }
-	tclsh tools/geometry.tcl build/geometry
+	@mkdir -p build/verdicts
+	set -o pipefail; tclsh tools/geometry.tcl build/geometry | tee build/verdicts/geometry.txt
 
 # TESTS AND SIGN-OFF
 test:
-	tclsh tests/all.tcl
+	@mkdir -p build/verdicts
+	set -o pipefail; tclsh tests/all.tcl | tee build/verdicts/test.txt
 
 # Each configuration whole; OPEN passes here, FAIL and ERROR stop
 signoff: cells
@@ -57,7 +59,8 @@ $(ADJUNCT): analysis/resmodel.tcl
 
 # Reruns signoff's string runs with the kit's resistors in the card view
 cardview: $(ADJUNCT)
-	tclsh tools/cardview.tcl signoff/prims.toml resstring
+	@mkdir -p build/verdicts
+	set -o pipefail; tclsh tools/cardview.tcl signoff/prims.toml resstring | tee build/verdicts/cardview.txt
 
 check: cells test geometry signoff cardview
 

@@ -8,6 +8,7 @@ namespace eval resmodel {
 }
 
 # READING
+# A card's text without its comment lines, which ngspice skips too
 proc resmodel::read_text {path} {
     if {![file exists $path]} {
         error "resmodel: model file $path is missing"
@@ -15,13 +16,14 @@ proc resmodel::read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    return $text
+    return [regsub -all -line {^[ \t]*\*.*\n} $text ""]
 }
 
-# One number captured by a pattern whose (N) marks stand for numbers
+# Numbers captured by a pattern whose (N) marks stand for numbers and whose
+# (E) marks the end of a line, so that a number split by a space is no match
 proc resmodel::match {text pattern what path} {
     variable number
-    set expression [string map [list (N) "($number)"] $pattern]
+    set expression [string map [list (N) "($number)" (E) {[ \t]*(?=\n|$)}] $pattern]
     set found [regexp -inline -- $expression $text]
     if {$found eq {}} {
         error "resmodel: cannot read $what in $path"
@@ -35,18 +37,29 @@ proc resmodel::corner_param {text name path} {
     return [expr {$base + $step}]
 }
 
+proc resmodel::kit_folder {pdk_root} {
+    if {$pdk_root eq ""} {
+        error "resmodel: PDK_ROOT is empty, set it to the folder that holds sky130A"
+    }
+    set folder [file join $pdk_root sky130A libs.tech combined]
+    if {![file isdirectory $folder]} {
+        error "resmodel: PDK_ROOT $pdk_root holds no sky130A/libs.tech/combined"
+    }
+    return $folder
+}
+
 proc resmodel::load {pdk_root} {
-    set base [file join $pdk_root sky130A libs.tech combined continuous]
+    set base [file join [kit_folder $pdk_root] continuous]
     set path [file join $base models_resistors.spice]
     set text [read_text $path]
     set model [dict create]
 
     # p+ diffusion
-    dict set model pd tc1 [lindex [match $text {\.param\s+tc1rsp\s*=\s*(N)\s} tc1rsp $path] 0]
-    dict set model pd tc2 [lindex [match $text {\.param\s+tc2rsp\s*=\s*(N)\s} tc2rsp $path] 0]
-    lassign [match $text {pfom_dw\s*=\s*(N)u\s} pfom_dw $path] pfom_dw
+    dict set model pd tc1 [lindex [match $text {\.param\s+tc1rsp\s*=\s*(N)(E)} tc1rsp $path] 0]
+    dict set model pd tc2 [lindex [match $text {\.param\s+tc2rsp\s*=\s*(N)(E)} tc2rsp $path] 0]
+    lassign [match $text {pfom_dw\s*=\s*(N)u(E)} pfom_dw $path] pfom_dw
     dict set model pd pfom_dw [expr {$pfom_dw * 1e-6}]
-    lassign [match $text {\.model rpdiff r tc1 = \{tc1rsp\} tc2 = \{tc2rsp\} rsh = \{sw_rdp\} dw = \{"-sw_activecd-pfom_dw/2"\} tref = (N)\s} "the rpdiff model" $path] tref
+    lassign [match $text {\.model rpdiff r tc1 = \{tc1rsp\} tc2 = \{tc2rsp\} rsh = \{sw_rdp\} dw = \{"-sw_activecd-pfom_dw/2"\} tref = (N)(E)} "the rpdiff model" $path] tref
     dict set model pd tref $tref
     match $text {r0 t1 t2 rpdiff w = \{w\} l = \{l\}()} "the res_generic_pd body" $path
 
@@ -61,9 +74,9 @@ proc resmodel::load {pdk_root} {
         error "resmodel: xhigh_po head and body narrow-width terms differ in $path"
     }
     match $text {rhead = \{rhead0\*sw_poly_head_res\*()} "xhigh_po rhead" $path
-    lassign [match $text {\.model resbody r tc1 = \{(N)-(N)\*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2 = (N) tnom = (N)\s} "the resbody model" $path] \
+    lassign [match $text {\.model resbody r tc1 = \{(N)-(N)\*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2 = (N) tnom = (N)(E)} "the resbody model" $path] \
         body_tc1 body_tc1_rs body_tc2 body_tnom
-    lassign [match $text {\.model reshead r tc1 = (N) tc2 = (N) tnom = (N)\s} "the reshead model" $path] \
+    lassign [match $text {\.model reshead r tc1 = (N) tc2 = (N) tnom = (N)(E)} "the reshead model" $path] \
         head_tc1 head_tc2 head_tnom
     dict set model xpo [dict create length_delta $length_delta width_delta $width_delta \
         head_numerator $head_numerator crowding $crowding crowding_width $crowding_width \
@@ -73,17 +86,17 @@ proc resmodel::load {pdk_root} {
 
     # high_po, one head whose sheet has no TC, and a body with the poly width terms
     lassign [match $text {rbody_dw = \{(N)\+sw_polycd\*(N)\}} "high_po rbody_dw" $path] dw polycd_scale
-    lassign [match $text {rhead_ps = (N)\s} "high_po rhead_ps" $path] head_rsh
+    lassign [match $text {rhead_ps = (N)(E)} "high_po rhead_ps" $path] head_rsh
     lassign [match $text {weff = \{w\+rbody_dw-(N)\*max\((N)-w,0\)\+2\*sw_polycd\}} "high_po weff" $path] \
         crowding crowding_width
     lassign [match $text {leff = \{l\+(N)\}} "high_po leff" $path] length_delta
-    lassign [match $text {rhead r0 rb rhead_model w = \{weff\+(N)\} l = 1\s} "high_po rhead" $path] head_width
+    lassign [match $text {rhead r0 rb rhead_model w = \{weff\+(N)\} l = 1(E)} "high_po rhead" $path] head_width
     match $text {rbody rb r1 rbody_model w = \{weff\} l = \{leff\}()} "high_po rbody" $path
     match $text {\.model rhead_model r\s*\n\+ rsh = \{rhead_ps\*sw_poly_head_res\*\([^\n]*\)\}\s*\n\s*\n()} \
         "a high_po head model without TC" $path
-    lassign [match $text {\.param\s+tc1sky130_fd_pr__res_generic_pobody\s*=\s*(N)\s} "high_po body tc1" $path] body_tc1
-    lassign [match $text {\.param\s+tc2sky130_fd_pr__res_generic_pobody\s*=\s*(N)\s} "high_po body tc2" $path] body_tc2
-    lassign [match $text {\+ rsh = \{sw_sky130_fd_pr__res_high_po_rs\*\([^\n]*\)\}\s*\n\+ tc1 = \{tc1sky130_fd_pr__res_generic_pobody\} tc2 = \{tc2sky130_fd_pr__res_generic_pobody\} tnom = (N)\s} \
+    lassign [match $text {\.param\s+tc1sky130_fd_pr__res_generic_pobody\s*=\s*(N)(E)} "high_po body tc1" $path] body_tc1
+    lassign [match $text {\.param\s+tc2sky130_fd_pr__res_generic_pobody\s*=\s*(N)(E)} "high_po body tc2" $path] body_tc2
+    lassign [match $text {\+ rsh = \{sw_sky130_fd_pr__res_high_po_rs\*\([^\n]*\)\}\s*\n\+ tc1 = \{tc1sky130_fd_pr__res_generic_pobody\} tc2 = \{tc2sky130_fd_pr__res_generic_pobody\} tnom = (N)(E)} \
         "the high_po body model" $path] body_tnom
     dict set model hpo [dict create dw $dw polycd_scale $polycd_scale head_rsh $head_rsh \
         crowding $crowding crowding_width $crowding_width length_delta $length_delta head_width $head_width \
@@ -212,7 +225,7 @@ proc resmodel::replace_once {block old new what path} {
 
 proc resmodel::adjunct {pdk_root} {
     variable number
-    set combined [file join $pdk_root sky130A libs.tech combined]
+    set combined [kit_folder $pdk_root]
     set path [file join $combined continuous models_resistors.spice]
     set text [read_text $path]
     set lines [list "* Card-view model adjunct, generated by analysis/resmodel.tcl from" \
@@ -224,7 +237,7 @@ proc resmodel::adjunct {pdk_root} {
         error "resmodel: cannot read the xhigh_po body in $path"
     }
     set value [string map {"\n+" " "} $value]
-    lassign [match $block "\\.model resbody r tc1 = \\{(\[^\}\]+)\\} tc2 = (N) tnom = (N)\\s" "the resbody model" $path] \
+    lassign [match $block "\\.model resbody r tc1 = \\{(\[^\}\]+)\\} tc2 = (N) tnom = (N)(E)" "the resbody model" $path] \
         tc1 tc2 tnom
     set delta "(temper-$tnom)"
     set body "rbody t1 t2 r = {(1+($tc1)*$delta+($tc2)*$delta*$delta)*($value)}"

@@ -86,6 +86,11 @@ proc string_resistors {subcircuit cell} {
         if {![dict exists $parameters l]} {
             error "resstring_post: $cell instance [lindex $words 0] has no l"
         }
+        foreach {key value} [list w $w l [dict get $parameters l]] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "resstring_post: $cell instance [lindex $words 0] has $key '$value', not a length in um"
+            }
+        }
         lassign $nodes first second
         if {$first ne $second} {
             lappend resistors [list $first $second $kind $w [dict get $parameters l]]
@@ -190,65 +195,147 @@ proc main {} {
     set res [string map {typ nom typical nom} [require_env SIGNOFF_RES]]
     set temp [require_env SIGNOFF_TEMP]
     set model [resmodel::load [require_env PDK_ROOT]]
+    foreach {group value name} [list mos $mos SIGNOFF_PROCESS res $res SIGNOFF_RES] {
+        if {![dict exists $model $group $value]} {
+            error "resstring_post: $name '$value' is no corner of the cards"
+        }
+    }
 
+    # RUN LOG
+    # Every line about the strings must read, before anything is printed
+    set log [file join $directory run.log]
     set taps [dict create]
     set currents [dict create]
     set voltage ""
-    foreach line [read_lines [file join $directory run.log]] {
+    set number 0
+    foreach line [read_lines $log] {
+        incr number
+        if {![string match "string *" $line]} {
+            continue
+        }
         if {[regexp {^string (\S+) tap (T\d+) (\S+) V$} $line -> cell tap value]} {
-            dict set taps $cell $tap $value
+            dict set taps $cell $tap [log_number $value $log $number $line]
         } elseif {[regexp {^string (\S+) current at (\S+) C (\S+) A$} $line -> cell at value]} {
-            dict set currents $cell $at $value
+            dict set currents $cell $at [log_number $value $log $number $line]
         } elseif {[regexp {^string voltage (\S+) V$} $line -> value]} {
-            set voltage $value
+            set voltage [log_number $value $log $number $line]
+        } else {
+            error "resstring_post: $log line $number cannot be read: '$line'"
         }
     }
-    if {$voltage eq "" || ![dict size $currents]} {
-        error "resstring_post: run.log holds no string results"
+    if {$voltage eq ""} {
+        error "resstring_post: $log gives no string voltage"
     }
-    set subcircuits [read_subcircuits [file join $directory cells.spice]]
+    if {$voltage <= 0} {
+        error "resstring_post: $log gives a string voltage of $voltage V"
+    }
 
-    dict for {cell by_temperature} $currents {
+    # STRINGS
+    # Every string of the netlist, its ports T0 to Tn, must have its taps and currents
+    set netlist [file join $directory cells.spice]
+    set subcircuits [read_subcircuits $netlist]
+    set strings {}
+    dict for {cell subcircuit} $subcircuits {
+        set string_taps [lsearch -all -inline -regexp [dict get $subcircuit ports] {^T\d+$}]
+        if {"T0" in $string_taps} {
+            lappend strings $cell $string_taps
+        }
+    }
+    if {![llength $strings]} {
+        error "resstring_post: $netlist holds no string"
+    }
+    foreach cell [dict keys [dict merge $taps $currents]] {
+        if {![dict exists $strings $cell]} {
+            error "resstring_post: $log reports $cell, which $netlist does not hold"
+        }
+    }
+
+    set lines {}
+    foreach {cell string_taps} $strings {
         foreach at {26 27 28} {
-            if {![dict exists $by_temperature $at] || ![string is double -strict [dict get $by_temperature $at]]} {
-                error "resstring_post: $cell has no current at $at C"
+            if {![dict exists $currents $cell $at]} {
+                error "resstring_post: $log has no current of $cell at $at C"
+            }
+            if {[dict get $currents $cell $at] <= 0} {
+                error "resstring_post: $log gives $cell a current of [dict get $currents $cell $at] A at $at C"
             }
         }
-        if {![dict exists $subcircuits $cell]} {
-            error "resstring_post: cells.spice has no subcircuit $cell"
+        foreach tap [lrange $string_taps 1 end-1] {
+            if {![dict exists $taps $cell $tap]} {
+                error "resstring_post: $log has no tap $tap of $cell"
+            }
         }
-        set ports [dict get $subcircuits $cell ports]
-        set string_taps [lsearch -all -inline -regexp $ports {^T\d+$}]
         set top [lindex $string_taps 0]
         set bottom [lindex $string_taps end]
         set resistors [string_resistors [dict get $subcircuits $cell] $cell]
+        set nodes [concat {*}[lmap resistor $resistors {lrange $resistor 0 1}]]
+        foreach tap $string_taps {
+            if {$tap ni $nodes} {
+                error "resstring_post: $netlist has no resistor of $cell on $tap"
+            }
+        }
+        set reached [reachable $resistors $top]
+        foreach tap $string_taps {
+            if {$tap ni $reached} {
+                error "resstring_post: the resistors of $cell in $netlist do not join $top to $tap"
+            }
+        }
 
         # Taps at the corner's temperature
-        lassign [string_solution $model $resistors $top $bottom $voltage $mos $res $temp card] card_voltages
-        lassign [string_solution $model $resistors $top $bottom $voltage $mos $res $temp ngspice] ngspice_voltages
+        if {[catch {
+            lassign [string_solution $model $resistors $top $bottom $voltage $mos $res $temp card] card_voltages
+            lassign [string_solution $model $resistors $top $bottom $voltage $mos $res $temp ngspice] ngspice_voltages
+        } message]} {
+            error "resstring_post: $cell in $netlist: $message"
+        }
         foreach tap [lrange $string_taps 1 end-1] {
-            if {![dict exists $taps $cell $tap]} {
-                error "resstring_post: run.log has no tap $tap of $cell"
-            }
             set simulated [dict get $taps $cell $tap]
             set expected [dict get $card_voltages $tap]
             set error_pct [expr {100.0 * ($simulated - $expected) / $expected}]
             set ngspice_pct [expr {100.0 * ($simulated - [dict get $ngspice_voltages $tap]) / [dict get $ngspice_voltages $tap]}]
-            puts "string $cell tap $tap simulated $simulated V, cards [format %.6f $expected] V, [format %.4f $ngspice_pct] % from the ngspice view"
-            puts "tap_err_pct = [format %.5f $error_pct]"
+            lappend lines "string $cell tap $tap simulated $simulated V, cards [format %.6f $expected] V, [format %.4f $ngspice_pct] % from the ngspice view"
+            lappend lines "tap_err_pct = [format %.5f $error_pct]"
         }
 
         # TC at 27 C
-        set simulated_tc [tc_from_currents $voltage {*}[lmap at {26 27 28} {dict get $by_temperature $at}]]
+        set simulated_tc [tc_from_currents $voltage {*}[lmap at {26 27 28} {dict get $currents $cell $at}]]
         foreach view {card ngspice} {
             set model_currents [lmap at {26.0 27.0 28.0} {
                 lindex [string_solution $model $resistors $top $bottom $voltage $mos $res $at $view] 1
             }]
             set tc($view) [tc_from_currents $voltage {*}$model_currents]
         }
-        puts "string $cell TC simulated [format %.2f $simulated_tc] ppm/K, cards [format %.2f $tc(card)] ppm/K, ngspice view [format %.2f $tc(ngspice)] ppm/K"
-        puts "tc_err_ppm = [format %.3f [expr {$simulated_tc - $tc(card)}]]"
+        lappend lines "string $cell TC simulated [format %.2f $simulated_tc] ppm/K, cards [format %.2f $tc(card)] ppm/K, ngspice view [format %.2f $tc(ngspice)] ppm/K"
+        lappend lines "tc_err_ppm = [format %.3f [expr {$simulated_tc - $tc(card)}]]"
     }
+    puts [join $lines \n]
+}
+
+# Nodes that the resistors join to a start node
+proc reachable {resistors start} {
+    set reached [list $start]
+    set added 1
+    while {$added} {
+        set added 0
+        foreach resistor $resistors {
+            lassign $resistor a b
+            foreach {from to} [list $a $b $b $a] {
+                if {$from in $reached && $to ni $reached} {
+                    lappend reached $to
+                    set added 1
+                }
+            }
+        }
+    }
+    return $reached
+}
+
+# A number of the run log, or a stop that names the line
+proc log_number {value log number line} {
+    if {![string is double -strict $value]} {
+        error "resstring_post: $log line $number gives no number: '$line'"
+    }
+    return $value
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,9 +3,18 @@ if {[catch {
     set root [pwd]
     lappend auto_path [file join $root tcl]
     package require glacialtick
-    source [file join $root cells sweep.tcl]
 
+    # Another sweep and folder for cells of one's own
+    set sweep_file [file join $root cells sweep.tcl]
     set directory [file join $root build cells]
+    if {[info exists env(GLACIALTICK_SWEEP)]} {
+        set sweep_file [file normalize $env(GLACIALTICK_SWEEP)]
+    }
+    if {[info exists env(GLACIALTICK_CELLS)]} {
+        set directory [file normalize $env(GLACIALTICK_CELLS)]
+    }
+    source $sweep_file
+
     file mkdir $directory
     drc off
     foreach {name primitive parameters} $sweep {

@@ -29,12 +29,22 @@ if {[file exists $list_file]} {
     close $channel
 }
 
+# A listed miss runs with its report sent nowhere, and the summary names it
 set failed_names {}
+set quiet [open /dev/null w]
 proc tcltest::cleanupTestsHook {} {}
 rename tcltest::test tcltest::test_counted
 proc tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
+    set listed [dict exists $::misses $name]
+    if {$listed} {
+        set channel [tcltest::outputChannel]
+        tcltest::outputChannel $::quiet
+    }
     uplevel 1 [list tcltest::test_counted $name {*}$args]
+    if {$listed} {
+        tcltest::outputChannel $channel
+    }
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed_names $name
     }

@@ -104,7 +104,22 @@ test cap-pattern-odd-base "an odd base is refused" -body {
 
 test cap-pattern-bits "zero bits are refused" -body {
     glacialtick::cap_pattern 0 8
-} -returnCodes error -match glob -result {caparray: bits must be an integer of 1 or more*}
+} -returnCodes error -result {caparray: bits must be an integer from 1 to 10, got '0'}
+
+# Bits of 30 and 70 once ran for minutes or named no base
+foreach bits {11 30 70} {
+    test cap-pattern-bits-$bits "$bits bits are refused at once" -body {
+        glacialtick::cap_pattern $bits 2
+    } -returnCodes error -result "caparray: bits must be an integer from 1 to 10, got '$bits'"
+}
+
+test cap-pattern-bits-10 "ten bits are drawn" -body {
+    llength [glacialtick::cap_pattern 10 2]
+} -result 5
+
+test cap-pattern-base-large "a base over 1024 is refused" -body {
+    glacialtick::cap_pattern 2 1026
+} -returnCodes error -result {caparray: base must be an integer from 0 to 1024, got '1026'}
 
 # ROUTING
 # Two runs in gap 3 meet at node 2

@@ -63,16 +63,27 @@ test geometry-unit-count "units against the count that the parameters call for" 
 test geometry-ring-closed "a closed ring around its contents passes" -body {
     set results [run_case abba_shared guardring {kind ptap}]
     list [statuses $results] [llength $results] [lindex $results 0 1]
-} -result {pass 2 {abba_shared: ptap ring at -0.300 -0.300 um, tap is closed around 6 devices}}
+} -result {pass 3 {abba_shared: ptap ring at -0.300 -0.300 um, tap is closed around 6 devices}}
 
 test geometry-ring-gap "a ring with a one-grid gap fails on its tap" -body {
     set results [run_case ring_gap guardring {kind ptap}]
     list [failures $results] [lindex $results 1 0]
 } -result {{{ring_gap: ptap ring at -0.300 -0.300 um, tap has 0 holes, not one}} pass}
 
+# Cut at x 100 to 110 units and y -60 to -40, a strap over its upper half
+foreach {layer name} {locali {local interconnect} metal1 {first metal}} {
+    test geometry-ring-$layer-cut "a $name frame cut across a side fails" -body {
+        failures [run_case ring_${layer}_cut guardring {kind ptap}]
+    } -result [list "ring_${layer}_cut: ptap ring at -0.300 -0.300 um, $name leaves the tap bare from 0.500 -0.300 to 0.550 -0.200 um"]
+
+    test geometry-ring-$layer-bridged "a $name cut that a strap bridges fails" -body {
+        failures [run_case ring_${layer}_bridged guardring {kind ptap}]
+    } -result [list "ring_${layer}_bridged: ptap ring at -0.300 -0.300 um, $name leaves the tap bare from 0.500 -0.300 to 0.550 -0.250 um"]
+}
+
 test geometry-ring-second-hole "a ring with a second hole fails" -body {
     failures [run_case ring_second_hole guardring {kind ptap}]
-} -result {{ring_second_hole: ptap ring at -0.300 -0.300 um, tap has 2 holes, not one}}
+} -result {{ring_second_hole: ptap ring at -0.300 -0.300 um, tap has 2 holes, not one} {ring_second_hole: ptap ring at -0.300 -0.300 um, local interconnect leaves the tap bare from -0.200 0.275 to 1.300 0.325 um} {ring_second_hole: ptap ring at -0.300 -0.300 um, first metal leaves the tap bare from -0.200 0.275 to 1.300 0.325 um}}
 
 test geometry-ring-short "a ring that leaves devices outside fails" -body {
     failures [run_case ring_short guardring {kind ptap}]
@@ -169,24 +180,44 @@ test geometry-wrong-scale "a layout on another grid fails" -body {
     failures [run_case wrong_scale]
 } -match glob -result {{*magscale 1 1 is not the kit's 1 2}}
 
+test geometry-labelled "labels, ports and properties as Magic writes them pass" -body {
+    statuses [run_case labelled]
+} -result pass
+
+foreach {name message} {
+    garbled_use        {*line 27: 'use sky130_cell sky130_cell_0' places a subcell, which a flattened layout has not}
+    garbled_box        {*line 27: 'box 0 0 x 10' places a subcell, which a flattened layout has not}
+    garbled_properties {*line 27: cannot read 'properties FIXED_BBOX'}
+    garbled_node       {*line 12: cannot read node 'node "S" x 12 0 0 ndiff 0 0'}
+    garbled_cap        {*line 12: cannot read cap 'cap "S" "DA" one'}
+} {
+    test geometry-$name "a line of $name that does not read fails" -body {
+        failures [run_case $name]
+    } -match glob -result [list "$name: $message"]
+}
+
+# MAIN
+test geometry-no-folder "a missing folder is named" -body {
+    list [catch {exec tclsh [file join $root tools geometry.tcl] [file join $cases absent]} message] $message
+} -match glob -result {1 {geometry: the folder */absent is missing, tools/geometry_extract.tcl writes it*}}
+
 test geometry-unknown-primitive "a primitive without a check fails" -body {
     failures [run_case abba_shared nokit {}]
 } -result {{abba_shared: geometry: no check for primitive 'nokit'}}
 
 # COMMAND
-test geometry-command-missing "the command exits 1 on a folder without cells" -setup {
+test geometry-command-missing "the command names a folder without layouts and exits 1" -setup {
     set empty [makeDirectory geometry_empty]
 } -body {
-    set status [catch {exec tclsh [file join $root tools geometry.tcl] $empty} output]
-    list $status [regexp {geometry: (\d+) misses in (\d+) cells} $output]
+    list [catch {exec tclsh [file join $root tools geometry.tcl] $empty} message] $message
 } -cleanup {
     removeDirectory geometry_empty
-} -result {1 1}
+} -match glob -result {1 {geometry: the folder */geometry_empty holds no flattened layout, tools/geometry_extract.tcl writes them*}}
 
 test geometry-command-usage "the command without a folder exits 2" -body {
     set status [catch {exec tclsh [file join $root tools geometry.tcl]} output options]
     list $status [lindex [dict get $options -errorcode] end] $output
-} -result {1 2 {usage: tclsh tools/geometry.tcl DIRECTORY}}
+} -result {1 2 {usage: tclsh tools/geometry.tcl [-v] [--sweep FILE] DIRECTORY}}
 
 removeDirectory geometry_cases
 cleanupTests

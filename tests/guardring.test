@@ -88,6 +88,22 @@ test ring-standalone-missing "a missing unit is refused" -body {
     glacialtick::guardring_layout {kind ptap box {8 6}}
 } -returnCodes error -match glob -result {*parameter 'unit' is missing*}
 
+# The unit takes the same checks as a pair's or a mirror's
+foreach {name w l message} {
+    no-gate   1 0     {guardring unit: l of 0 um is below 0.44 um, which the gate strap needs}
+    narrow    0.3 1   {guardring unit: w of 0.3 um is below the 0.42 um minimum}
+    negative  -1 1    {guardring unit: w of -1 um is below the 0.42 um minimum}
+    text      one 1   {guardring unit w must be a number in um, got 'one'}
+} {
+    test ring-standalone-unit-$name "a standalone ring's unit of w $w and l $l is refused" -body {
+        glacialtick::guardring_layout [list kind ptap box {8 6} unit [list type nfet_01v8 w $w l $l]]
+    } -returnCodes error -result $message
+}
+
+test ring-standalone-unit-least "a unit of the least w and l is drawn" -body {
+    llength [dict get [glacialtick::guardring_layout {kind ptap box {8 6} unit {type nfet_01v8 w 0.42 l 0.44}}] instances]
+} -result 1
+
 test ring-standalone-grid "a box off the 5 nm grid is refused" -body {
     glacialtick::guardring_layout {kind ptap box {8.002 6} unit {type nfet_01v8 w 1 l 1}}
 } -returnCodes error -match glob -result {*not on the 5 nm grid*}

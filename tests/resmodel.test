@@ -59,6 +59,41 @@ test resmodel-garbled-corner "a garbled corner parameter stops the reader" -setu
     removeDirectory resmodel_pdk
 } -returnCodes error -match glob -result {resmodel: cannot read sw_activecd in */parameters_fet_ff.spice}
 
+# A number split by a space and lines that ngspice skips as comments
+test resmodel-split-number "a coefficient split by a space stops the reader" -setup {
+    set pdk [edited_pdk resmodel_pdk models_resistors.spice {s/tc2rsp=   2.204e-6/tc2rsp=   2.2 04e-6/}]
+} -body {
+    resmodel::load $pdk
+} -cleanup {
+    removeDirectory resmodel_pdk
+} -returnCodes error -match glob -result {resmodel: cannot read tc2rsp in */models_resistors.spice}
+
+test resmodel-comment-decoy "a commented-out line before the coefficient is skipped" -setup {
+    set pdk [edited_pdk resmodel_pdk models_resistors.spice {s/^\.param   tc1rsp=/* .param   tc1rsp=   9e-3\n.param   tc1rsp=/}]
+} -body {
+    dict get [resmodel::load $pdk] pd tc1
+} -cleanup {
+    removeDirectory resmodel_pdk
+} -result 1.259e-3
+
+test resmodel-commented-out "a coefficient that stands only in a comment stops the reader" -setup {
+    set pdk [edited_pdk resmodel_pdk models_resistors.spice {s/^\.param   tc1rsp=/*.param   tc1rsp=/}]
+} -body {
+    resmodel::load $pdk
+} -cleanup {
+    removeDirectory resmodel_pdk
+} -returnCodes error -match glob -result {resmodel: cannot read tc1rsp in */models_resistors.spice}
+
+test resmodel-empty-root "an empty PDK_ROOT is named" -body {
+    resmodel::load ""
+} -returnCodes error -result {resmodel: PDK_ROOT is empty, set it to the folder that holds sky130A}
+
+test resmodel-wrong-root "a PDK_ROOT without the kit is named" -body {
+    resmodel::load [makeDirectory resmodel_empty]
+} -cleanup {
+    removeDirectory resmodel_empty
+} -returnCodes error -match glob -result {resmodel: PDK_ROOT */resmodel_empty holds no sky130A/libs.tech/combined}
+
 test resmodel-bad-corner "an unknown corner is refused" -body {
     resmodel::resistance $model pd 1 20 nokit nom 27
 } -returnCodes error -result {resmodel: no mos corner 'nokit'}

@@ -7,10 +7,10 @@ source [file join $root analysis resmodel.tcl]
 set model [resmodel::load $env(PDK_ROOT)]
 
 # Post script in a run folder of its own, with the case's log as run.log
-proc run_post {log {environment {}}} {
+proc run_post {log {environment {}} {cells cells.spice}} {
     global root cases
     set folder [makeDirectory resstring_run]
-    file copy -force [file join $cases cells.spice] $folder
+    file copy -force [file join $cases $cells] [file join $folder cells.spice]
     if {$log ne ""} {
         file copy -force [file join $cases $log] [file join $folder run.log]
     }
@@ -58,11 +58,34 @@ test post-corner "the run's corner and temperature enter the cards' tap" -body {
 # MISSING AND GARBLED INPUT
 test post-no-current "a log without the 28 C current fails" -body {
     run_post run_no_current.txt
-} -result {1 {resstring_post: two_units has no current at 28 C}}
+} -match glob -result {1 {resstring_post: */run.log has no current of two_units at 28 C}}
 
-test post-garbled "a current that is no number fails" -body {
+test post-garbled "a current that is no number fails with its line" -body {
     run_post run_garbled.txt
-} -result {1 {resstring_post: two_units has no current at 28 C}}
+} -match glob -result {1 {resstring_post: */run.log line 4 gives no number: 'string two_units current at 28 C one A'}}
+
+# Two strings: each must have all its lines, and nothing is printed before a stop
+test post-two-strings "two strings give a tap and a TC each" -body {
+    lassign [run_post run_two.txt {} cells_two.spice] status output
+    list $status [llength [figures $output tap_err_pct]] [llength [figures $output tc_err_ppm]]
+} -result {0 2 2}
+
+foreach {name log cells message} {
+    one-string    run_one_string.txt      cells_two.spice          {*/run.log has no current of three_units at 26 C}
+    no-currents   run_no_currents.txt     cells_two.spice          {*/run.log has no current of three_units at 26 C}
+    garbled-tap   run_garbled_tap.txt     cells_two.spice          {*/run.log line 2 gives no number: 'string three_units tap T1 0.13x V'}
+    bad-voltage   run_garbled_voltage.txt cells_two.spice          {*/run.log line 9 gives no number: 'string voltage 0.2.0 V'}
+    zero-voltage  run_zero_voltage.txt    cells_two.spice          {*/run.log gives a string voltage of 0 V}
+    unreadable    run_unreadable.txt      cells_two.spice          {*/run.log line 1 cannot be read: 'string two_units tapped T1 0.1 V'}
+    missing-unit  run_two.txt             cells_missing_unit.spice {resstring_post: the resistors of three_units in */cells.spice do not join T0 to T1}
+    bad-length    run_two.txt             cells_bad_length.spice   {resstring_post: three_units instance X2 has l 'fiv', not a length in um}
+    extra-string  run_two.txt             cells.spice              {*/run.log reports three_units, which */cells.spice does not hold}
+} {
+    test post-$name "a run with $log and $cells stops, and prints no figure" -body {
+        lassign [run_post $log {} $cells] status output
+        list $status [string match "*_err_* = *" $output] [string match $message $output]
+    } -result {1 0 1}
+}
 
 test post-no-log "a run without its log fails" -body {
     lassign [run_post ""] status output
@@ -75,7 +98,7 @@ test post-no-corner "a run without its resistor corner fails" -body {
 
 test post-bad-corner "an unknown resistor corner fails" -body {
     run_post run_exact.txt {SIGNOFF_RES nokit}
-} -result {1 {resmodel: no res corner 'nokit'}}
+} -result {1 {resstring_post: SIGNOFF_RES 'nokit' is no corner of the cards}}
 
 # MODELS
 source [file join $root benches resstring_post.tcl]

@@ -4,6 +4,7 @@ namespace eval geometry {
         ntap {nsubdiff nsubdiffcont}
     }
     variable metal1_layers {metal1 viali via1}
+    variable li_layers {locali viali psubdiffcont nsubdiffcont ndiffc pdiffc polycont xpolycontact}
     variable gate_layers {nmos pmos pmoslvt}
     # Magic's internal unit under magscale 1 2, the database unit of this check
     variable unit_nm 5
@@ -58,7 +59,11 @@ proc geometry::read_mag {path} {
                 }
                 dict lappend layers $layer [lrange $match 1 4]
             }
-            {^(rlabel|flabel|port|string|properties|use|transform|box|array) } {}
+            {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \d+ \S.*$} - {^flabel \S+ (s )?-?\d+ -?\d+ -?\d+ -?\d+ } -
+            {^port \d+ [nsewc]+$} - {^string \S+ \S} {}
+            {^(use|transform|box|array) } {
+                error "layout $path line $number: '$line' places a subcell, which a flattened layout has not"
+            }
             default {
                 error "layout $path line $number: cannot read '$line'"
             }
@@ -101,8 +106,27 @@ proc geometry::read_ext {path} {
             device {
                 lappend devices [parse_device $line "extraction $path line $number"]
             }
-            timestamp - version - tech - style - resistclasses - parameters - port -
-            node - substrate - cap - merge - use - killnode - attr - resist - fet - distance {}
+            node {
+                if {[llength $line] < 7 || ![string is double -strict [lindex $line 2]] ||
+                        ![string is double -strict [lindex $line 3]] || ![string is integer -strict [lindex $line 4]] ||
+                        ![string is integer -strict [lindex $line 5]]} {
+                    error "extraction $path line $number: cannot read node '$line'"
+                }
+            }
+            cap {
+                if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+                    error "extraction $path line $number: cannot read cap '$line'"
+                }
+            }
+            merge - port - substrate {
+                if {[llength $line] < 3} {
+                    error "extraction $path line $number: cannot read [lindex $line 0] '$line'"
+                }
+            }
+            use {
+                error "extraction $path line $number: '$line' places a subcell, which a flattened extraction has not"
+            }
+            timestamp - version - tech - style - resistclasses - parameters - killnode - attr - resist - fet - distance {}
             default {
                 error "extraction $path line $number: cannot read '$line'"
             }
@@ -171,32 +195,60 @@ proc geometry::touching {a b} {
     return [expr {$overlap_x >= 0 && $overlap_y >= 0 && ($overlap_x > 0 || $overlap_y > 0)}]
 }
 
+# Edge-joined shapes of rects, each a list of its rects
 proc geometry::shapes {rects} {
-    set count [llength $rects]
-    set parent [lsearch -all $rects *]
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            if {[touching [lindex $rects $i] [lindex $rects $j]]} {
-                set root_i [find_root $parent $i]
-                set root_j [find_root $parent $j]
-                if {$root_i != $root_j} {
-                    lset parent $root_j $root_i
+    return [grow $rects [lsearch -all $rects *]]
+}
+
+# Rects by the 2 um buckets that they reach, so that a rect meets only its
+# neighbours. Rects that touch share a bucket.
+proc geometry::buckets {rects} {
+    set size 400
+    set buckets [dict create]
+    set index 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set bx [expr {$x1 / $size}]} {$bx <= $x2 / $size} {incr bx} {
+            for {set by [expr {$y1 / $size}]} {$by <= $y2 / $size} {incr by} {
+                dict lappend buckets $bx,$by $index
+            }
+        }
+        incr index
+    }
+    return [list $size $buckets]
+}
+
+# Shapes grown from the rects at the seed indexes, each taken once
+proc geometry::grow {rects seeds} {
+    lassign [buckets $rects] size buckets
+    set taken [dict create]
+    set found {}
+    foreach seed $seeds {
+        if {[dict exists $taken $seed]} {
+            continue
+        }
+        dict set taken $seed 1
+        set members [list $seed]
+        for {set next 0} {$next < [llength $members]} {incr next} {
+            set rect [lindex $rects [lindex $members $next]]
+            lassign $rect x1 y1 x2 y2
+            for {set bx [expr {$x1 / $size}]} {$bx <= $x2 / $size} {incr bx} {
+                for {set by [expr {$y1 / $size}]} {$by <= $y2 / $size} {incr by} {
+                    if {![dict exists $buckets $bx,$by]} {
+                        continue
+                    }
+                    foreach index [dict get $buckets $bx,$by] {
+                        if {![dict exists $taken $index] && [touching $rect [lindex $rects $index]]} {
+                            dict set taken $index 1
+                            lappend members $index
+                        }
+                    }
                 }
             }
         }
+        lappend found [lmap member $members {lindex $rects $member}]
     }
-    set groups [dict create]
-    for {set i 0} {$i < $count} {incr i} {
-        dict lappend groups [find_root $parent $i] [lindex $rects $i]
-    }
-    return [dict values $groups]
-}
-
-proc geometry::find_root {parent index} {
-    while {[lindex $parent $index] != $index} {
-        set index [lindex $parent $index]
-    }
-    return $index
+    return $found
 }
 
 # Holes of one shape on the grid of its own edges: a dict of the edge lists
@@ -618,13 +670,18 @@ proc geometry::check_caparray {cell parameters devices} {
 }
 
 # RINGS
-# Each tap shape and the first-metal shape on it are closed, with one hole
-# that holds every device of the cell
+# Each tap shape is closed, with one hole that holds every device of the
+# cell. The generator draws local interconnect and first metal on the same
+# frame, so each must be one shape on the tap, closed the same way, and cover
+# the whole tap. A strap that lands on a cut frame joins its ends but leaves
+# part of the tap bare.
 proc geometry::check_rings {cell expected layers units {contents {}}} {
     variable tap_layers
     variable metal1_layers
+    variable li_layers
     set results {}
-    set metal_shapes [shapes [layer_rects $layers $metal1_layers]]
+    set frames [list "local interconnect" [layer_rects $layers $li_layers] \
+        "first metal" [layer_rects $layers $metal1_layers]]
     foreach kind [lsort [dict keys $tap_layers]] {
         set wanted [expr {[dict exists $expected $kind] ? [dict get $expected $kind] : 0}]
         set taps [shapes [layer_rects $layers [dict get $tap_layers $kind]]]
@@ -635,21 +692,80 @@ proc geometry::check_rings {cell expected layers units {contents {}}} {
         foreach tap $taps {
             lassign [bbox $tap] x1 y1 x2 y2
             set name "$kind ring at [um $x1] [um $y1] um"
-            set on_tap [lmap shape $metal_shapes {expr {[overlaps $shape $tap] ? $shape : [continue]}}]
-            if {[llength $on_tap] != 1} {
-                lappend results [list fail "$cell: $name has [llength $on_tap] first-metal shapes on it, not one"]
-                set on_tap {}
-            }
             set held [expr {[dict exists $contents $kind] ? [dict get $contents $kind] : $units}]
-            foreach {layer rects} [list tap $tap "first metal" [lindex $on_tap 0]] {
-                if {$rects eq {}} {
+            lappend results [check_hole $cell "$name, tap" $tap $held]
+            foreach {layer all} $frames {
+                set on_tap [shapes_on $all $tap]
+                if {[llength $on_tap] != 1} {
+                    lappend results [list fail "$cell: $name has [llength $on_tap] $layer shapes on it, not one"]
                     continue
                 }
-                lappend results [check_hole $cell "$name, $layer" $rects $held]
+                set bare [subtract $tap [lindex $on_tap 0]]
+                if {[llength $bare]} {
+                    lassign [bbox $bare] bx1 by1 bx2 by2
+                    lappend results [list fail "$cell: $name, $layer leaves the tap bare from [um $bx1] [um $by1] to [um $bx2] [um $by2] um"]
+                    continue
+                }
+                lappend results [check_hole $cell "$name, $layer" [lindex $on_tap 0] $held]
             }
         }
     }
     return $results
+}
+
+# The shapes of rects that overlap a shape
+proc geometry::shapes_on {rects shape} {
+    lassign [buckets $shape] size buckets
+    set seeds {}
+    set index 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set near {}
+        for {set bx [expr {$x1 / $size}]} {$bx <= $x2 / $size} {incr bx} {
+            for {set by [expr {$y1 / $size}]} {$by <= $y2 / $size} {incr by} {
+                if {[dict exists $buckets $bx,$by]} {
+                    lappend near {*}[lmap member [dict get $buckets $bx,$by] {lindex $shape $member}]
+                }
+            }
+        }
+        if {[llength $near] && [overlaps [list $rect] $near]} {
+            lappend seeds $index
+        }
+        incr index
+    }
+    return [grow $rects $seeds]
+}
+
+# Parts of the first rectangles that none of the second covers
+proc geometry::subtract {rects cover} {
+    set left $rects
+    foreach c $cover {
+        lassign $c cx1 cy1 cx2 cy2
+        set next {}
+        foreach r $left {
+            lassign $r x1 y1 x2 y2
+            if {$cx1 >= $x2 || $cx2 <= $x1 || $cy1 >= $y2 || $cy2 <= $y1} {
+                lappend next $r
+                continue
+            }
+            if {$y1 < $cy1} {
+                lappend next [list $x1 $y1 $x2 $cy1]
+            }
+            if {$y2 > $cy2} {
+                lappend next [list $x1 $cy2 $x2 $y2]
+            }
+            set my1 [expr {max($y1, $cy1)}]
+            set my2 [expr {min($y2, $cy2)}]
+            if {$x1 < $cx1} {
+                lappend next [list $x1 $my1 $cx1 $my2]
+            }
+            if {$x2 > $cx2} {
+                lappend next [list $cx2 $my1 $x2 $my2]
+            }
+        }
+        set left $next
+    }
+    return $left
 }
 
 proc geometry::check_hole {cell name rects units} {
@@ -751,16 +867,43 @@ proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
 }
 
 # MAIN
-# tclsh tools/geometry.tcl DIRECTORY, with DIRECTORY/CELL_flat.mag and .ext
-# flattened and extracted by tools/geometry_extract.tcl
+# tclsh tools/geometry.tcl [-v] DIRECTORY, with DIRECTORY/CELL_flat.mag and
+# .ext flattened and extracted by tools/geometry_extract.tcl. A line for each
+# miss, and with -v for each measurement that passes too.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh tools/geometry.tcl DIRECTORY"
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set verbose 0
+    set sweep_file [file join $root cells sweep.tcl]
+    set arguments $argv
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option]
+        if {$option eq "-v"} {
+            set verbose 1
+        } elseif {$option eq "--sweep" && [llength $arguments]} {
+            set arguments [lassign $arguments sweep_file]
+        } else {
+            set arguments {}
+            break
+        }
+    }
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh tools/geometry.tcl \[-v\] \[--sweep FILE\] DIRECTORY"
         exit 2
     }
-    set directory [lindex $argv 0]
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root cells sweep.tcl]
+    set directory [lindex $arguments 0]
+    if {![file isdirectory $directory]} {
+        puts "geometry: the folder $directory is missing, tools/geometry_extract.tcl writes it"
+        exit 1
+    }
+    if {![llength [glob -nocomplain -directory $directory *_flat.mag]]} {
+        puts "geometry: the folder $directory holds no flattened layout, tools/geometry_extract.tcl writes them"
+        exit 1
+    }
+    if {![file readable $sweep_file]} {
+        puts "geometry: the sweep $sweep_file is missing"
+        exit 1
+    }
+    source $sweep_file
     set failures 0
     set cells 0
     foreach {cell primitive parameters} $sweep {
@@ -769,7 +912,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [file join $directory ${cell}_flat.mag] [file join $directory ${cell}_flat.ext]]
         foreach result $results {
             lassign $result status message
-            puts "[string toupper $status] $message"
+            if {$status ne "pass" || $verbose} {
+                puts "[string toupper $status] $message"
+            }
             if {$status ne "pass"} {
                 incr failures
             }

@@ -1,9 +1,15 @@
 # Magic exits 0 after an uncaught script error, so every failure ends in exit 1
 if {[catch {
     set root [pwd]
-    source [file join $root cells sweep.tcl]
+    set sweep_file [file join $root cells sweep.tcl]
     set source_directory [file join $root build cells]
     set directory [file join $root build geometry]
+    foreach {variable name} {GLACIALTICK_SWEEP sweep_file GLACIALTICK_CELLS source_directory GLACIALTICK_GEOMETRY directory} {
+        if {[info exists env($variable)]} {
+            set $name [file normalize $env($variable)]
+        }
+    }
+    source $sweep_file
     file mkdir $directory
     drc off
     foreach {cell primitive parameters} $sweep {

@@ -126,8 +126,7 @@ proc glacialtick::guardring_layout {parameters} {
     if {$body ne $kind || ($kind eq "nwell" && $well ne "fill")} {
         error "guardring: a $device unit needs [expr {$body eq "nwell" ? "an nwell ring with well fill" : "a ptap ring"}] as its body"
     }
-    set w [nm [dict get $unit w] "guardring unit w"]
-    set l [nm [dict get $unit l] "guardring unit l"]
+    lassign [unit_size "guardring unit" $device [dict get $unit w] [dict get $unit l]] w l
     set island [dict create gates G nodes {S D}]
     set geometry [mos_row $device $w $l [list $island] 0]
     set tracks [row_tracks $geometry {S D G}]

@@ -50,6 +50,8 @@ proc glacialtick::paint_cell {name layout directory} {
     if {$name in [cellname list allcells]} {
         error "paint_cell: cell $name is already loaded"
     }
+    # A fresh cell, so that a .mag of the same name on Magic's path is never read into it
+    cellname create $name
     load $name -silent
     snap internal
     foreach layer $paint_order {

@@ -169,10 +169,12 @@ proc glacialtick::row_islands {row style terminals} {
 # reflection. Bit 0 takes the centre index, and every other group takes the
 # two runs just outside the groups below it, so each group's centroid is the
 # centre and each half is a chain of neighbouring units.
+# Ten bits and a base of 1024 bound an array at 2,047 units, which the router
+# draws in under a minute
 proc glacialtick::cap_grid {bits base} {
-    foreach {name value minimum} [list bits $bits 1 base $base 0] {
-        if {![string is integer -strict $value] || $value < $minimum} {
-            error "caparray: $name must be an integer of $minimum or more, got '$value'"
+    foreach {name value minimum maximum} [list bits $bits 1 10 base $base 0 1024] {
+        if {![string is integer -strict $value] || $value < $minimum || $value > $maximum} {
+            error "caparray: $name must be an integer from $minimum to $maximum, got '$value'"
         }
     }
     set count [expr {$base + (1 << $bits) - 1}]
@@ -180,6 +182,7 @@ proc glacialtick::cap_grid {bits base} {
     if {$grid ne ""} {
         return $grid
     }
+    # An odd multiple of three from nine up fills three rows, so one lies near
     set nearest {}
     foreach step {-1 1} {
         for {set other [expr {$base + $step}]} {$other >= 0 && abs($other - $base) <= 40} {incr other $step} {

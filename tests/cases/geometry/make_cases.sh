@@ -17,14 +17,28 @@ tech sky130A
 style ngspice()
 scale 1000 1 500000'
 
-# Ring of tap and first metal with its inner edge at x1 y1 x2 y2
+# Ring of tap, local interconnect and first metal with its inner edge at x1 y1 x2 y2
 ring() {
     local x1=$1 y1=$2 x2=$3 y2=$4
     local outer="rect $((x1 - 20)) $((y1 - 20)) $((x2 + 20)) $y1
 rect $((x1 - 20)) $y2 $((x2 + 20)) $((y2 + 20))
 rect $((x1 - 20)) $y1 $x1 $y2
 rect $x2 $y1 $((x2 + 20)) $y2"
-    printf '<< psubdiff >>\n%s\n<< metal1 >>\n%s\n' "$outer" "$outer"
+    printf '<< psubdiff >>\n%s\n<< locali >>\n%s\n<< metal1 >>\n%s\n' "$outer" "$outer" "$outer"
+}
+
+# The bottom side of one layer's frame cut at x 100 to 110, and in
+# "bridged" a strap of that layer over the cut's upper half
+cut_frame() {
+    awk -v layer="$1" -v bridge="$2" '
+        /^<< / { section = $0 }
+        section == "<< " layer " >>" && $0 == "rect -60 -60 280 -40" {
+            print "rect -60 -60 100 -40"
+            print "rect 110 -60 280 -40"
+            if (bridge) { print "rect 95 -50 115 -10" }
+            next
+        }
+        { print }'
 }
 
 # n-tap ring with its first metal, inner edge at x1 y1 x2 y2
@@ -82,13 +96,22 @@ abba_mag 40 > bbaa.mag
 abba_ext 40 | grep -v ' 200 0 ' > abba_no_dummy.ext
 
 # RINGS
-# A one-unit gap in the tap's bottom side, first metal left closed
+# A one-unit gap in the tap's bottom side, local interconnect and first metal left closed
 abba_mag 40 | sed 's/^rect -60 -60 280 -40$/rect -60 -60 100 -40\nrect 101 -60 280 -40/' \
-    | awk '/<< metal1 >>/ { metal = 1 } metal && /^rect 101 -60 280 -40$/ { next } metal && /^rect -60 -60 100 -40$/ { print "rect -60 -60 280 -40"; next } { print }' > ring_gap.mag
+    | awk '/<< locali >>/ { metal = 1 } metal && /^rect 101 -60 280 -40$/ { next } metal && /^rect -60 -60 100 -40$/ { print "rect -60 -60 280 -40"; next } { print }' > ring_gap.mag
 abba_ext 40 > ring_gap.ext
 
+# Cuts across a whole side of the local interconnect or first metal, open or
+# bridged by a strap that lands on the ring
+for layer in locali metal1; do
+    abba_mag 40 | cut_frame $layer 0 > ring_${layer}_cut.mag
+    abba_ext 40 > ring_${layer}_cut.ext
+    abba_mag 40 | cut_frame $layer 1 > ring_${layer}_bridged.mag
+    abba_ext 40 > ring_${layer}_bridged.ext
+done
+
 # A tap bar across the interior above the units
-abba_mag 40 | sed 's/^<< metal1 >>$/rect -40 55 260 65\n<< metal1 >>/' > ring_second_hole.mag
+abba_mag 40 | sed 's/^<< locali >>$/rect -40 55 260 65\n<< locali >>/' > ring_second_hole.mag
 abba_ext 40 > ring_second_hole.ext
 
 # A ring that closes around the first three slots only
@@ -173,4 +196,19 @@ abba_mag 40 > garbled_device.mag
 abba_ext 40 | sed 's/^\(device .* 80 0 81 1 l=20 w=40 "B" "GB" 40 0\).*/\1/' > garbled_device.ext
 abba_mag 40 | sed 's/^magscale 1 2$/magscale 1 1/' > wrong_scale.mag
 abba_ext 40 > wrong_scale.ext
+
+# Labels and ports as Magic writes them pass; words after the keywords that
+# the check does not measure must still read
+abba_mag 40 | sed 's/^<< end >>$/<< labels >>\nrlabel metal1 -60 -60 -40 -40 0 B\nport 1 nsew\n<< properties >>\nstring FIXED_BBOX 0 0 10 10\n<< end >>/' > labelled.mag
+abba_ext 40 > labelled.ext
+abba_mag 40 | sed 's/^<< end >>$/use sky130_cell sky130_cell_0\n<< end >>/' > garbled_use.mag
+abba_ext 40 > garbled_use.ext
+abba_mag 40 | sed 's/^<< end >>$/box 0 0 x 10\n<< end >>/' > garbled_box.mag
+abba_ext 40 > garbled_box.ext
+abba_mag 40 | sed 's/^<< end >>$/properties FIXED_BBOX\n<< end >>/' > garbled_properties.mag
+abba_ext 40 > garbled_properties.ext
+abba_mag 40 > garbled_node.mag
+{ abba_ext 40; echo 'node "S" x 12 0 0 ndiff 0 0'; } > garbled_node.ext
+abba_mag 40 > garbled_cap.mag
+{ abba_ext 40; echo 'cap "S" "DA" one'; } > garbled_cap.ext
 abba_ext 40 > missing_layout.ext

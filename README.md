@@ -55,9 +55,54 @@ The mirror deck's parameter `form` selects the long form, which sweeps every out
 - A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, unless m and n are both odd, and both row ends must be dummies.
 - A string's groups must each read dummy, units, dummy from the left, with the unit count its segments call for.
 - An array's units must fill a grid whose outer ring is all dummies, with each group's unit count and its centroid at the centre of the active units within one database unit.
-- Each tap ring and the first-metal shape on it must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units.
+- Each tap ring must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units. The local interconnect and the first metal on the ring must each be one shape that covers the whole tap and is closed the same way, so that a strap landing on a cut frame cannot close it.
 
-The check prints one line per finding with the cell and the measured values, and exits 1 on any miss. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
+The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
+
+## A cell of one's own
+
+Each proc takes a cell name, a dict of parameters in um, and the folder that gets the cell's `.mag` and `.spice`. It runs inside Magic with the kit's start-up file.
+
+| Proc | Keys, defaults in brackets |
+|---|---|
+| `guardring` | `kind` ptap or nwell, `box` {width height}, `width` [0.5], `well` fill or ring [fill], `unit` {type w l}, the MOS unit that the ring holds |
+| `pair` | `type` [nfet_01v8], `w`, `l`, `units` per device [2], `rows` 1, 2 or 3 [1], `style` shared or separate [separate on three rows, else shared], `ring_width` [0.5] |
+| `mirror` | `type` [nfet_01v8], `w`, `l`, `m` input units, `n` output units, `ring_width` [0.5] |
+| `resstring` | `segments`, a list of {kind count w l} with kind pd, xpo or hpo, `ring_width` [0.5] |
+| `caparray` | `bits` 1 to 10, `base` 0 to 1024 and even, `unit` the side of a unit, 2 um or more |
+
+A sweep file lists the cells as `cells/sweep.tcl` does, and environment variables point the build and the geometry extraction at it.
+
+```
+mkdir -p build/mine
+cat > build/mine/sweep.tcl <<'END'
+set sweep {
+    my_pair  pair      {type nfet_01v8 w 2 l 1 units 2 rows 1}
+    my_ring  guardring {kind ptap box {6 5} unit {type nfet_01v8 w 1 l 1}}
+}
+END
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+export GLACIALTICK_SWEEP=build/mine/sweep.tcl GLACIALTICK_CELLS=build/mine/cells GLACIALTICK_GEOMETRY=build/mine/geometry
+$MAGIC cells/build.tcl < /dev/null
+```
+
+A configuration of six lines checks the cells in DRC and LVS, and the geometry check reads them after a flattening extraction.
+
+```
+cat > build/mine/mine.toml <<'END'
+kind = "analog"
+kit = "sky130"
+[library]
+cells = ["my_pair", "my_ring"]
+layout = "build/mine/cells/{cell}.mag"
+schematic = "build/mine/cells/{cell}.spice"
+END
+signoff run build/mine/mine.toml --only drc,lvs
+$MAGIC tools/geometry_extract.tcl < /dev/null
+tclsh tools/geometry.tcl --sweep build/mine/sweep.tcl build/mine/geometry
+```
+
+The last lines are `SIGNOFF PARTIAL` with drc and lvs passed, and `geometry: 2 cells clean`. A drawing that already stands in the folder is replaced, never merged.
 
 ## Commands
 
