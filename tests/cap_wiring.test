@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches cap_wiring.tcl]
 set cases [file join $root tests cases cap_wiring]
 
-# Hand values: B0 has 2 fF to TOP, 0.5 + 1.5 fF to ground and 1 fF to B1;
+# Values of the case: B0 has 2 fF to TOP, 0.5 + 1.5 fF to ground and 1 fF to B1;
 # B1 has 6 fF to TOP and 1 + 0.25 fF to the other groups. A unit of 4 fF.
 test cap-wiring-small "each group's wiring against the hand values" -body {
     lrange [split [wiring_table [file join $cases small.spice] 4] \n] 2 end

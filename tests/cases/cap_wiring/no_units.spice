@@ -1,4 +1,4 @@
-* Two groups of a small array, values chosen by hand
+* Two groups of a small array, values set for the test
 .subckt small TOP BASE B0 B1 VSS
 Cw0 B0 B1 1e-15
 Cw1 B0 TOP 2e-15

@@ -1,4 +1,4 @@
-* Two groups of a small array, values chosen by hand
+* Two groups of a small array, values set for the test
 .subckt small TOP BASE B0 B1 VSS
 X0 TOP B0 sky130_fd_pr__cap_mim_m3_1 l=4 w=4
 X1 TOP B1 sky130_fd_pr__cap_mim_m3_1 l=4 w=4

@@ -58,7 +58,7 @@ The coupling to TOP is 1.56 to 1.71 fF a unit in every group. The coupling to VS
 
 `tests/cap_hand.test` checks the bench in two ways.
 
-- At full code, TOP of gt_cap_b3_base2_u4 is 334.0 fF by hand, nine units from the card's area and perimeter terms, ca w l + ca dw (w + l) + ca dw², plus the extracted wiring on TOP. The AC run agrees within 0.5%.
+- At full code, the hand calculation puts TOP of gt_cap_b3_base2_u4 at 334.0 fF, nine units from the card's area and perimeter terms, ca w l + ca dw (w + l) + ca dw², plus the extracted wiring on TOP. The AC run agrees within 0.5%.
 - Every step of gt_cap_b7_base68_u315 at tt, from the extracted capacitance matrix with the floating groups solved by charge balance, against the AC run of the bench deck. The test allows 0.01 LSB. The two agree to 1e-4 LSB: 0.1234, 0.0583, 0.0275, 0.1313, 0.1981, 0.2310 and -0.0841 LSB for bits 0 to 6.
 
 ## What the bench leaves out
