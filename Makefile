@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ADJUNCT := build/models/card_adjunct.spice
 
-.PHONY: all cells geometry test signoff cardview check clean review
+.PHONY: all cells geometry test signoff cardview analysis analysis-check check clean review
 
-all: geometry signoff cardview
+all: geometry signoff cardview analysis-check
 
 # LAYOUTS AND NETLISTS
 cells: build/cells/built
@@ -62,7 +62,22 @@ cardview: $(ADJUNCT)
 	@mkdir -p build/verdicts
 	set -o pipefail; tclsh tools/cardview.tcl signoff/prims.toml resstring | tee build/verdicts/cardview.txt
 
-check: cells test geometry signoff cardview
+# HAND ANALYSIS
+# Writes blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md into the tree
+analysis:
+	tclsh analysis/rosc.tcl
+
+# The committed outputs must equal what the cards and the runs give now
+analysis-check:
+	@mkdir -p build/verdicts
+	rm -rf build/analysis/out
+	@tclsh analysis/rosc.tcl --output build/analysis/out || { echo "analysis: the run failed" | tee build/verdicts/analysis.txt; exit 1; }
+	@for file in blocks/gt_rosc/parameters.tcl doc/rosc_analysis.md; do \
+	    diff -u $$file build/analysis/out/$$file || { echo "analysis: $$file differs from a fresh run, see make analysis" | tee build/verdicts/analysis.txt; exit 1; }; \
+	done
+	@echo "analysis: blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md match a fresh run" | tee build/verdicts/analysis.txt
+
+check: cells test geometry signoff cardview analysis-check
 
 clean:
 	rm -rf build

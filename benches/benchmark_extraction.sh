@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/.."
-cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315)
+cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base10_u25)
 make cells > /dev/null
 cores=$(nproc)
 rows=""

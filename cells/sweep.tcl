@@ -33,4 +33,5 @@ set sweep {
     gt_cap_b5_base4_u3       caparray {bits 5 base 4 unit 3}
     gt_cap_b7_base16_u4      caparray {bits 7 base 16 unit 4}
     gt_cap_b7_base68_u315    caparray {bits 7 base 68 unit 3.15}
+    gt_cap_b8_base10_u25     caparray {bits 8 base 10 unit 2.5}
 }

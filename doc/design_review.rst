@@ -33,7 +33,7 @@ First review
      - high
      - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
      - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
-     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. Not built, oscillator analysis. The array generator takes a base whose count fills a grid of odd rows and columns and names the nearest that do, 82 or 86 for 83 with 7 bits, so the analysis must pick such a base.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. The hand analysis sizes the base from all seven locked corners and picks only bases that the array generator accepts, and tests/rosc.test fails a code 11 from either end and passes one 12 inside. The trim bench is not built, oscillator benches.
    * - 4
      - string_ratio against the drawn ratio
      - high
@@ -51,13 +51,13 @@ First review
      - high
      - A pfet_01v8 of W/L 20/2 at 100 nA needs 1.05 V of V_SG at ss and -40 C, which leaves MN2 no drain voltage at 1.62 V.
      - The mirrors use pfet_01v8_lvt with wide-swing cascodes, and the analysis writes a headroom table. Second review case 1 shows that the wide-swing stack itself is not enough.
-     - The mirror bench at ss_hh prints the input V_SG of each PMOS point, 1.109 V for pfet_01v8 of W/L 4/2 against 0.618 V for pfet_01v8_lvt of W/L 10/2 at 100 nA. The crossing run at ss, -40 C, 1.62 V with V_DS - V_DSAT of MN2 and every mirror and cascode, and the supply sweep, are not built, oscillator analysis and schematic.
+     - The mirror bench at ss_hh prints the input V_SG of each PMOS point, 1.109 V for pfet_01v8 of W/L 4/2 against 0.618 V for pfet_01v8_lvt of W/L 10/2 at 100 nA. The hand analysis's headroom table (doc/rosc_analysis.md) gives V_DS - V_DSAT of MN2 and every mirror and cascode at ss, -40 C, 1.62 V, all saturated. The crossing run and the supply sweep are not built, oscillator schematic.
    * - 7
      - converter_widened not caught at the boundary factor
      - high
      - A widening of 1.8 saturates the TC code and the drift improves to 0.66%. A calibration that stops on an out-of-range code voids the run.
      - The analysis picks the factor where the drift after a clamped calibration exceeds 1.5% by 30%. The calibration clamps the code with a note.
-     - The converter_widened fault through signoff, and a calibration tcltest just past each end of the TC range. Not built, oscillator faults.
+     - The converter_widened fault through signoff, and a calibration tcltest just past each end of the TC range. The hand analysis picks the factor in the ngspice view and checks its frequency shift against the CTRIM range, tests/rosc.test checks the factor against a closed form and the analysis's TC code clamp just past each end. The fault and the calibration script are not built, oscillator faults and calibration.
    * - 8
      - formula_match sums the wrong R and misses device capacitance
      - medium
@@ -87,7 +87,7 @@ First review
      - high
      - At fs and 85 C the reference cascode sits in triode and f rises 5.7% from 27 C with ideal R and C.
      - The cascode bias must keep every mirror device and cascode saturated at every corner and temperature.
-     - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. Not built, oscillator schematic.
+     - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. The hand analysis's headroom table covers fs and ff at 85 C and 1.62 V with a cascode bias from a replica stacked on the reference diode (doc/rosc_design.md), all saturated. The bench and the runs are not built, oscillator schematic.
 
 Found while building the primitives
 -----------------------------------
@@ -137,7 +137,7 @@ We ran the shortest simulation for each case that the present tree can run. Both
      - No cascode bias saturates the reference stack at fs, 85 C
      - Holds for the plan. A diode-connected pfet_01v8_lvt of W/L 10/2 at 100 nA has a V_SG of 0.137 V at fs and 85 C, against 0.393 V at tt and 27 C and 0.672 V at sf and -40 C. The reference device and its cascode share that 0.137 V, while each needs about 4kT/q, or 0.12 V, in weak inversion.
      - The PMOS reference branch needs more drop than one V_SG, for example a level shift between the cascode drain and the gate line. The headroom table covers fs at 85 C and ss and sf at -40 C and 1.62 V.
-     - Not built. The rule stands in the pending rows of the oscillator's analysis and schematic.
+     - The hand analysis puts the cascode replica MPCB under a second reference diode, so the reference branch drops two V_SG, and its headroom table shows MP0 and MPCB saturated at fs, 85 C and 1.62 V and MNC at ss and sf, -40 C and 1.62 V (doc/rosc_analysis.md). The schematic's crossing runs are not built and the rule stands in its pending row.
    * - S2
      - The start-up test can pass with a start-up circuit that does not work
      - Holds for the plan by calculation, not simulated because the oscillator is not built. A 10 us ramp drives about 18 nA through 0.1 pF of gate line, which can start the loop alone. A 10 ms ramp gives 18 pA, and a dip to 0.3 V is not tested at all.
@@ -148,3 +148,61 @@ We ran the shortest simulation for each case that the present tree can run. Both
      - Holds for the plan. A pnp_05v5 of 3.4 by 3.4 um at 1 uA has a V_BE of 0.804, 0.680 and 0.566 V at -40, 27 and 85 C. A trip point set to 1.5 V at 27 C moves to 1.77 V at -40 C, above the 1.62 V minimum supply, and to 1.25 V at 85 C.
      - The threshold is temperature compensated, for example V_BE plus a PTAT term or a divider of unlike resistors, with a trip window below 1.62 V that holds from -40 to 85 C.
      - Not built. The rule stands in the pending row of the monitor.
+
+Second round: the resistors under ngspice
+-----------------------------------------
+
+A second round of the plan's review took the change of R_P to res_high_po and the section on simulator fidelity. Findings 13 and 14 stand as they do now, and findings 16 to 20 are new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - 13
+     - res_generic_pd loses precision in ngspice
+     - high
+     - Two units of 1 by 80 um in series across 1 V tap their midpoint 21.9 mV off. With a 0 V source between each diode and the body the error is 28 nV, the real leakage.
+     - R_P is res_high_po, which has no junction and whose tc1 and tc2 ngspice applies. The model adjunct puts each p+ diode behind a 0 V source.
+     - tests/adjunct.test taps two adjunct p+ units of 1 by 80 um at their midpoint within 1e-6 of the supply. The hand analysis builds R from res_high_po and res_xhigh_po alone. The string rows stand in signoff/pending with 'tool:' reasons, and the card-view check meets them. Done for the primitives and the analysis.
+   * - 14
+     - ngspice drops the res_xhigh_po body TC
+     - high
+     - A 0.35 by 20 um unit reads 147.30, 147.31 and 147.29 kohm at -40, 30 and 90 C, where the card gives about -2.47e-3 /K.
+     - We design to the cards, and the analysis gives both views from the same cards.
+     - The hand analysis gives the TC step, the codes and the drift in the card view and the ngspice view (doc/rosc_analysis.md). tests/adjunct.test holds the adjunct to the card view. The drift bench in both views is not built, oscillator benches.
+   * - 16
+     - A model replacement cannot go through signoff
+     - high
+     - A redefinition of res_generic_pd in signoff's spice.include lands after the kit's models, and ngspice prints "redefinition of .subckt sky130_fd_pr__res_generic_pd, ignored".
+     - The card view is an own check outside signoff, on a copy of signoff's run folder.
+     - tools/cardview.tcl runs in make check on the string bench. Its drift form comes with the drift bench, oscillator benches.
+   * - 17
+     - A replacement under the kit's name stops ngspice
+     - high
+     - A copy of the kit's res_xhigh_po with the TC in its body, included ahead of the kit's library, stops ngspice with "Mismatch: 17 formal but 3 actual params" and "Undefined parameter [rbody0]".
+     - The adjunct's subcircuits have names of their own, and the own check renames the kit's resistor instances in its copy of the netlist.
+     - tests/adjunct.test loads the adjunct beside the kit's library. Done in Primitives VII.
+   * - 18
+     - The drift row fails in signoff and the converter fault escapes it
+     - high
+     - R of 4.99 Mohm at tt with res_high_po at 83% of R has a frequency TC near -400 ppm/K in the ngspice view. A TC trim sized for the cards clamps there and drifts +2.03% and -2.28%. A converter 4.5 times as wide as MN1 drifts only -1.04% and +1.20% in that view.
+     - The TC pairs move res_high_po's share from 0.30 to 0.90, the calibration measures the TC per code at two codes, the fault is sized in the ngspice view, and the CTRIM range covers the pair halves' shift at other corners.
+     - The hand analysis calibrates every locked corner in both views and predicts a drift inside the row in both. It sizes the fault in the ngspice view, wider than the plan's 5.5 to 6, and tests/rosc.test checks that factor against a closed form. The drift bench, its card-view form and the fault through signoff are not built, oscillator benches and faults.
+   * - 19
+     - With res_high_po the R times C extremes are ff_hh and ss_ll
+     - medium
+     - The mid-code R reads 4.993 Mohm at tt, 5.854 at ff_hh and 4.143 at ss_ll. With a 22 fF unit and a base of 68, ss_ll needs code 122 and ff_hh an LSB of 0.996%.
+     - ff_hh and ss_ll join the oscillator's corners, and CTRIM is sized from them.
+     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits (doc/rosc_design.md says why not 7). tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base10_u25 is clean in DRC and LVS and meets cap_dnl in ``signoff run signoff/prims.toml``. The trim bench's ctrim_code is not built, oscillator benches.
+   * - 20
+     - The CI budget leaves out the card-view runs
+     - medium
+     - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
+     - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
+     - The benchmark of one trim, one drift and one startup run is not built, oscillator benches. The hand analysis runs in make check.

@@ -37,13 +37,14 @@ rename tcltest::test tcltest::test_counted
 proc tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
     set listed [dict exists $::misses $name]
+    # Set the variable itself, because outputChannel takes its argument as a file name
     if {$listed} {
-        set channel [tcltest::outputChannel]
-        tcltest::outputChannel $::quiet
+        set channel $::tcltest::outputChannel
+        set ::tcltest::outputChannel $::quiet
     }
     uplevel 1 [list tcltest::test_counted $name {*}$args]
     if {$listed} {
-        tcltest::outputChannel $channel
+        set ::tcltest::outputChannel $channel
     }
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed_names $name

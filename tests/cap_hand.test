@@ -165,7 +165,7 @@ echo \"total \$&c\"
 } -result {1 1}
 
 # STEPS
-# Each major transition of the oscillator's array, the groups below it
+# Each major transition of the 7-bit array of 3.15 um units, the groups below it
 # floating, from the extraction's capacitances, against the bench deck
 test cap-hand-steps "every step of the 7-bit base 68 array against its AC run at tt" -body {
     set cell gt_cap_b7_base68_u315

@@ -1,0 +1,970 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root analysis resmodel.tcl]
+source [file join $root tools toml.tcl]
+lappend auto_path [file join $root tcl]
+package require glacialtick
+
+namespace eval rosc {
+    variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+
+    # Targets and the first choices that the runs below check. Sizes in um.
+    variable settings {
+        frequency 32768 bias_current 100e-9 supplies {1.62 1.8 1.98}
+        temperatures {-40 0 27 55 85} drift_temperatures {-40 0 27 55 85} mos_corners {tt ss ff sf fs}
+        converter {model nfet_01v8 w 2 l 4}
+        follower {model nfet_01v8 w 2 l 4}
+        mirror {model pfet_01v8_lvt w 40 l 16}
+        clamp {model nfet_01v8 w 2 l 4}
+        reset {model nfet_01v8 w 0.42 l 0.15}
+        widenings {1 2 3 4 5 6 7 8 10 12}
+        hpo_width 0.35 xpo_width 0.69 pairs 6 share_low 0.30 share_high 0.90
+        hpo_base_length 60 xpo_base_length 30
+        calibration_codes {16 48}
+        cap_bits {6 7 8} cap_units {2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0}
+        code_margin 12 lsb_limit 0.01 fixed_uncertainty 50e-15
+        wiring_to_top 1.6e-15 floating_unit 1.0e-15 ramp_fixed 15e-15
+        comparator_node 15e-15 comparator_swing 0.2
+        branches 8 mismatch_samples 40 mismatch_seed 11
+    }
+}
+
+# NGSPICE RUNS
+# One kit device of a part, its width scaled
+proc rosc::instance {name nodes part {scale 1}} {
+    set model sky130_fd_pr__[dict get $part model]
+    set w [expr {[dict get $part w] * $scale}]
+    return "x$name $nodes $model w=$w l=[dict get $part l]"
+}
+
+# A deck of small replicas at one MOS corner, swept over temperature, each
+# value echoed as "R TEMP KEY VALUE"
+proc rosc::mos_deck {pdk_root corner} {
+    variable settings
+    dict with settings {}
+    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set n [lindex [dict get $converter model] 0]
+    set lines [list "* gt_rosc analysis replicas at $corner" ".lib \"$library\" $corner" \
+        ".param ib=$bias_current" "vdd vdd 0 1.8" "vmn2 vmn2 0 1.2"]
+
+    # Core with ideal currents: the feed into MN1's drain and R's current out of X
+    lappend lines "ifeed vdd d1 {ib}" [instance mn1 "d1 x 0 0" $converter] \
+        [instance mn2 "vmn2 d1 x 0" $follower] "ir x 0 {ib}"
+    # Reference diode over the cascode replica, which sets the cascode gates.
+    # The cascodes sit in an n-well at VG, where their sources are, free of body effect.
+    lappend lines [instance mp0 "vg vg vdd vdd" $mirror] [instance mpcb "vc vc vg vg" $mirror] "ic vc 0 {ib}"
+    # An output copy into 0.5 V, and the uncascoded feed into a copy of D1
+    lappend lines [instance mpo "n vg vdd vdd" $mirror] [instance mpoc "out vc n vg" $mirror] "vout out 0 0.5"
+    lappend lines "e1 d1b 0 d1 0 1" [instance mp1 "d1b vg vdd vdd" $mirror]
+    lappend lines "icl vdd cl {ib}" [instance mn7 "cl cl 0 0" $clamp]
+    foreach k $widenings {
+        lappend lines "ik$k vdd g$k {ib}" [instance mk$k "g$k g$k 0 0" $converter $k]
+    }
+    lappend lines [instance mrst "dr 0 0 0" $reset] "vdr dr 0 0.6"
+    set gate_points {0 0.1 0.2 0.3 0.4 0.5 0.6}
+    lappend lines "vdg dg 0 0.4"
+    foreach index [lsearch -all $gate_points *] {
+        lappend lines "vgc$index gc$index 0 [lindex $gate_points $index]" [instance mg$index "dg gc$index 0 0" $converter]
+    }
+
+    # READOUT
+    set m [dict get $mirror model]
+    lappend lines ".control" "foreach t [join $temperatures]" "option temp=\$t" "op"
+    set reads [list \
+        vgs1 "v(x)" vdsat1 "@m.xmn1.msky130_fd_pr__$n\[vdsat\]" gm1 "@m.xmn1.msky130_fd_pr__$n\[gm\]" \
+        d1 "v(d1)" vdsat2 "@m.xmn2.msky130_fd_pr__[dict get $follower model]\[vdsat\]" \
+        vsg0 "1.8-v(vg)" vdsat0 "abs(@m.xmp0.msky130_fd_pr__$m\[vdsat\])" \
+        vsgc "v(vg)-v(vc)" vdsatc "abs(@m.xmpcb.msky130_fd_pr__$m\[vdsat\])" \
+        vsdo "1.8-v(n)" copy "i(vout)/$bias_current" vdsato "abs(@m.xmpoc.msky130_fd_pr__$m\[vdsat\])" \
+        feed "i(e1)/$bias_current" vclamp "v(cl)" vdsat7 "@m.xmn7.msky130_fd_pr__[dict get $clamp model]\[vdsat\]" \
+        leak "-i(vdr)"]
+    foreach k $widenings {
+        lappend reads vgsk$k "v(g$k)"
+    }
+    foreach index [lsearch -all $gate_points *] {
+        lappend reads cgg$index "@m.xmg$index.msky130_fd_pr__$n\[cgg\]"
+    }
+    foreach {key expression} $reads {
+        lappend lines "let value = $expression" "echo \"R \$t $key \$&value\""
+    }
+    lappend lines "end" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Mismatch of the converter pair and of a mirror copy, one run at tt_mm with a fixed seed
+proc rosc::mismatch_deck {pdk_root} {
+    variable settings
+    dict with settings {}
+    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* gt_rosc analysis mismatch" ".lib \"$library\" tt_mm" ".option seed=$mismatch_seed" \
+        ".param ib=$bias_current" "vdd vdd 0 1.8"]
+    set n sky130_fd_pr__[dict get $converter model]
+    set p sky130_fd_pr__[dict get $mirror model]
+    set nsize "w=[dict get $converter w] l=[dict get $converter l]"
+    set psize "w=[dict get $mirror w] l=[dict get $mirror l]"
+    for {set i 0} {$i < $mismatch_samples} {incr i} {
+        lappend lines "ia$i vdd a$i {ib}" "xa$i a$i a$i 0 0 $n $nsize" "ib$i vdd b$i {ib}" "xb$i b$i b$i 0 0 $n $nsize"
+        lappend lines "ip$i p$i 0 {ib}" "xp$i p$i p$i vdd vdd $p $psize" "xq$i q$i p$i vdd vdd $p $psize" "vq$i q$i 0 0.6"
+    }
+    lappend lines ".control" "op"
+    for {set i 0} {$i < $mismatch_samples} {incr i} {
+        lappend lines "let value = (v(a$i) - v(b$i)) / v(a$i)" "echo \"R 27 vgs_pair$i \$&value\"" \
+            "let value = i(vq$i) / $bias_current" "echo \"R 27 copy_pair$i \$&value\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Run one deck in its own folder, one thread, and read its values by temperature
+proc rosc::run_deck {deck folder} {
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set log [file join $folder run.log]
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]} {
+        error "rosc: ngspice failed, see $log"
+    }
+    return [read_values $log]
+}
+
+# Values of a run log, every "R" line a number or a stop that names it
+proc rosc::read_values {log} {
+    variable number
+    if {![file readable $log]} {
+        error "rosc: the run log $log is missing"
+    }
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    set values [dict create]
+    set index 0
+    foreach line $lines {
+        incr index
+        if {![string match "R *" $line]} {
+            continue
+        }
+        if {![regexp {^R (\S+) (\S+) (\S+)$} $line -> temp key value] || ![regexp $number $value] ||
+                ![regexp $number $temp]} {
+            error "rosc: $log line $index cannot be read: '$line'"
+        }
+        dict set values [expr {int(round($temp))}] $key $value
+    }
+    if {![dict size $values]} {
+        error "rosc: $log holds no values"
+    }
+    return $values
+}
+
+# A value of a corner's run, or a stop that names what is missing
+proc rosc::mos {runs corner temp key} {
+    if {![dict exists $runs $corner $temp $key]} {
+        error "rosc: the $corner run has no $key at $temp C"
+    }
+    return [dict get $runs $corner $temp $key]
+}
+
+# RESISTOR
+# Length of a poly unit of one kind whose card value at 27 C and tt is a target,
+# on the 5 nm grid
+proc rosc::unit_length {model kind w target} {
+    set low 0.5
+    set high 2000.0
+    if {[resmodel::resistance $model $kind $w $high tt nom 27] < $target} {
+        error "rosc: a $kind unit of $w um cannot reach [format %.0f $target] ohm"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[resmodel::resistance $model $kind $w $middle tt nom 27] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {round($high * 200) / 200.0}]
+}
+
+# Segments of R from X to VSS: the high_po base, six pair halves of high_po,
+# the same six of xhigh_po, the xhigh_po base. Pair i holds 2^i units a half.
+proc rosc::resistor_design {model total} {
+    variable settings
+    dict with settings {}
+    set unit [expr {($share_high - $share_low) / ((1 << $pairs) - 1) * $total}]
+    set xpo_length [unit_length $model xpo $xpo_width $unit]
+    set pair_unit [resmodel::resistance $model xpo $xpo_width $xpo_length tt nom 27]
+    set hpo_length [unit_length $model hpo $hpo_width $pair_unit]
+
+    # Bases of long units, their count rounded and their length set to the rest
+    set bases {}
+    foreach {kind share w longest} [list hpo $share_low $hpo_width $hpo_base_length xpo [expr {1 - $share_high}] $xpo_width $xpo_base_length] {
+        set target [expr {$share * $total}]
+        set count [expr {max(1, int(ceil($target / [resmodel::resistance $model $kind $w $longest tt nom 27])))}]
+        lappend bases $kind [list $count $w [unit_length $model $kind $w [expr {$target / $count}]]]
+    }
+    set segments [list [list hpo {*}[dict get $bases hpo]]]
+    for {set bit [expr {$pairs - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend segments [list hpo [expr {1 << $bit}] $hpo_width $hpo_length]
+    }
+    for {set bit 0} {$bit < $pairs} {incr bit} {
+        lappend segments [list xpo [expr {1 << $bit}] $xpo_width $xpo_length]
+    }
+    lappend segments [list xpo {*}[dict get $bases xpo]]
+    return $segments
+}
+
+# R at a code, temperature, corner and view. Bit i of the code puts the
+# high_po half of pair i in the path and bypasses its xhigh_po half.
+proc rosc::resistance {model segments code mos res temp view} {
+    variable settings
+    set pairs [dict get $settings pairs]
+    set total 0.0
+    foreach segment $segments index [lsearch -all $segments *] {
+        lassign $segment kind count w l
+        if {$index >= 1 && $index <= 2 * $pairs} {
+            set bit [expr {$index <= $pairs ? $pairs - $index : $index - $pairs - 1}]
+            set high [expr {($code >> $bit) & 1}]
+            if {($kind eq "hpo") != $high} {
+                continue
+            }
+        }
+        set total [expr {$total + $count * [resmodel::resistance $model $kind $w $l $mos $res $temp $view]}]
+    }
+    return $total
+}
+
+# First-order TC of R at 27 C in ppm/K
+proc rosc::resistance_tc {model segments code mos res view} {
+    set low [resistance $model $segments $code $mos $res 26 $view]
+    set high [resistance $model $segments $code $mos $res 28 $view]
+    set centre [resistance $model $segments $code $mos $res 27 $view]
+    return [expr {($high - $low) / 2.0 / $centre * 1e6}]
+}
+
+# Share of high_po at which two TCs cancel, tc_high s + tc_low (1 - s) = 0
+proc rosc::zero_tc_share {tc_high tc_low} {
+    if {$tc_high == $tc_low} {
+        error "rosc: equal TCs of $tc_high have no zero-TC share"
+    }
+    return [expr {-double($tc_low) / ($tc_high - $tc_low)}]
+}
+
+# CAPACITOR CARDS
+# ca and dw of the MIM card at each capacitor corner
+proc rosc::cap_cards {pdk_root} {
+    set base [file join [resmodel::kit_folder $pdk_root] continuous]
+    set cards [dict create]
+    foreach corner {nom low high} {
+        set path [file join $base parameters_cap_$corner.spice]
+        set text [resmodel::read_text $path]
+        dict set cards $corner [dict create ca [resmodel::corner_param $text sw_cap_mim_ca $path] \
+            dw [expr {[resmodel::corner_param $text sw_cap_mim_dw $path] * 1e6}]]
+    }
+    return $cards
+}
+
+proc rosc::unit_capacitance {cards corner side} {
+    set card [dict get $cards $corner]
+    return [expr {[dict get $card ca] * ($side + [dict get $card dw]) ** 2}]
+}
+
+# FREQUENCY
+# One half period is r R C, where the ramp meets the converter's V_GS at
+# r V_GS1, plus the comparator's delay. The delay is the time for the excess
+# current, rising at gm I_B / C, to move the comparator node by its swing.
+proc rosc::comparator_delay {gm current capacitance} {
+    variable settings
+    set node [dict get $settings comparator_node]
+    set swing [dict get $settings comparator_swing]
+    set reference [dict get $settings bias_current]
+    set slope [expr {$gm * $current / $reference * $current / $capacitance}]
+    return [expr {sqrt(2.0 * $node * $swing / $slope)}]
+}
+
+proc rosc::frequency {resistance capacitance ratio delay} {
+    return [expr {1.0 / (2.0 * ($ratio * $resistance * $capacitance + $delay))}]
+}
+
+# Frequency of the design at a corner, temperature, TC code and capacitance
+proc rosc::corner_frequency {design corner temp code capacitance view {widening 1}} {
+    set runs [dict get $design runs]
+    set mos [dict get $corner process]
+    set res [dict get $corner res]
+    set resistance [resistance [dict get $design model] [dict get $design segments] $code $mos $res $temp $view]
+    set vgs1 [mos $runs $mos $temp vgs1]
+    set ratio [expr {[converter_vgs $runs $mos $temp $widening] / $vgs1}]
+    set current [expr {$vgs1 / $resistance}]
+    set delay [comparator_delay [mos $runs $mos $temp gm1] $current $capacitance]
+    return [frequency $resistance $capacitance $ratio $delay]
+}
+
+# V_GS of the converter at I_B, widened by a factor, by log interpolation over the runs
+proc rosc::converter_vgs {runs mos temp widening} {
+    variable settings
+    set widths [dict get $settings widenings]
+    if {$widening < [lindex $widths 0] || $widening > [lindex $widths end]} {
+        error "rosc: a widening of $widening lies outside the runs' [lindex $widths 0] to [lindex $widths end]"
+    }
+    foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
+        if {$widening <= $high} {
+            set a [mos $runs $mos $temp vgsk$low]
+            set b [mos $runs $mos $temp vgsk$high]
+            set t [expr {log($widening / double($low)) / log(double($high) / $low)}]
+            return [expr {$a + $t * ($b - $a)}]
+        }
+    }
+}
+
+# CALIBRATION
+# What the tester does: the frequency at -40 and 85 C at two codes, the code
+# that makes them equal from the TC per code that they give, rounded and
+# clamped to the range with a note
+proc rosc::tc_code {measure codes top} {
+    lassign $codes first second
+    set tilt_first [expr {log([{*}$measure 85 $first] / [{*}$measure -40 $first])}]
+    set tilt_second [expr {log([{*}$measure 85 $second] / [{*}$measure -40 $second])}]
+    if {$tilt_second == $tilt_first} {
+        error "rosc: the TC code does not move the frequency's TC"
+    }
+    set exact [expr {$first - $tilt_first * ($second - $first) / ($tilt_second - $tilt_first)}]
+    set code [expr {int(round($exact))}]
+    set note ""
+    if {$code < 0 || $code > $top} {
+        set note "clamped from [format %.1f $exact]"
+        set code [expr {max(0, min($top, $code))}]
+    }
+    return [list $code $exact $note]
+}
+
+# Drift at each temperature against 27 C, in %
+proc rosc::drift {measure code temperatures} {
+    set centre [{*}$measure 27 $code]
+    return [lmap temp $temperatures {expr {100.0 * ([{*}$measure $temp $code] / $centre - 1)}}]
+}
+
+# The value of largest magnitude, sign kept
+proc rosc::worst {values} {
+    if {![llength $values]} {
+        error "rosc: no values to pick the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# CAPACITOR TRIM
+# Ramp capacitance at a code: the base and the units that are on at their
+# value plus their wiring to TOP, the units that are off by what a floating
+# unit still adds, and the converter's gate and the node's other parasitics
+proc rosc::ramp_capacitance {trim unit_value code} {
+    variable settings
+    dict with settings {}
+    set total [expr {(1 << [dict get $trim bits]) - 1}]
+    set on [expr {[dict get $trim base] + $code}]
+    return [expr {[dict get $trim fixed] + $on * ($unit_value + $wiring_to_top) + ($total - $code) * $floating_unit}]
+}
+
+# Continuous code at which the ramp capacitance is a target
+proc rosc::trim_code {trim unit_value capacitance} {
+    variable settings
+    set step [expr {$unit_value + [dict get $settings wiring_to_top] - [dict get $settings floating_unit]}]
+    return [expr {($capacitance - [ramp_capacitance $trim $unit_value 0]) / $step}]
+}
+
+# Check that a code lies at least the margin inside both ends of the range
+proc rosc::code_inside {code bits margin} {
+    set top [expr {(1 << $bits) - 1}]
+    return [expr {$code >= $margin && $code <= $top - $margin}]
+}
+
+# DESIGN
+# Corners of the oscillator's locked limits, a missing resistor or capacitor
+# corner read as nominal
+proc rosc::locked_corners {root} {
+    set limits [toml::read_file [file join $root signoff rosc.limits.toml]]
+    if {![dict exists $limits corner]} {
+        error "rosc: signoff/rosc.limits.toml has no corners"
+    }
+    set names {typ nom typical nom high high low low}
+    return [lmap corner [dict get $limits corner] {
+        dict create name [dict get $corner name] process [dict get $corner process] \
+            res [dict get $names [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]] \
+            cap [dict get $names [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
+    }]
+}
+
+# Ramp capacitance that puts a corner on the target at 27 C, the delay's own
+# dependence on it settled by iteration
+proc rosc::needed_capacitance {design corner code view {widening 1}} {
+    variable settings
+    set target [dict get $settings frequency]
+    set capacitance [dict get $design nominal_capacitance]
+    for {set step 0} {$step < 30} {incr step} {
+        set f [corner_frequency $design $corner 27 $code $capacitance $view $widening]
+        set capacitance [expr {$capacitance * $f / $target}]
+    }
+    return $capacitance
+}
+
+# TC code, trim capacitance and drift of a corner in a view
+proc rosc::calibrate {design corner view {widening 1}} {
+    variable settings
+    set top [expr {(1 << [dict get $settings pairs]) - 1}]
+    set capacitance [dict get $design nominal_capacitance]
+    set measure [list rosc::measured $design $corner $capacitance $view $widening]
+    lassign [tc_code $measure [dict get $settings calibration_codes] $top] code exact note
+    set capacitance [needed_capacitance $design $corner $code $view $widening]
+    set measure [list rosc::measured $design $corner $capacitance $view $widening]
+    set drift [drift $measure $code [dict get $settings drift_temperatures]]
+    return [dict create code $code exact $exact note $note capacitance $capacitance drift $drift]
+}
+
+proc rosc::measured {design corner capacitance view widening temp code} {
+    return [corner_frequency $design $corner $temp $code $capacitance $view $widening]
+}
+
+# Average gate capacitance of the converter over the ramp, 0 to V_GS1, at tt
+proc rosc::converter_gate {runs} {
+    set points {0 0.1 0.2 0.3 0.4 0.5 0.6}
+    set top [mos $runs tt 27 vgs1]
+    set charge 0.0
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] index [lsearch -all [lrange $points 1 end] *] {
+        if {$low >= $top} {
+            break
+        }
+        set a [mos $runs tt 27 cgg$index]
+        set b [mos $runs tt 27 cgg[expr {$index + 1}]]
+        set end [expr {min($high, $top)}]
+        set charge [expr {$charge + ($end - $low) * ($a + $b) / 2.0}]
+    }
+    return [expr {$charge / $top}]
+}
+
+# Capacitor trim: the smallest array, over bit counts, unit sizes and the
+# bases that the generator accepts, that holds every corner's code in both
+# views at least the margin inside the range, with room for 3 sigma of
+# mismatch, and an LSB within the limit where the capacitance is least
+proc rosc::size_trim {design cards calibrations fixed sigma} {
+    variable settings
+    dict with settings {}
+    set best {}
+    foreach bits $cap_bits {
+        set top [expr {(1 << $bits) - 1}]
+        foreach side $cap_units {
+            for {set base 0} {$base <= 1024} {incr base 2} {
+                if {[glacialtick::cap_grid_of [expr {$base + $top}]] eq ""} {
+                    continue
+                }
+                set trim [dict create bits $bits base $base unit $side fixed $fixed]
+                set codes [dict create]
+                set fits 1
+                set lsb 0.0
+                dict for {key calibration} $calibrations {
+                    lassign $key name view
+                    set corner [dict get $design corners $name]
+                    set value [unit_capacitance $cards [dict get $corner cap] $side]
+                    set needed [dict get $calibration capacitance]
+                    set code [trim_code $trim $value $needed]
+                    set step [expr {$value + $wiring_to_top - $floating_unit}]
+                    set spread [expr {3.0 * $sigma * $needed / $step}]
+                    set lsb [expr {max($lsb, $step / $needed)}]
+                    dict set codes $key $code
+                    # The fixed part is an estimate until extraction, so the code must hold either way
+                    set shift [expr {$fixed_uncertainty / $step}]
+                    foreach moved [list [expr {$code - $shift}] [expr {$code + $shift}]] {
+                        if {![code_inside $moved $bits $code_margin] || $moved - $spread < 0 || $moved + $spread > $top} {
+                            set fits 0
+                        }
+                    }
+                    if {!$fits} {
+                        break
+                    }
+                }
+                if {!$fits || $lsb > $lsb_limit} {
+                    continue
+                }
+                # Five rows keep the steps within the DNL row (doc/caparray.md), so they come first
+                lassign [glacialtick::cap_grid_of [expr {$base + $top}]] rows columns
+                set area [expr {($rows + 2) * ($side + 1.48) * ($columns + 2) * ($side + 1.94)}]
+                set rank [list [expr {$rows != 5}] $area]
+                if {$best eq "" || [lindex $rank 0] < [lindex [dict get $best rank] 0] ||
+                        ([lindex $rank 0] == [lindex [dict get $best rank] 0] && $area < [dict get $best area])} {
+                    set best [dict create bits $bits base $base unit $side fixed $fixed codes $codes lsb $lsb area $area \
+                        rows $rows columns $columns rank $rank]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "rosc: no capacitor trim among the bits, units and bases tried holds every corner's code"
+    }
+    return $best
+}
+
+# Converter widening at which the drift after a clamped calibration at tt
+# exceeds the row by the factor asked for, in one view
+proc rosc::converter_factor {design corner view target} {
+    variable settings
+    set widths [dict get $settings widenings]
+    set worst_at {{widening} {
+        upvar design design corner corner view view
+        expr {abs([rosc::worst [dict get [rosc::calibrate $design $corner $view $widening] drift]])}
+    }}
+    set low [lindex $widths 0]
+    set high [lindex $widths end]
+    if {[apply $worst_at $high] < $target} {
+        error "rosc: a converter [lindex $widths end] times as wide drifts less than $target %"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[apply $worst_at $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# HEADROOM
+# V_DS - V_DSAT of every device from the runs' node voltages. In weak
+# inversion a device saturates at about 4 kT/q, which the model's V_DSAT
+# there falls short of, so the larger of the two is taken.
+proc rosc::headroom {runs mos temp vdd} {
+    set floor [expr {4 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    foreach key {vgs1 vdsat1 d1 vdsat2 vsg0 vdsat0 vsgc vdsatc vsdo vdsato vclamp vdsat7} {
+        set $key [mos $runs $mos $temp $key]
+    }
+    set vg [expr {$vdd - $vsg0}]
+    set vc [expr {$vg - $vsgc}]
+    set converter [converter_vgs $runs $mos $temp 1]
+    set rows [list \
+        MN1 "bias core, gate X" $d1 $vdsat1 \
+        MN2 "bias core follower, source X" [expr {$vg - $vgs1}] $vdsat2 \
+        MP0 "PMOS reference diode, gate VG" $vsg0 $vdsat0 \
+        MP1 "feed into MN1's drain" [expr {$vdd - $d1}] $vdsat0 \
+        MPCB "cascode replica diode, gate VC" $vsgc $vdsatc \
+        MNC "cascode leg sink, copy of MN1" $vc $vdsat1 \
+        MPR "ramp and comparator sources" $vsdo $vdsat0 \
+        MPRC "ramp cascode at the trip point" [expr {$vg - $converter}] $vdsato \
+        MPCC "comparator cascode at the clamp" [expr {$vg - $vclamp}] $vdsato \
+        MN3 "converter at the trip point, 80 mV under the clamp" [expr {$vclamp - 0.08}] $vdsat1 \
+        MN7 "clamp diode" $vclamp $vdsat7]
+    set table {}
+    foreach {device role vds vdsat} $rows {
+        lappend table [list $device $role $vds $vdsat [expr {$vds - max($vdsat, $floor)}]]
+    }
+    return $table
+}
+
+# Device, point and margin of the least margin over the table's points
+proc rosc::least_margin {headroom} {
+    set least {}
+    dict for {point rows} $headroom {
+        foreach row $rows {
+            set margin [lindex $row 4]
+            if {$least eq "" || $margin < [lindex $least 2]} {
+                set least [list [lindex $row 0] $point $margin]
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "rosc: the headroom table is empty"
+    }
+    return $least
+}
+
+# DRIFT BUDGET
+# Each term's share of the drift left after the calibration at -40 and 85 C,
+# at tt, in %
+proc rosc::budget {design view} {
+    variable settings
+    set corner [dict get $design corners tt]
+    set runs [dict get $design runs]
+    set temps [dict get $settings drift_temperatures]
+    set calibration [calibrate $design $corner $view]
+    set code [dict get $calibration code]
+    set capacitance [dict get $calibration capacitance]
+    set model [dict get $design model]
+    set segments [dict get $design segments]
+
+    # Where the calibration clamps, nothing removes a term's slope, so each
+    # counts whole; elsewhere only its departure from the chord counts
+    set clamped [expr {[dict get $calibration note] ne ""}]
+    set share [expr {$clamped ? "rosc::span" : "rosc::chord_residual"}]
+
+    # Resistors alone at the calibration's exact code, kept in the range
+    set exact [expr {max(0.0, min(63.0, [dict get $calibration exact]))}]
+    set low [expr {int(floor($exact))}]
+    set fraction [expr {$exact - $low}]
+    set alone {}
+    foreach temp $temps {
+        set a [resistance $model $segments $low tt nom $temp $view]
+        set b [resistance $model $segments [expr {min(63, $low + 1)}] tt nom $temp $view]
+        lappend alone [expr {1.0 / ($a + $fraction * ($b - $a))}]
+    }
+    set resistors [span $temps $alone]
+
+    # One TC step across the calibration's span, where the code is not clamped
+    set step [expr {abs([resistance_tc $model $segments 1 tt nom $view] - [resistance_tc $model $segments 0 tt nom $view])}]
+    set quantization [expr {$clamped ? 0.0 : $step / 2.0 * 62.5e-4}]
+
+    # Comparator delay and the converter's V_GS ratio
+    set delays {}
+    set plain {}
+    set ratios {}
+    foreach temp $temps {
+        set r [resistance $model $segments $code tt nom $temp $view]
+        set vgs1 [mos $runs tt $temp vgs1]
+        set delay [comparator_delay [mos $runs tt $temp gm1] [expr {$vgs1 / $r}] $capacitance]
+        lappend delays [expr {$r * $capacitance / ($r * $capacitance + $delay)}]
+        lappend ratios [expr {$vgs1 / [converter_vgs $runs tt $temp 1]}]
+    }
+    set delay_term [$share $temps $delays]
+    set ratio_term [$share $temps $ratios]
+
+    # Mirror copies and the feed, whose error enters through V_GS1's slope alone
+    set mirror [$share $temps [lmap temp $temps {mos $runs tt $temp copy}]]
+    set slope [expr {[mos $runs tt 27 vgs1] * [mos $runs tt 27 gm1] / [dict get $settings bias_current]}]
+    set feed [expr {[$share $temps [lmap temp $temps {mos $runs tt $temp feed}]] / $slope}]
+
+    # Reset switch leakage at 85 C and ff against the ramp current
+    set leakage [expr {100.0 * [mos $runs ff 85 leak] / [dict get $settings bias_current]}]
+    set terms [list "resistors at the calibrated code" $resistors "one TC step" $quantization "comparator delay" $delay_term \
+        "converter V_GS ratio" $ratio_term "mirror copies" $mirror "feed into MN1" $feed "leakage at 85 C" $leakage]
+    set total 0.0
+    foreach {name value} $terms {
+        set total [expr {$total + abs($value)}]
+    }
+    return [dict create terms $terms total $total clamped $clamped drift [dict get $calibration drift]]
+}
+
+# Largest departure in % of values over temperature from their value at 27 C
+proc rosc::span {temps values} {
+    set centre [lindex $values [lsearch -exact $temps 27]]
+    return [worst [lmap value $values {expr {100.0 * ($value / $centre - 1)}}]]
+}
+
+# Largest departure in % of values over temperature from the chord through
+# their ends, each against its value at 27 C
+proc rosc::chord_residual {temps values} {
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    set t0 [lindex $temps 0]
+    set t1 [lindex $temps end]
+    set centre [lindex $values [lsearch -exact $temps 27]]
+    set worst 0.0
+    foreach temp $temps value $values {
+        set chord [expr {$first + ($last - $first) * ($temp - $t0) / double($t1 - $t0)}]
+        set residual [expr {100.0 * ($value - $chord) / $centre}]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
+    return $worst
+}
+
+# SUPPLY CURRENT
+# Branches of I_B at tt and 27 C: the core's two, the cascode leg, two ramps,
+# two comparator sources and the latch
+proc rosc::supply_current {design} {
+    variable settings
+    set current [expr {[mos [dict get $design runs] tt 27 vgs1] / [dict get $design total]}]
+    return [expr {[dict get $settings branches] * $current}]
+}
+
+# ANALYSIS
+proc rosc::analyse {root pdk_root folder} {
+    variable settings
+    set model [resmodel::load $pdk_root]
+    set cards [cap_cards $pdk_root]
+    set runs [dict create]
+    foreach corner [dict get $settings mos_corners] {
+        dict set runs $corner [run_deck [mos_deck $pdk_root $corner] [file join $folder $corner]]
+    }
+    set mismatch [dict get [run_deck [mismatch_deck $pdk_root] [file join $folder mismatch]] 27]
+    set pairs [lmap {key value} $mismatch {expr {[string match vgs_pair* $key] ? $value : [continue]}}]
+    set copies [lmap {key value} $mismatch {expr {[string match copy_pair* $key] ? $value : [continue]}}]
+    set sigma_vgs [deviation $pairs]
+    set sigma_copy [expr {[deviation $copies] / [mean $copies]}]
+    set sigma [expr {sqrt($sigma_vgs ** 2 + $sigma_copy ** 2)}]
+
+    # R from V_GS1 at tt and 27 C, and the ramp capacitance for the target
+    set total [expr {[mos $runs tt 27 vgs1] / [dict get $settings bias_current]}]
+    set segments [resistor_design $model $total]
+    set total [resistance $model $segments 0 tt nom 27 card]
+    set corners [dict create]
+    foreach corner [locked_corners $root] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set design [dict create model $model segments $segments runs $runs corners $corners total $total \
+        nominal_capacitance [expr {1.0 / (2.0 * [dict get $settings frequency] * $total)}]]
+
+    # Calibration of every corner in both views, then the trim that holds them
+    set calibrations [dict create]
+    dict for {name corner} $corners {
+        foreach view {card ngspice} {
+            dict set calibrations [list $name $view] [calibrate $design $corner $view]
+        }
+    }
+    set gate [converter_gate $runs]
+    set trim [size_trim $design $cards $calibrations [expr {$gate + [dict get $settings ramp_fixed]}] $sigma]
+
+    # Converter fault at tt, sized in the stricter view, and its shift at 27 C
+    set target [expr {1.5 * 1.3}]
+    set factors [dict create]
+    foreach view {ngspice card} {
+        dict set factors $view [converter_factor $design [dict get $corners tt] $view $target]
+    }
+    set factor [expr {max([dict get $factors ngspice], [dict get $factors card])}]
+    set tt [dict get $corners tt]
+    set nominal [dict get $calibrations {tt ngspice}]
+    set shifted [corner_frequency $design $tt 27 [dict get $nominal code] [dict get $nominal capacitance] ngspice $factor]
+    set fault [calibrate $design $tt ngspice $factor]
+    set fault_code [trim_code $trim [unit_capacitance $cards nom [dict get $trim unit]] [dict get $fault capacitance]]
+
+    # Headroom, budget and current
+    set headroom [dict create]
+    foreach point {{tt 27 1.8} {ss -40 1.62} {sf -40 1.62} {fs 85 1.62} {ff 85 1.62}} {
+        dict set headroom $point [headroom $runs {*}$point]
+    }
+    set budgets [dict create]
+    foreach view {card ngspice} {
+        dict set budgets $view [budget $design $view]
+    }
+    dict set design tc_steps [lmap view {card ngspice} {
+        expr {([resistance_tc $model $segments 63 tt nom $view] - [resistance_tc $model $segments 0 tt nom $view]) / 63.0}
+    }]
+    set shares [lmap code {0 63} {share $model $segments $code}]
+    dict set design zero_share [zero_tc_share [resmodel::tc_ppm $model hpo {*}[lrange [lindex $segments 1] 2 3] tt nom] \
+        [resmodel::tc_ppm $model xpo {*}[lrange [lindex $segments end-1] 2 3] tt nom]]
+    return [dict create design [dict remove $design model] cards $cards calibrations $calibrations trim $trim \
+        gate $gate sigma [dict create vgs $sigma_vgs copy $sigma_copy total $sigma] factors $factors factor $factor \
+        fault_shift [expr {100.0 * ($shifted / [dict get $settings frequency] - 1)}] fault_code $fault_code \
+        fault_calibration $fault headroom $headroom budgets $budgets shares $shares \
+        current [supply_current $design]]
+}
+
+proc rosc::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc rosc::deviation {values} {
+    set centre [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $centre) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Share of high_po in R at a TC code, at 27 C and tt on the cards
+proc rosc::share {model segments code} {
+    set all [resistance $model $segments $code tt nom 27 card]
+    set high 0.0
+    foreach segment [lrange $segments 0 [dict get $rosc::settings pairs]] index [lsearch -all [lrange $segments 0 [dict get $rosc::settings pairs]] *] {
+        lassign $segment kind count w l
+        if {$index > 0 && !(($code >> ([dict get $rosc::settings pairs] - $index)) & 1)} {
+            continue
+        }
+        set high [expr {$high + $count * [resmodel::resistance $model hpo $w $l tt nom 27 card]}]
+    }
+    return [expr {$high / $all}]
+}
+
+# OUTPUT
+proc rosc::number {value {digits 4}} {
+    return [format %.${digits}g $value]
+}
+
+# The parameters that the schematic and the layout read
+proc rosc::parameters_text {result} {
+    variable settings
+    set design [dict get $result design]
+    set trim [dict get $result trim]
+    set factor [dict get $result factor]
+    set converter [dict get $settings converter]
+    set widened [expr {round([dict get $converter w] * $factor * 200) / 200.0}]
+    set codes {}
+    dict for {key calibration} [dict get $result calibrations] {
+        lassign $key name view
+        dict set codes $name $view [list tctrim [dict get $calibration code] \
+            ctrim [expr {int(round([dict get $trim codes $key]))}]]
+    }
+    set lines [list "# Generated by analysis/rosc.tcl from the kit's model cards and its own ngspice runs, not hand-written." \
+        "# Lengths and widths in um, currents in A, resistance in ohm, capacitance in F." "set gt_rosc \{"]
+    foreach {key value} [list \
+        frequency [dict get $settings frequency] \
+        bias_current [dict get $settings bias_current] \
+        resistance [number [dict get $design total] 7] \
+        ramp_capacitance [number [dict get $design nominal_capacitance] 5]] {
+        lappend lines "    $key $value"
+    }
+    lappend lines "    devices \{"
+    foreach part {converter follower mirror clamp reset} {
+        lappend lines "        $part \{[dict get $settings $part]\}"
+    }
+    lappend lines "        converter_widened \{[dict replace $converter w $widened]\}" "    \}"
+    lappend lines "    resistor \{" "        pairs [dict get $settings pairs]" "        segments \{"
+    foreach segment [dict get $design segments] {
+        lappend lines "            \{$segment\}"
+    }
+    lappend lines "        \}" "    \}"
+    lappend lines "    capacitor \{bits [dict get $trim bits] base [dict get $trim base] unit [dict get $trim unit]\}"
+    lappend lines "    converter_factor [number $factor 4]"
+    lappend lines "    codes \{"
+    dict for {name views} $codes {
+        lappend lines "        $name \{$views\}"
+    }
+    lappend lines "    \}" "\}"
+    return "[join $lines \n]\n"
+}
+
+# The report, a table for each part of the analysis
+proc rosc::report_text {result command} {
+    variable settings
+    set design [dict get $result design]
+    set runs [dict get $design runs]
+    set trim [dict get $result trim]
+    set cards [dict get $result cards]
+    set lines {}
+    lappend lines "# gt_rosc hand analysis" "" \
+        "Generated by `$command`, from the kit's model cards and the ngspice runs that it makes in build/analysis/rosc. The design note on the circuit is doc/rosc_design.md." ""
+
+    lappend lines "## Bias and resistor" "" "| Quantity | Value |" "|---|---|"
+    foreach {name value} [list \
+        "I_B" "[number [expr {[dict get $settings bias_current] * 1e9}] 4] nA" \
+        "V_GS1 at tt and 27 C" "[number [mos $runs tt 27 vgs1] 4] V" \
+        "R = R_P + R_N at 27 C and tt, on the cards" "[number [expr {[dict get $design total] / 1e6}] 5] Mohm" \
+        "high_po share at TC code 0 and 63" "[format %.3f [lindex [dict get $result shares] 0]] and [format %.3f [lindex [dict get $result shares] 1]]" \
+        "high_po share at the cards' zero TC" [format %.3f [dict get $design zero_share]] \
+        "TC step a code, card view" "[format %.2f [lindex [dict get $design tc_steps] 0]] ppm/K" \
+        "TC step a code, ngspice view" "[format %.2f [lindex [dict get $design tc_steps] 1]] ppm/K" \
+        "TC range over the 64 codes, card and ngspice" "[format %.0f [expr {63 * [lindex [dict get $design tc_steps] 0]}]] and [format %.0f [expr {63 * [lindex [dict get $design tc_steps] 1]}]] ppm/K" \
+        "C_RAMP for 32.768 kHz at tt, with its parasitics" "[number [expr {[dict get $design nominal_capacitance] * 1e12}] 4] pF"] {
+        lappend lines "| $name | $value |"
+    }
+    lappend lines "" "The string runs from X to VSS in this order. Bit i of TCTRIM keeps the high_po half of pair i in the path and bypasses its xhigh_po half." ""
+    lappend lines "| Segment | Kind | Units | w, um | l, um | R each at 27 C and tt, ohm |" "|---|---|---|---|---|---|"
+    set pairs [dict get $settings pairs]
+    foreach segment [dict get $design segments] index [lsearch -all [dict get $design segments] *] {
+        lassign $segment kind count w l
+        if {$index == 0} {
+            set name "R_P base"
+        } elseif {$index <= $pairs} {
+            set name "pair [expr {$pairs - $index}], high_po half"
+        } elseif {$index <= 2 * $pairs} {
+            set name "pair [expr {$index - $pairs - 1}], xhigh_po half"
+        } else {
+            set name "R_N base"
+        }
+        lappend lines "| $name | $kind | $count | $w | $l | [format %.0f [resmodel::resistance [dict get $result model] $kind $w $l tt nom 27 card]] |"
+    }
+
+    lappend lines "" "## Capacitor trim" "" "| Quantity | Value |" "|---|---|"
+    set nominal_unit [unit_capacitance $cards nom [dict get $trim unit]]
+    foreach {name value} [list \
+        "CTRIM bits" [dict get $trim bits] \
+        "unit side" "[dict get $trim unit] um, [number [expr {$nominal_unit * 1e15}] 4] fF on the nominal card" \
+        "base units" [dict get $trim base] \
+        "grid" "[dict get $trim rows] by [dict get $trim columns]" \
+        "converter gate, average over the ramp" "[number [expr {[dict get $result gate] * 1e15}] 3] fF" \
+        "other fixed ramp capacitance" "[number [expr {[dict get $settings ramp_fixed] * 1e15}] 3] fF" \
+        "error of the fixed part that every code must stand, either way" "[number [expr {[dict get $settings fixed_uncertainty] * 1e15}] 3] fF" \
+        "largest LSB against the ramp capacitance" "[format %.3f [expr {100 * [dict get $trim lsb]}]] %" \
+        "mismatch, sigma of V_GS3 / V_GS1" "[format %.3f [expr {100 * [dict get $result sigma vgs]}]] %" \
+        "mismatch, sigma of a mirror copy" "[format %.3f [expr {100 * [dict get $result sigma copy]}]] %" \
+        "mismatch, sigma of the period" "[format %.3f [expr {100 * [dict get $result sigma total]}]] %"] {
+        lappend lines "| $name | $value |"
+    }
+    lappend lines "" "Predicted codes of every locked corner. Each CTRIM code must lie [dict get $settings code_margin] codes inside 0 to [expr {(1 << [dict get $trim bits]) - 1}] with the fixed part off by its error either way, and stay inside the range with 3 sigma of mismatch added." ""
+    lappend lines "| Corner | View | TCTRIM | Note | Ramp capacitance, pF | CTRIM |" "|---|---|---|---|---|---|"
+    dict for {key calibration} [dict get $result calibrations] {
+        lassign $key name view
+        lappend lines "| $name | $view | [dict get $calibration code] | [expr {[dict get $calibration note] eq "" ? "" : [dict get $calibration note]}] | [format %.4f [expr {[dict get $calibration capacitance] * 1e12}]] | [format %.1f [dict get $trim codes $key]] |"
+    }
+
+    lappend lines "" "## Drift after the calibration at -40 and 85 C" "" \
+        "Trimmed frequency against its value at 27 C, in %, at 1.8 V." "" \
+        "| Corner | View | [join [lmap temp [dict get $settings drift_temperatures] {string cat "$temp C"}] { | }] |" \
+        "|---|---|[string repeat ---| [llength [dict get $settings drift_temperatures]]]"
+    dict for {key calibration} [dict get $result calibrations] {
+        lappend lines "| [join $key { | }] | [join [lmap value [dict get $calibration drift] {format %.3f $value}] { | }] |"
+    }
+
+    lappend lines "" "## Drift budget at tt" "" "Each term's share of the drift in %. Where the calibration clamps its code, a term's whole span counts, else its departure from the chord through -40 and 85 C." ""
+    lappend lines "| Term | Card view | ngspice view |" "|---|---|---|"
+    set card [dict get $result budgets card]
+    set ngspice [dict get $result budgets ngspice]
+    foreach {name value} [dict get $card terms] {
+        lappend lines "| $name | [format %.3f $value] | [format %.3f [dict get [dict get $ngspice terms] $name]] |"
+    }
+    lappend lines "| sum of magnitudes, against 1.5 | [format %.3f [dict get $card total]] | [format %.3f [dict get $ngspice total]] |"
+
+    lappend lines "" "## Converter fault" "" "| Quantity | Value |" "|---|---|"
+    set fault [dict get $result fault_calibration]
+    foreach {name value} [list \
+        "widening whose drift after a clamped calibration reaches 1.95 % at tt, ngspice view" [format %.2f [dict get $result factors ngspice]] \
+        "the same in the card view" [format %.2f [dict get $result factors card]] \
+        "widening of the fault, the larger" [format %.2f [dict get $result factor]] \
+        "frequency shift at 27 C before trimming" "[format %.2f [dict get $result fault_shift]] %" \
+        "TCTRIM and CTRIM of the faulty part at tt, ngspice view" "[dict get $fault code] [dict get $fault note], [format %.1f [dict get $result fault_code]]" \
+        "its drift at -40 to 85 C" "[join [lmap value [dict get $fault drift] {format %.2f $value}] {, }] %"] {
+        lappend lines "| $name | $value |"
+    }
+
+    lassign [least_margin [dict get $result headroom]] device point margin
+    lappend lines "" "## Headroom" "" "V_DS - V_DSAT of every device, where V_DSAT is the larger of the model's and 4 kT/q, in V. MN4 and MN8 mirror MN3 and MN7 in the other half. The least margin is [format %.3f $margin] V, of $device at [lindex $point 0], [lindex $point 1] C and [lindex $point 2] V."
+    dict for {point rows} [dict get $result headroom] {
+        lassign $point mos temp vdd
+        lappend lines "" "### $mos, $temp C, $vdd V" "" "| Device | Role | V_DS | V_DSAT | Margin |" "|---|---|---|---|---|"
+        foreach row $rows {
+            lassign $row device role vds vdsat margin
+            lappend lines "| $device | $role | [format %.3f $vds] | [format %.3f $vdsat] | [format %.3f $margin] |"
+        }
+    }
+
+    lappend lines "" "## Supply current" "" \
+        "[dict get $settings branches] branches of I_B at tt and 27 C: [format %.3f [expr {[dict get $result current] * 1e6}]] uA, against the row's 1.5 uA." ""
+    lappend lines "## Operating points" "" "Replicas at I_B, in V." "" \
+        "| Corner | Temperature, C | V_GS1 | V_GS2 over V_X | V_SG of the reference | V_SG of the cascode | clamp |" "|---|---|---|---|---|---|---|"
+    foreach mos [dict get $settings mos_corners] {
+        foreach temp {-40 27 85} {
+            lappend lines "| $mos | $temp | [format %.3f [mos $runs $mos $temp vgs1]] | [format %.3f [expr {[mos $runs $mos $temp d1] - [mos $runs $mos $temp vgs1]}]] | [format %.3f [mos $runs $mos $temp vsg0]] | [format %.3f [mos $runs $mos $temp vsgc]] | [format %.3f [mos $runs $mos $temp vclamp]] |"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set output $root
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--output"} {
+        set output [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv] != 0} {
+        puts stderr "usage: tclsh analysis/rosc.tcl \[--output FOLDER\]"
+        exit 2
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        puts stderr "rosc: PDK_ROOT is not set"
+        exit 1
+    }
+    if {[catch {
+        set result [rosc::analyse $root $env(PDK_ROOT) [file join $root build analysis rosc]]
+        dict set result model [resmodel::load $env(PDK_ROOT)]
+        file mkdir [file join $output blocks gt_rosc] [file join $output doc]
+        foreach {path text} [list \
+            [file join $output blocks gt_rosc parameters.tcl] [rosc::parameters_text $result] \
+            [file join $output doc rosc_analysis.md] [rosc::report_text $result "tclsh analysis/rosc.tcl"]] {
+            set channel [open $path w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "rosc: wrote blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md"
+}

@@ -1,0 +1,281 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root analysis rosc.tcl]
+
+# A copy of the kit's continuous model folder, one file edited by a sed script
+proc rosc_pdk {name file script} {
+    set pdk [makeDirectory $name]
+    set target [file join $pdk sky130A libs.tech combined continuous]
+    file mkdir $target
+    set source [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    foreach path [glob -directory $source parameters_cap_*.spice] {
+        file copy $path $target
+    }
+    if {$script ne ""} {
+        exec sed -i -e $script [file join $target $file]
+    }
+    return $pdk
+}
+
+proc write_log {name text} {
+    return [makeFile $text $name]
+}
+
+# SYNTHETIC DESIGN
+# Weak-inversion converters whose V_GS falls by n kT/q ln k, a V_GS1 fixed
+# at 0.5 V, a comparator too fast to count, and resistors that are linear in
+# temperature in the ngspice view, so that the converter factor has a closed form
+set slope_factor 1.5
+set kelvin_volts [expr {1.380649e-23 / 1.602176634e-19}]
+
+proc synthetic_runs {} {
+    set runs [dict create]
+    foreach temp {-40 0 26 27 28 55 85} {
+        set values [dict create vgs1 0.5 gm1 1e3]
+        foreach k [dict get $rosc::settings widenings] {
+            dict set values vgsk$k [expr {0.5 - $::slope_factor * $::kelvin_volts * ($temp + 273.15) * log($k)}]
+        }
+        dict set runs tt $temp $values
+    }
+    return $runs
+}
+
+proc synthetic_design {} {
+    set model [resmodel::load $::env(PDK_ROOT)]
+    dict set model hpo body_tc2 0.0
+    dict set model xpo head_tc1 0.0
+    dict set model xpo head_tc2 0.0
+    set segments [rosc::resistor_design $model 5.4e6]
+    set total [rosc::resistance $model $segments 0 tt nom 27 card]
+    return [dict create model $model segments $segments runs [synthetic_runs] total $total \
+        corners [dict create tt {name tt process tt res nom cap nom}] \
+        nominal_capacitance [expr {1.0 / (2.0 * 32768 * $total)}]]
+}
+
+# FREQUENCY
+test rosc-frequency-hand "f is 1 / (2 R C) with no delay and equal V_GS" -body {
+    # 1 / (2 x 5.435 Mohm x 2.807 pF) = 32,774 Hz
+    expr {abs([rosc::frequency 5.435e6 2.807e-12 1.0 0.0] / 32774.0 - 1) < 1e-4}
+} -result 1
+
+test rosc-frequency-delay "the delay adds to each half period" -body {
+    # 1 / (2 x (15.255 us + 0.15 us)) = 32,457 Hz
+    expr {abs([rosc::frequency 5.435e6 2.807e-12 1.0 0.15e-6] / 32457.0 - 1) < 1e-4}
+} -result 1
+
+test rosc-frequency-ratio "a converter V_GS above V_GS1 lengthens the period" -body {
+    expr {abs([rosc::frequency 5.0e6 3.0e-12 1.1 0.0] / 30303.0 - 1) < 1e-4}
+} -result 1
+
+test rosc-delay-hand "the comparator delay by hand" -body {
+    # excess current rising at 2 uS x 100 nA / 2.8 pF moves 15 fF by 0.2 V in
+    # sqrt(2 x 15 fF x 0.2 V / 71.4 nA/us) = 0.290 us
+    format %.3f [expr {[rosc::comparator_delay 2e-6 1e-7 2.8e-12] * 1e6}]
+} -result 0.290
+
+# ZERO-TC SHARE
+test rosc-zero-share-hand "the zero-TC share from two TCs" -body {
+    # 2,470 / (514 + 2,470) = 0.8277
+    format %.4f [rosc::zero_tc_share 514 -2470]
+} -result 0.8277
+
+test rosc-zero-share-cards "the share from the cards' tc1 values by hand" -body {
+    # tc1 of the high_po body and of the xhigh_po body at its sheet resistance,
+    # each unit's heads left out, against the analysis's full expression
+    set model [resmodel::load $env(PDK_ROOT)]
+    set high [expr {[dict get $model hpo body_tc1] * 1e6}]
+    set rs [dict get $model res nom rsh_xpo]
+    set low [expr {([dict get $model xpo body_tc1] + [dict get $model xpo body_tc1_rs] * $rs) * 1e6}]
+    set hand [expr {-$low / ($high - $low)}]
+    set share [rosc::zero_tc_share [resmodel::tc_ppm $model hpo 0.35 51.055 tt nom] [resmodel::tc_ppm $model xpo 0.69 16.49 tt nom]]
+    list [expr {abs($share - $hand) < 0.02}] [expr {$hand > 0.80 && $hand < 0.86}]
+} -result {1 1}
+
+test rosc-zero-share-equal "equal TCs have no share" -body {
+    rosc::zero_tc_share 100 100
+} -returnCodes error -result {rosc: equal TCs of 100 have no zero-TC share}
+
+# CODE MARGIN
+test rosc-code-11-low "a code 11 from the bottom fails" -body {
+    rosc::code_inside 11.0 8 12
+} -result 0
+
+test rosc-code-12-low "a code 12 inside the bottom passes" -body {
+    rosc::code_inside 12.0 8 12
+} -result 1
+
+test rosc-code-11-high "a code 11 from the top fails" -body {
+    rosc::code_inside 244.0 8 12
+} -result 0
+
+test rosc-code-12-high "a code 12 inside the top passes" -body {
+    rosc::code_inside 243.0 8 12
+} -result 1
+
+test rosc-trim-code-hand "the code of a capacitance by hand" -body {
+    # a step of 14.05 + 1.6 - 1.0 fF, so 100 steps above code 0 are 1,465 fF more
+    set trim {bits 8 base 10 unit 2.5 fixed 38.5e-15}
+    set zero [rosc::ramp_capacitance $trim 14.05e-15 0]
+    format %.3f [rosc::trim_code $trim 14.05e-15 [expr {$zero + 1465e-15}]]
+} -result 100.000
+
+test rosc-ramp-capacitance-hand "code 0 holds the base, the fixed part and every floating unit" -body {
+    # 38.5 + 10 x 15.65 + 255 x 1.0 = 450.0 fF
+    format %.1f [expr {[rosc::ramp_capacitance {bits 8 base 10 unit 2.5 fixed 38.5e-15} 14.05e-15 0] * 1e15}]
+} -result 450.0
+
+# TC CODE
+test rosc-tc-code-inside "an exact code of 63.4 rounds to 63 with no note" -body {
+    rosc::tc_code {apply {{temp code} {expr {exp(($temp - 27) * (63.4 - $code) * 1e-5)}}}} {16 48} 63
+} -match glob -result {63 63.4* {}}
+
+test rosc-tc-code-past-top "an exact code of 63.6 is clamped to 63 with a note" -body {
+    rosc::tc_code {apply {{temp code} {expr {exp(($temp - 27) * (63.6 - $code) * 1e-5)}}}} {16 48} 63
+} -match glob -result {63 63.6* {clamped from 63.6}}
+
+test rosc-tc-code-past-bottom "an exact code of -0.6 is clamped to 0 with a note" -body {
+    rosc::tc_code {apply {{temp code} {expr {exp(($temp - 27) * (-0.6 - $code) * 1e-5)}}}} {16 48} 63
+} -match glob -result {0 -0.6* {clamped from -0.6}}
+
+test rosc-tc-code-flat "a TC code that moves nothing stops the calibration" -body {
+    rosc::tc_code {apply {{temp code} {expr {1.0}}}} {16 48} 63
+} -returnCodes error -result {rosc: the TC code does not move the frequency's TC}
+
+# CONVERTER FACTOR
+# At the factor the code is clamped at 63 and R(T) r(T) moves by the row
+# at one end, with r = 1 - c T ln k and c = n k / q / V_GS1, so that
+# ln k = (1 - p) / (c (T - p T27)) with p = r(T) / r(T27)
+test rosc-converter-factor-hand "the widening that drifts 1.95 % after a clamped calibration" -body {
+    set design [synthetic_design]
+    set factor [rosc::converter_factor $design [dict get $design corners tt] ngspice 1.95]
+    set model [dict get $design model]
+    set segments [dict get $design segments]
+    set c [expr {$slope_factor * $kelvin_volts / 0.5}]
+    set r27 [rosc::resistance $model $segments 63 tt nom 27 ngspice]
+    set hands {}
+    foreach temp {-40 85} sign {-1 1} {
+        set ratio [expr {$r27 / [rosc::resistance $model $segments 63 tt nom $temp ngspice] / (1 + $sign * 0.0195)}]
+        set kelvin [expr {$temp + 273.15}]
+        lappend hands [expr {exp((1 - $ratio) / ($c * ($kelvin - $ratio * 300.15)))}]
+    }
+    set hand [tcl::mathfunc::min {*}[lmap value $hands {expr {$value > 1 ? $value : 1e9}}]]
+    list [expr {abs($factor / $hand - 1) < 0.01}] [dict get [rosc::calibrate $design [dict get $design corners tt] ngspice $factor] code]
+} -result {1 63}
+
+test rosc-converter-outside "a widening outside the runs stops the interpolation" -body {
+    rosc::converter_vgs [synthetic_runs] tt 27 13
+} -returnCodes error -result {rosc: a widening of 13 lies outside the runs' 1 to 12}
+
+# HEADROOM AND CURRENT
+test rosc-headroom-hand "margins of the cascode leg by hand at 85 C" -body {
+    set values {vgs1 0.5 vdsat1 0.06 d1 1.1 vdsat2 0.07 vsg0 0.2 vdsat0 0.07 vsgc 0.19 vdsatc 0.07
+        vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsk1 0.5 vgsk2 0.47}
+    set rows [rosc::headroom [dict create fs [dict create 85 $values]] fs 85 1.62]
+    # 4 kT/q at 85 C is 0.1234 V, above every V_DSAT given
+    set table [dict create]
+    foreach row $rows {
+        dict set table [lindex $row 0] [format %.3f [lindex $row 2]] [format %.3f [lindex $row 4]]
+    }
+    list [dict get $table MP0] [dict get $table MPCB] [dict get $table MNC] [dict get $table MN2] [dict get $table MPRC]
+} -result {{0.200 0.077} {0.190 0.067} {1.230 1.107} {0.920 0.797} {0.920 0.797}}
+
+test rosc-current-hand "eight branches of V_GS1 / R" -body {
+    # 8 x 0.5 V / 5 Mohm = 0.8 uA
+    format %.3f [expr {[rosc::supply_current {runs {tt {27 {vgs1 0.5}}} total 5e6}] * 1e6}]
+} -result 0.800
+
+# WORST, LEAST AND SMALLEST
+test rosc-worst-first "the worst of unequal values, largest first" -body {
+    rosc::worst {-1.34 1.21 0.5}
+} -result -1.34
+
+test rosc-worst-last "the worst of unequal values, largest last" -body {
+    rosc::worst {1.21 0.5 -1.34}
+} -result -1.34
+
+test rosc-worst-positive "a positive value beats a smaller negative one in both orders" -body {
+    list [rosc::worst {1.4 -1.3}] [rosc::worst {-1.3 1.4}]
+} -result {1.4 1.4}
+
+test rosc-worst-empty "no values stop the pick" -body {
+    rosc::worst {}
+} -returnCodes error -result {rosc: no values to pick the worst of}
+
+test rosc-least-margin-orders "the least headroom margin in both orders" -body {
+    set a {{tt 27 1.8} {{MN1 core 1.1 0.05 1.05} {MP0 reference 0.4 0.05 0.35}}}
+    set b {{fs 85 1.62} {{MN1 core 1.0 0.07 0.93} {MP0 reference 0.19 0.07 0.061}}}
+    list [rosc::least_margin [dict create {*}$a {*}$b]] [rosc::least_margin [dict create {*}$b {*}$a]]
+} -result {{MP0 {fs 85 1.62} 0.061} {MP0 {fs 85 1.62} 0.061}}
+
+test rosc-least-margin-empty "an empty headroom table stops the pick" -body {
+    rosc::least_margin {}
+} -returnCodes error -result {rosc: the headroom table is empty}
+
+test rosc-span-orders "the largest departure from 27 C in both orders" -body {
+    list [rosc::span {-40 27 85} {1.02 1.0 0.99}] [rosc::span {-40 27 85} {0.99 1.0 1.02}]
+} -result {2.0000000000000018 2.0000000000000018}
+
+test rosc-trim-smallest "the smallest array is picked in either order of units" -setup {
+    set saved $rosc::settings
+} -body {
+    set design [synthetic_design]
+    set cards {nom {ca 2e-15 dw 0.15} low {ca 1.77e-15 dw 0.055} high {ca 2.23e-15 dw 0.245}}
+    set calibrations [dict create {tt card} [dict create capacitance 2.8e-12]]
+    set picks {}
+    foreach units {{2.5 3.0 3.5} {3.5 3.0 2.5}} {
+        dict set rosc::settings cap_units $units
+        dict set rosc::settings cap_bits {8}
+        set trim [rosc::size_trim $design $cards $calibrations 40e-15 0.009]
+        lappend picks [dict get $trim unit] [dict get $trim base]
+    }
+    list [lindex $picks 0] [expr {[lindex $picks 0] == [lindex $picks 2] && [lindex $picks 1] == [lindex $picks 3]}]
+} -cleanup {
+    set rosc::settings $saved
+} -result {2.5 1}
+
+# BAD INPUT
+test rosc-missing-card "a missing capacitor card stops the analysis" -setup {
+    set pdk [rosc_pdk rosc_pdk parameters_cap_high.spice ""]
+    file delete [file join $pdk sky130A libs.tech combined continuous parameters_cap_high.spice]
+} -body {
+    rosc::cap_cards $pdk
+} -cleanup {
+    removeDirectory rosc_pdk
+} -returnCodes error -match glob -result {resmodel: model file */parameters_cap_high.spice is missing}
+
+test rosc-garbled-card "a garbled MIM coefficient stops the analysis" -setup {
+    set pdk [rosc_pdk rosc_pdk parameters_cap_low.spice {/sw_cap_mim_ca/s/2e-15+/two+/}]
+} -body {
+    rosc::cap_cards $pdk
+} -cleanup {
+    removeDirectory rosc_pdk
+} -returnCodes error -match glob -result {resmodel: cannot read sw_cap_mim_ca in */parameters_cap_low.spice}
+
+test rosc-missing-run "a corner with no MOS run stops the frequency" -body {
+    set design [synthetic_design]
+    rosc::corner_frequency $design {name ss_hh process ss res high cap high} 27 0 2.8e-12 card
+} -returnCodes error -result {rosc: the ss run has no vgs1 at 27 C}
+
+test rosc-missing-log "a missing run log stops the reader" -body {
+    rosc::read_values [file join [temporaryDirectory] nothing.log]
+} -returnCodes error -match glob -result {rosc: the run log */nothing.log is missing}
+
+test rosc-garbled-value "a value that is not a number stops the reader" -body {
+    rosc::read_values [write_log garbled.log "R 27 vgs1 0.5435\nR 27 gm1 nan\n"]
+} -returnCodes error -match glob -result {rosc: */garbled.log line 2 cannot be read: 'R 27 gm1 nan'}
+
+test rosc-garbled-line "a cut line stops the reader" -body {
+    rosc::read_values [write_log cut.log "R 27 vgs1 0.5435\nR 85 vgs1\n"]
+} -returnCodes error -match glob -result {rosc: */cut.log line 2 cannot be read: 'R 85 vgs1'}
+
+test rosc-empty-log "a log with no values stops the reader" -body {
+    rosc::read_values [write_log empty.log "Error: no such model\n"]
+} -returnCodes error -match glob -result {rosc: */empty.log holds no values}
+
+test rosc-read-values "a clean log reads by temperature" -body {
+    rosc::read_values [write_log clean.log "Circuit: replicas\nR -40 vgs1 5.96e-01\nR 27 vgs1 0.5435\n"]
+} -result {-40 {vgs1 5.96e-01} 27 {vgs1 0.5435}}
+
+cleanupTests

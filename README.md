@@ -2,7 +2,7 @@
 
 glacialtick is a Tcl library of Magic layout generators for matched SKY130 primitives, and the always-on blocks that we build from them. Every generator draws its cell and writes the cell's SPICE subcircuit from the same parameters, so that LVS compares two independent descriptions.
 
-The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_rosc), then a power-on reset and brown-out monitor, a reduced-supply oscillator and an always-on tile. Only the primitives are built so far.
+The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_rosc), then a power-on reset and brown-out monitor, a reduced-supply oscillator and an always-on tile. The primitives are built, and the oscillator has its hand analysis but no schematic or layout yet.
 
 ## Primitives
 
@@ -45,6 +45,16 @@ signoff simulates the kit's models in ngspice 45 as they are. ngspice drops the 
 - res_high_po needs no adjunct, because ngspice follows its model.
 
 The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The MOS cells are extracted with wire resistance, so the straps' resistance enters the mirror ratio. The strings and arrays, which hold no MOS device, are extracted with capacitance only.
+
+## Hand analysis
+
+`tclsh analysis/rosc.tcl` sizes gt_rosc from the kit's model cards and short ngspice operating points of its own, one thread a run in `build/analysis/rosc`. doc/rosc_design.md describes the circuit that it sizes.
+
+- Every resistor value comes from `analysis/resmodel.tcl` in both views, the card view and what ngspice makes of the cards.
+- The MOS runs give V_GS, V_DSAT, gm and node voltages of small replicas at I_B, at the five MOS corners and from -40 to 85 C, and a mismatch run at tt_mm with a fixed seed.
+- It calibrates every locked corner of `signoff/rosc.limits.toml` in both views as the tester will, at -40 and 85 C, and sizes the capacitor trim, the converter fault, the headroom table and the drift budget from the results.
+
+It writes `blocks/gt_rosc/parameters.tcl`, which the schematic and the layout will read, and `doc/rosc_analysis.md`, the table of every figure. Both are generated and committed. `make analysis` rewrites them, and `make check` runs the analysis again into `build/analysis/out` and fails when either committed file differs.
 
 ## Geometry check
 
@@ -110,14 +120,15 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, and then the card-view check |
-| `make check` | runs the tests, then the same build, geometry check and sign-off. This is what `.ci/run` calls |
+| `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, then the card-view check and the comparison of the hand analysis's outputs |
+| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls |
 | `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
 | `make cardview` | writes the model adjunct and reruns signoff's string runs in the card view |
 | `make cells` | builds the layouts and netlists alone |
 | `make review` | runs the operating points behind the design review table |
-| `benches/benchmark_extraction.sh` | times the extraction of the 7-bit arrays into doc/benchmarks.md |
+| `make analysis` | runs the oscillator's hand analysis and rewrites its parameters and report |
+| `benches/benchmark_extraction.sh` | times the extraction of the three largest arrays into doc/benchmarks.md |
 | `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
