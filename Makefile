@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ADJUNCT := build/models/card_adjunct.spice
 
-.PHONY: all cells geometry test signoff cardview analysis analysis-check check clean review
+.PHONY: all cells geometry test signoff cardview analysis analysis-check gap startup-long check clean review
 
-all: geometry signoff cardview analysis-check
+all: geometry signoff cardview gap startup-long analysis-check
 
 # LAYOUTS AND NETLISTS
 cells: build/cells/built
@@ -57,10 +57,11 @@ signoff: cells
 $(ADJUNCT): analysis/resmodel.tcl
 	tclsh analysis/resmodel.tcl adjunct $@
 
-# Reruns signoff's string runs with the kit's resistors in the card view
+# Reruns signoff's string runs and the oscillator's drift runs with the kit's resistors in the card view
 cardview: $(ADJUNCT)
 	@mkdir -p build/verdicts
 	set -o pipefail; tclsh tools/cardview.tcl signoff/prims.toml resstring | tee build/verdicts/cardview.txt
+	set -o pipefail; tclsh tools/cardview.tcl signoff/rosc.toml drift | tee build/verdicts/cardview_rosc.txt
 
 # HAND ANALYSIS
 # Writes blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md into the tree
@@ -77,7 +78,29 @@ analysis-check:
 	done
 	@echo "analysis: blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md match a fresh run" | tee build/verdicts/analysis.txt
 
-check: cells test geometry signoff cardview analysis-check
+# OSCILLATOR OWN CHECKS
+ROSC_CORNERS := $(shell awk '/^\[\[corner\]\]/ { wanted = 1; next } wanted && $$1 == "name" { gsub(/"/, "", $$3); print $$3; wanted = 0 }' signoff/rosc.limits.toml)
+ROSC_SIM := build/signoff/rosc.sim.startup/spec/startup
+
+# The drift bench must land within the hand analysis's stated error, in signoff's runs and in the card view
+gap:
+	@mkdir -p build/verdicts
+	set -o pipefail; { tclsh tools/analysis_gap.tcl build/signoff/rosc/spec/drift $(ROSC_CORNERS) && \
+	    tclsh tools/analysis_gap.tcl build/cardview/rosc/drift $(ROSC_CORNERS); } | tee build/verdicts/gap.txt
+
+# Case S2: the startup bench's long form at the corners that start slowest and fastest
+startup-long:
+	@mkdir -p build/verdicts
+	@rm -f build/verdicts/startup-long.txt
+	@for corner in sf_hl ff_ll; do \
+	    signoff sim signoff/rosc.toml startup --corner $$corner --schematic --at form=1 | tee -a build/verdicts/startup-long.txt; \
+	    log=$(ROSC_SIM)/$${corner}_form_1.0/command.log; \
+	    count=$$(grep -cE '^(slow_settle_ms|dip_settle_us) = [0-9.]+$$' $$log || true); \
+	    test "$$count" -eq 4 || { echo "startup-long: $$corner settled in $$count of 4 cases, see $$log" | tee -a build/verdicts/startup-long.txt; exit 1; }; \
+	done
+	@echo "startup-long: every case started and settled at sf_hl and ff_ll" | tee -a build/verdicts/startup-long.txt
+
+check: cells test geometry signoff cardview gap startup-long analysis-check
 
 clean:
 	rm -rf build

@@ -14,17 +14,37 @@ namespace eval rosc {
         converter {model nfet_01v8 w 2 l 4}
         follower {model nfet_01v8 w 2 l 4}
         mirror {model pfet_01v8_lvt w 40 l 16}
-        clamp {model nfet_01v8 w 2 l 4}
+        clamp {model nfet_01v8 w 0.42 l 4}
         reset {model nfet_01v8 w 0.42 l 0.15}
+        latch_input {model nfet_01v8 w 1.68 l 4}
+        latch_load {model pfet_01v8_lvt w 40 l 16}
+        startup_leak {model pfet_01v8 w 0.55 l 20}
         widenings {1 2 3 4 5 6 7 8 10 12}
-        hpo_width 0.35 xpo_width 0.69 pairs 6 share_low 0.30 share_high 0.90
-        hpo_base_length 60 xpo_base_length 30
+        hpo_width 0.35 xpo_width 0.69 pairs 6 share_low 0.15 share_high 0.95
+        hpo_base_length 60 xpo_base_length 30 xpo_group 4
         calibration_codes {16 48}
         cap_bits {6 7 8} cap_units {2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0}
-        code_margin 12 lsb_limit 0.01 fixed_uncertainty 50e-15
+        code_margin 12 lsb_limit 0.01 fixed_uncertainty 50e-15 drift_error 0.3
         wiring_to_top 1.6e-15 floating_unit 1.0e-15 ramp_fixed 15e-15
-        comparator_node 15e-15 comparator_swing 0.2
-        branches 8 mismatch_samples 40 mismatch_seed 11
+        mismatch_samples 40 mismatch_seed 11
+    }
+
+    # Devices that the schematic needs and the analysis does not size
+    variable fixed_devices {
+        startup_sense {model nfet_01v8 w 8 l 4}
+        startup_inject {model nfet_01v8 w 0.42 l 4}
+        logic_n {model nfet_01v8 w 0.42 l 0.15}
+        logic_p {model pfet_01v8 w 0.42 l 0.15}
+        buffer_n {model nfet_01v8 w 0.84 l 0.15}
+        buffer_p {model pfet_01v8 w 1.68 l 0.15}
+        latch_strong_n {model nfet_01v8 w 1.68 l 0.15}
+        latch_strong_p {model pfet_01v8 w 1.68 l 0.15}
+        latch_tip_n {model nfet_01v8 w 1 l 1}
+        latch_tip_p {model pfet_01v8 w 1 l 1}
+        reset_sense_n {model nfet_01v8 w 0.42 l 1}
+        reset_sense_p {model pfet_01v8 w 1.68 l 0.15}
+        tc_switch {model nfet_01v8 w 10 l 0.15}
+        cap_switch {model nfet_01v8 w 0.42 l 0.15}
     }
 }
 
@@ -60,6 +80,11 @@ proc rosc::mos_deck {pdk_root corner} {
         lappend lines "ik$k vdd g$k {ib}" [instance mk$k "g$k g$k 0 0" $converter $k]
     }
     lappend lines [instance mrst "dr 0 0 0" $reset] "vdr dr 0 0.6"
+
+    # The latch load on a low output, and the start-up leak with its gates on X
+    lappend lines [instance mpl "al vg vdd vdd" $latch_load] "val al 0 0.05"
+    lappend lines [instance msl1 "s1 x vdd vdd" $startup_leak] [instance msl2 "s2 x s1 vdd" $startup_leak] \
+        [instance msl3 "s3 x s2 vdd" $startup_leak] [instance msl4 "su x s3 vdd" $startup_leak] "vsu su 0 0"
     set gate_points {0 0.1 0.2 0.3 0.4 0.5 0.6}
     lappend lines "vdg dg 0 0.4"
     foreach index [lsearch -all $gate_points *] {
@@ -76,7 +101,7 @@ proc rosc::mos_deck {pdk_root corner} {
         vsgc "v(vg)-v(vc)" vdsatc "abs(@m.xmpcb.msky130_fd_pr__$m\[vdsat\])" \
         vsdo "1.8-v(n)" copy "i(vout)/$bias_current" vdsato "abs(@m.xmpoc.msky130_fd_pr__$m\[vdsat\])" \
         feed "i(e1)/$bias_current" vclamp "v(cl)" vdsat7 "@m.xmn7.msky130_fd_pr__[dict get $clamp model]\[vdsat\]" \
-        leak "-i(vdr)"]
+        leak "-i(vdr)" load "i(val)" startup "i(vsu)"]
     foreach k $widenings {
         lappend reads vgsk$k "v(g$k)"
     }
@@ -109,6 +134,45 @@ proc rosc::mismatch_deck {pdk_root} {
     for {set i 0} {$i < $mismatch_samples} {incr i} {
         lappend lines "let value = (v(a$i) - v(b$i)) / v(a$i)" "echo \"R 27 vgs_pair$i \$&value\"" \
             "let value = i(vq$i) / $bias_current" "echo \"R 27 copy_pair$i \$&value\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The ramp, converter, comparator and latch input of one half at one MOS
+# corner, each temperature at its own I_B, and the ramp's voltage when the
+# latch input's output crosses VDD/2, echoed as "R TEMP vtrip VALUE"
+proc rosc::comparator_deck {pdk_root corner currents capacitance} {
+    variable settings
+    variable fixed_devices
+    dict with settings {}
+    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* gt_rosc analysis comparator at $corner" ".lib \"$library\" $corner" "vdd vdd 0 1.8"]
+
+    # V_GS1 of the core at the same I_B, and the reference diode and the
+    # cascode line fed by it
+    lappend lines "ifeed vdd d1 {ib}" [instance mn1 "d1 x 0 0" $converter] \
+        [instance mn2 "vdd d1 x 0" $follower] "ir x 0 {ib}"
+    lappend lines [instance mp0 "vg vg vdd vdd" $mirror] "iref vg 0 {ib}" \
+        [instance mpb "vb vb vdd vdd" $mirror] [instance mpcb "vc vc vb vb" $mirror] "ic vc 0 {ib}"
+
+    # Ramp from 0 V, converter, comparator source, clamp and latch input with its load
+    lappend lines [instance mpr "r vg vdd vdd" $mirror] [instance mprc "int vc r vg" $mirror] \
+        "cramp int 0 $capacitance" [instance mpc "p vg vdd vdd" $mirror] [instance mpcc "cmp vc p vg" $mirror] \
+        [instance mn3 "cmp int 0 0" $converter] [instance mn7 "cmp cmp 0 0" $clamp] \
+        [instance mni "a cmp 0 0" $latch_input] [instance mpl "a vg vdd vdd" $latch_load]
+
+    # The two gate inputs that A drives
+    foreach index {1 2} {
+        lappend lines [instance mla$index "0 a 0 0" [dict get $fixed_devices logic_n]] \
+            [instance mlb$index "vdd a vdd vdd" [dict get $fixed_devices logic_p]]
+    }
+    lappend lines ".ic v(int)=0" ".param ib=$bias_current" ".control" "set num_threads=1"
+    dict for {temp current} $currents {
+        lappend lines "alterparam ib=$current" "reset" "option temp=$temp" "tran 10n 30u 0 10n" \
+            "meas tran trip when v(a)=0.9 rise=1" "meas tran vtrip find v(int) at=trip" \
+            "meas tran vcmp find v(cmp) at=trip" "meas tran vgs find v(x) at=trip" \
+            "echo \"R $temp vtrip \$&vtrip\"" "echo \"R $temp vcmp \$&vcmp\"" "echo \"R $temp vgs1c \$&vgs\""
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -185,7 +249,10 @@ proc rosc::unit_length {model kind w target} {
 }
 
 # Segments of R from X to VSS: the high_po base, six pair halves of high_po,
-# the same six of xhigh_po, the xhigh_po base. Pair i holds 2^i units a half.
+# the same six of xhigh_po, the xhigh_po base. Pair i holds 2^i units of
+# resistance a half. An xhigh_po half of xpo_group units or more takes long
+# units of xpo_group units each, since every xhigh_po instance is a
+# behavioural resistor in ngspice and 66 of them took two thirds of a run.
 proc rosc::resistor_design {model total} {
     variable settings
     dict with settings {}
@@ -205,8 +272,13 @@ proc rosc::resistor_design {model total} {
     for {set bit [expr {$pairs - 1}]} {$bit >= 0} {incr bit -1} {
         lappend segments [list hpo [expr {1 << $bit}] $hpo_width $hpo_length]
     }
+    set group_length [unit_length $model xpo $xpo_width [expr {$xpo_group * $pair_unit}]]
     for {set bit 0} {$bit < $pairs} {incr bit} {
-        lappend segments [list xpo [expr {1 << $bit}] $xpo_width $xpo_length]
+        if {(1 << $bit) >= $xpo_group} {
+            lappend segments [list xpo [expr {(1 << $bit) / $xpo_group}] $xpo_width $group_length]
+        } else {
+            lappend segments [list xpo [expr {1 << $bit}] $xpo_width $xpo_length]
+        }
     }
     lappend segments [list xpo {*}[dict get $bases xpo]]
     return $segments
@@ -268,20 +340,10 @@ proc rosc::unit_capacitance {cards corner side} {
 }
 
 # FREQUENCY
-# One half period is r R C, where the ramp meets the converter's V_GS at
-# r V_GS1, plus the comparator's delay. The delay is the time for the excess
-# current, rising at gm I_B / C, to move the comparator node by its swing.
-proc rosc::comparator_delay {gm current capacitance} {
-    variable settings
-    set node [dict get $settings comparator_node]
-    set swing [dict get $settings comparator_swing]
-    set reference [dict get $settings bias_current]
-    set slope [expr {$gm * $current / $reference * $current / $capacitance}]
-    return [expr {sqrt(2.0 * $node * $swing / $slope)}]
-}
-
-proc rosc::frequency {resistance capacitance ratio delay} {
-    return [expr {1.0 / (2.0 * ($ratio * $resistance * $capacitance + $delay))}]
+# One half period is r R C, where the latch turns when the ramp is at
+# r V_GS1. The comparator run gives r with the comparator's own delay in it.
+proc rosc::frequency {resistance capacitance ratio} {
+    return [expr {1.0 / (2.0 * $ratio * $resistance * $capacitance)}]
 }
 
 # Frequency of the design at a corner, temperature, TC code and capacitance
@@ -290,11 +352,14 @@ proc rosc::corner_frequency {design corner temp code capacitance view {widening 
     set mos [dict get $corner process]
     set res [dict get $corner res]
     set resistance [resistance [dict get $design model] [dict get $design segments] $code $mos $res $temp $view]
-    set vgs1 [mos $runs $mos $temp vgs1]
-    set ratio [expr {[converter_vgs $runs $mos $temp $widening] / $vgs1}]
-    set current [expr {$vgs1 / $resistance}]
-    set delay [comparator_delay [mos $runs $mos $temp gm1] $current $capacitance]
-    return [frequency $resistance $capacitance $ratio $delay]
+    return [frequency $resistance $capacitance [trip_ratio $runs $mos $temp $widening]]
+}
+
+# Ramp voltage at the trip against V_GS1 at the same current. A widened
+# converter trips lower by the drop of its V_GS at I_B.
+proc rosc::trip_ratio {runs mos temp widening} {
+    set shift [expr {[converter_vgs $runs $mos $temp $widening] - [converter_vgs $runs $mos $temp 1]}]
+    return [expr {([mos $runs $mos $temp vtrip] + $shift) / [mos $runs $mos $temp vgs1c]}]
 }
 
 # V_GS of the converter at I_B, widened by a factor, by log interpolation over the runs
@@ -551,7 +616,7 @@ proc rosc::headroom {runs mos temp vdd} {
         MPR "ramp and comparator sources" $vsdo $vdsat0 \
         MPRC "ramp cascode at the trip point" [expr {$vg - $converter}] $vdsato \
         MPCC "comparator cascode at the clamp" [expr {$vg - $vclamp}] $vdsato \
-        MN3 "converter at the trip point, 80 mV under the clamp" [expr {$vclamp - 0.08}] $vdsat1 \
+        MN3 "converter at the trip point" [mos $runs $mos $temp vcmp] $vdsat1 \
         MN7 "clamp diode" $vclamp $vdsat7]
     set table {}
     foreach {device role vds vdsat} $rows {
@@ -612,19 +677,8 @@ proc rosc::budget {design view} {
     set step [expr {abs([resistance_tc $model $segments 1 tt nom $view] - [resistance_tc $model $segments 0 tt nom $view])}]
     set quantization [expr {$clamped ? 0.0 : $step / 2.0 * 62.5e-4}]
 
-    # Comparator delay and the converter's V_GS ratio
-    set delays {}
-    set plain {}
-    set ratios {}
-    foreach temp $temps {
-        set r [resistance $model $segments $code tt nom $temp $view]
-        set vgs1 [mos $runs tt $temp vgs1]
-        set delay [comparator_delay [mos $runs tt $temp gm1] [expr {$vgs1 / $r}] $capacitance]
-        lappend delays [expr {$r * $capacitance / ($r * $capacitance + $delay)}]
-        lappend ratios [expr {$vgs1 / [converter_vgs $runs tt $temp 1]}]
-    }
-    set delay_term [$share $temps $delays]
-    set ratio_term [$share $temps $ratios]
+    # The comparator's trip against V_GS1, its delay included
+    set trip_term [$share $temps [lmap temp $temps {expr {1.0 / [trip_ratio $runs tt $temp 1]}}]]
 
     # Mirror copies and the feed, whose error enters through V_GS1's slope alone
     set mirror [$share $temps [lmap temp $temps {mos $runs tt $temp copy}]]
@@ -633,8 +687,8 @@ proc rosc::budget {design view} {
 
     # Reset switch leakage at 85 C and ff against the ramp current
     set leakage [expr {100.0 * [mos $runs ff 85 leak] / [dict get $settings bias_current]}]
-    set terms [list "resistors at the calibrated code" $resistors "one TC step" $quantization "comparator delay" $delay_term \
-        "converter V_GS ratio" $ratio_term "mirror copies" $mirror "feed into MN1" $feed "leakage at 85 C" $leakage]
+    set terms [list "resistors at the calibrated code" $resistors "one TC step" $quantization "comparator trip" $trip_term \
+        "mirror copies" $mirror "feed into MN1" $feed "leakage at 85 C" $leakage]
     set total 0.0
     foreach {name value} $terms {
         set total [expr {$total + abs($value)}]
@@ -668,12 +722,13 @@ proc rosc::chord_residual {temps values} {
 }
 
 # SUPPLY CURRENT
-# Branches of I_B at tt and 27 C: the core's two, the cascode leg, two ramps,
-# two comparator sources and the latch
+# At tt and 27 C: seven branches of I_B (the core's two, the cascode leg, two
+# ramps and two comparator sources), the two latch loads, which conduct while
+# their outputs are low, and the start-up leak
 proc rosc::supply_current {design} {
-    variable settings
-    set current [expr {[mos [dict get $design runs] tt 27 vgs1] / [dict get $design total]}]
-    return [expr {[dict get $settings branches] * $current}]
+    set runs [dict get $design runs]
+    set current [expr {[mos $runs tt 27 vgs1] / [dict get $design total]}]
+    return [expr {7 * $current + 2 * [mos $runs tt 27 load] + [mos $runs tt 27 startup]}]
 }
 
 # ANALYSIS
@@ -696,12 +751,27 @@ proc rosc::analyse {root pdk_root folder} {
     set total [expr {[mos $runs tt 27 vgs1] / [dict get $settings bias_current]}]
     set segments [resistor_design $model $total]
     set total [resistance $model $segments 0 tt nom 27 card]
+    set nominal_capacitance [expr {1.0 / (2.0 * [dict get $settings frequency] * $total)}]
+
+    # The comparator at each MOS corner, each temperature at its I_B at mid code
+    foreach corner [dict get $settings mos_corners] {
+        set currents [dict create]
+        foreach temp [dict get $settings temperatures] {
+            dict set currents $temp [expr {[mos $runs $corner $temp vgs1] / [resistance $model $segments 32 tt nom $temp card]}]
+        }
+        set deck [comparator_deck $pdk_root $corner $currents $nominal_capacitance]
+        dict for {temp values} [run_deck $deck [file join $folder comparator_$corner]] {
+            dict for {key value} $values {
+                dict set runs $corner $temp $key $value
+            }
+        }
+    }
     set corners [dict create]
     foreach corner [locked_corners $root] {
         dict set corners [dict get $corner name] $corner
     }
     set design [dict create model $model segments $segments runs $runs corners $corners total $total \
-        nominal_capacitance [expr {1.0 / (2.0 * [dict get $settings frequency] * $total)}]]
+        nominal_capacitance $nominal_capacitance]
 
     # Calibration of every corner in both views, then the trim that holds them
     set calibrations [dict create]
@@ -804,8 +874,11 @@ proc rosc::parameters_text {result} {
         lappend lines "    $key $value"
     }
     lappend lines "    devices \{"
-    foreach part {converter follower mirror clamp reset} {
+    foreach part {converter follower mirror clamp reset latch_input latch_load startup_leak} {
         lappend lines "        $part \{[dict get $settings $part]\}"
+    }
+    dict for {part device} $rosc::fixed_devices {
+        lappend lines "        $part \{$device\}"
     }
     lappend lines "        converter_widened \{[dict replace $converter w $widened]\}" "    \}"
     lappend lines "    resistor \{" "        pairs [dict get $settings pairs]" "        segments \{"
@@ -817,6 +890,22 @@ proc rosc::parameters_text {result} {
     lappend lines "    converter_factor [number $factor 4]"
     lappend lines "    codes \{"
     dict for {name views} $codes {
+        lappend lines "        $name \{$views\}"
+    }
+    lappend lines "    \}"
+
+    # Drift at each temperature against 27 C, in %, at those codes
+    set drifts [dict create]
+    dict for {key calibration} [dict get $result calibrations] {
+        lassign $key name view
+        set values {}
+        foreach temp [dict get $settings drift_temperatures] value [dict get $calibration drift] {
+            lappend values $temp [format %.4f $value]
+        }
+        dict set drifts $name $view $values
+    }
+    lappend lines "    drift_error [dict get $settings drift_error]" "    drift \{"
+    dict for {name views} $drifts {
         lappend lines "        $name \{$views\}"
     }
     lappend lines "    \}" "\}"
@@ -844,7 +933,8 @@ proc rosc::report_text {result command} {
         "TC step a code, card view" "[format %.2f [lindex [dict get $design tc_steps] 0]] ppm/K" \
         "TC step a code, ngspice view" "[format %.2f [lindex [dict get $design tc_steps] 1]] ppm/K" \
         "TC range over the 64 codes, card and ngspice" "[format %.0f [expr {63 * [lindex [dict get $design tc_steps] 0]}]] and [format %.0f [expr {63 * [lindex [dict get $design tc_steps] 1]}]] ppm/K" \
-        "C_RAMP for 32.768 kHz at tt, with its parasitics" "[number [expr {[dict get $design nominal_capacitance] * 1e12}] 4] pF"] {
+        "1 / (2 R f), the ramp capacitance for a trip at V_GS1" "[number [expr {[dict get $design nominal_capacitance] * 1e12}] 4] pF" \
+        "C_RAMP at tt in the card view, with the comparator's trip and the parasitics" "[number [expr {[dict get [dict get $result calibrations] {tt card} capacitance] * 1e12}] 4] pF"] {
         lappend lines "| $name | $value |"
     }
     lappend lines "" "The string runs from X to VSS in this order. Bit i of TCTRIM keeps the high_po half of pair i in the path and bypasses its xhigh_po half." ""
@@ -888,7 +978,7 @@ proc rosc::report_text {result command} {
     }
 
     lappend lines "" "## Drift after the calibration at -40 and 85 C" "" \
-        "Trimmed frequency against its value at 27 C, in %, at 1.8 V." "" \
+        "Trimmed frequency against its value at 27 C, in %, at 1.8 V. The comparator's run gives the ramp voltage at which the latch turns, so its trip and delay are in these figures. The drift bench must land within [dict get $settings drift_error] % of each figure, the error that the analysis states for leaving out the rest of the circuit." "" \
         "| Corner | View | [join [lmap temp [dict get $settings drift_temperatures] {string cat "$temp C"}] { | }] |" \
         "|---|---|[string repeat ---| [llength [dict get $settings drift_temperatures]]]"
     dict for {key calibration} [dict get $result calibrations] {
@@ -928,7 +1018,7 @@ proc rosc::report_text {result command} {
     }
 
     lappend lines "" "## Supply current" "" \
-        "[dict get $settings branches] branches of I_B at tt and 27 C: [format %.3f [expr {[dict get $result current] * 1e6}]] uA, against the row's 1.5 uA." ""
+        "Seven branches of I_B, two latch loads and the start-up leak at tt and 27 C: [format %.3f [expr {[dict get $result current] * 1e6}]] uA, against the row's 1.5 uA." ""
     lappend lines "## Operating points" "" "Replicas at I_B, in V." "" \
         "| Corner | Temperature, C | V_GS1 | V_GS2 over V_X | V_SG of the reference | V_SG of the cascode | clamp |" "|---|---|---|---|---|---|---|"
     foreach mos [dict get $settings mos_corners] {

@@ -33,7 +33,7 @@ First review
      - high
      - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
      - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
-     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. The hand analysis sizes the base from all seven locked corners and picks only bases that the array generator accepts, and tests/rosc.test fails a code 11 from either end and passes one 12 inside. The trim bench is not built, oscillator benches.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. The hand analysis sizes the base from all seven locked corners and picks only bases that the array generator accepts, and tests/rosc.test fails a code 11 from either end and passes one 12 inside. The trim bench prints the codes it sets at every corner, and the analysis's codes put every corner at least 12 codes inside the range. On the schematic they run the oscillator 12 to 16 % fast, because they count the wiring that extraction will add.
    * - 4
      - string_ratio against the drawn ratio
      - high
@@ -51,7 +51,7 @@ First review
      - high
      - A pfet_01v8 of W/L 20/2 at 100 nA needs 1.05 V of V_SG at ss and -40 C, which leaves MN2 no drain voltage at 1.62 V.
      - The mirrors use pfet_01v8_lvt with wide-swing cascodes, and the analysis writes a headroom table. Second review case 1 shows that the wide-swing stack itself is not enough.
-     - The mirror bench at ss_hh prints the input V_SG of each PMOS point, 1.109 V for pfet_01v8 of W/L 4/2 against 0.618 V for pfet_01v8_lvt of W/L 10/2 at 100 nA. The hand analysis's headroom table (doc/rosc_analysis.md) gives V_DS - V_DSAT of MN2 and every mirror and cascode at ss, -40 C, 1.62 V, all saturated. The crossing run and the supply sweep are not built, oscillator schematic.
+     - The mirror bench at ss_hh prints the input V_SG of each PMOS point, 1.109 V for pfet_01v8 of W/L 4/2 against 0.618 V for pfet_01v8_lvt of W/L 10/2 at 100 nA. The hand analysis's headroom table (doc/rosc_analysis.md) gives V_DS - V_DSAT of MN2 and every mirror and cascode at ss, -40 C, 1.62 V, all saturated. The drift bench runs the schematic at 1.62 V at every corner, and the startup bench's long form starts it at 1.62 V at -40 and 85 C. The crossing run and the supply sweep for the lowest working supply are not built, oscillator crossings.
    * - 7
      - converter_widened not caught at the boundary factor
      - high
@@ -87,7 +87,7 @@ First review
      - high
      - At fs and 85 C the reference cascode sits in triode and f rises 5.7% from 27 C with ideal R and C.
      - The cascode bias must keep every mirror device and cascode saturated at every corner and temperature.
-     - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. The hand analysis's headroom table covers fs and ff at 85 C and 1.62 V with a cascode bias from a replica stacked on the reference diode (doc/rosc_design.md), all saturated. The bench and the runs are not built, oscillator schematic.
+     - Drift bench at fs_lh and crossing runs at ff and fs, 85 C. The hand analysis's headroom table covers fs and ff at 85 C and 1.62 V with a cascode bias from a replica stacked on the reference diode (doc/rosc_design.md), all saturated. The drift bench at fs_lh on the schematic reads +0.20 % at -40 C and -0.12 % at 85 C against 27 C in signoff's view. The crossing runs are not built, oscillator crossings.
 
 Found while building the primitives
 -----------------------------------
@@ -142,7 +142,7 @@ We ran the shortest simulation for each case that the present tree can run. Both
      - The start-up test can pass with a start-up circuit that does not work
      - Holds for the plan by calculation, not simulated because the oscillator is not built. A 10 us ramp drives about 18 nA through 0.1 pF of gate line, which can start the loop alone. A 10 ms ramp gives 18 pA, and a dip to 0.3 V is not tested at all.
      - The startup bench also runs a 10 ms ramp and a dip to 0.3 V with recovery, at -40 and 85 C and 1.62 V, and a run whose CLK never reaches its final period fails.
-     - Not built. The rule stands in the pending row of the startup rows.
+     - The startup bench's long form runs a 10 ms ramp and a dip to 0.3 V at -40 and 85 C and 1.62 V, and stops when CLK never settles. make startup-long runs it at sf_hl and ff_ll on the schematic. The latch first held both ramps at the rail after a 10 ms ramp at four of those points, and now a tripped ramp 1 wins over ramp 2 (doc/rosc_design.md). The rows wait for the layout.
    * - S3
      - A brown-out threshold from a bare V_BE moves by about 0.5 V over temperature
      - Holds for the plan. A pnp_05v5 of 3.4 by 3.4 um at 1 uA has a V_BE of 0.804, 0.680 and 0.566 V at -40, 27 and 85 C. A trip point set to 1.5 V at 27 C moves to 1.77 V at -40 C, above the 1.62 V minimum supply, and to 1.25 V at 85 C.
@@ -175,13 +175,13 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - high
      - A 0.35 by 20 um unit reads 147.30, 147.31 and 147.29 kohm at -40, 30 and 90 C, where the card gives about -2.47e-3 /K.
      - We design to the cards, and the analysis gives both views from the same cards.
-     - The hand analysis gives the TC step, the codes and the drift in the card view and the ngspice view (doc/rosc_analysis.md). tests/adjunct.test holds the adjunct to the card view. The drift bench in both views is not built, oscillator benches.
+     - The hand analysis gives the TC step, the codes and the drift in the card view and the ngspice view (doc/rosc_analysis.md). tests/adjunct.test holds the adjunct to the card view. The drift bench runs in signoff's view and its card-view rerun in make check, each with the analysis's codes for that view.
    * - 16
      - A model replacement cannot go through signoff
      - high
      - A redefinition of res_generic_pd in signoff's spice.include lands after the kit's models, and ngspice prints "redefinition of .subckt sky130_fd_pr__res_generic_pd, ignored".
      - The card view is an own check outside signoff, on a copy of signoff's run folder.
-     - tools/cardview.tcl runs in make check on the string bench. Its drift form comes with the drift bench, oscillator benches.
+     - tools/cardview.tcl runs in make check on the string bench. It also reruns the oscillator's drift bench in the card view.
    * - 17
      - A replacement under the kit's name stops ngspice
      - high
@@ -193,16 +193,16 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - high
      - R of 4.99 Mohm at tt with res_high_po at 83% of R has a frequency TC near -400 ppm/K in the ngspice view. A TC trim sized for the cards clamps there and drifts +2.03% and -2.28%. A converter 4.5 times as wide as MN1 drifts only -1.04% and +1.20% in that view.
      - The TC pairs move res_high_po's share from 0.30 to 0.90, the calibration measures the TC per code at two codes, the fault is sized in the ngspice view, and the CTRIM range covers the pair halves' shift at other corners.
-     - The hand analysis calibrates every locked corner in both views and predicts a drift inside the row in both. It sizes the fault in the ngspice view, wider than the plan's 5.5 to 6, and tests/rosc.test checks that factor against a closed form. The drift bench, its card-view form and the fault through signoff are not built, oscillator benches and faults.
+     - The hand analysis calibrates every locked corner in both views and predicts a drift inside the row in both. It sizes the fault in the ngspice view, wider than the plan's 5.5 to 6, and tests/rosc.test checks that factor against a closed form. The drift bench follows the analysis within its stated error at every corner in both views (make gap). The fault through signoff is not built, oscillator faults.
    * - 19
      - With res_high_po the R times C extremes are ff_hh and ss_ll
      - medium
      - The mid-code R reads 4.993 Mohm at tt, 5.854 at ff_hh and 4.143 at ss_ll. With a 22 fF unit and a base of 68, ss_ll needs code 122 and ff_hh an LSB of 0.996%.
      - ff_hh and ss_ll join the oscillator's corners, and CTRIM is sized from them.
-     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits (doc/rosc_design.md says why not 7). tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base10_u25 is clean in DRC and LVS and meets cap_dnl in ``signoff run signoff/prims.toml``. The trim bench's ctrim_code is not built, oscillator benches.
+     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits (doc/rosc_design.md says why not 7). tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base10_u25 is clean in DRC and LVS and meets cap_dnl in ``signoff run signoff/prims.toml``. The trim bench sets each corner's predicted codes. The calibration that measures ctrim_code is not built, oscillator calibration.
    * - 20
      - The CI budget leaves out the card-view runs
      - medium
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
-     - The benchmark of one trim, one drift and one startup run is not built, oscillator benches. The hand analysis runs in make check.
+     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md. Each drift transient holds a tight reltol, and the drift run exceeds the plan's 90 s. The xhigh_po halves take long units to shorten every run (doc/rosc_design.md).

@@ -91,7 +91,7 @@ test cardview-unit "the rerun of an xhigh_po unit at 85 C meets the card view's 
     list $failed [expr {abs($value / 27187.18 - 1) < 1e-4}]
 } -cleanup {
     removeDirectory cardview_root
-} -output {*PASS  xpo_hot hot*} -match glob -result {0 1}
+} -output {*PASS  xpo_hot hot*} -match glob -result {{0 0} 1}
 
 test cardview-no-folder "a corner without signoff's run folder stops the check" -setup {
     lassign [unit_root] unit adjunct
@@ -137,5 +137,167 @@ test cardview-ngspice-error "a deck that ngspice refuses stops the check" -setup
 } -cleanup {
     removeDirectory cardview_root
 } -returnCodes error -match glob -result {cardview: ngspice failed at hot, see */run.log}
+
+# PENDING
+test cardview-open-row "a starred key covers the row's items, a plain key its row alone, a tool key none" -body {
+    set entries {osc:spec:temp_drift* {not built} osc:spec:vdd_drift_hot {no row} osc:spec:gap {tool: ngspice}}
+    lmap {name row} {osc temp_drift osc temp_drift_hot osc vdd_drift osc gap rosc temp_drift} {
+        cardview::open_row $entries $name $row
+    }
+} -result {1 1 0 0 0}
+
+# COMMAND BENCH
+# A fake drift bench with signoff's run folder at tt: the bench prints how it
+# was started and the figures of figures.txt in the root, and fails without it
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc osc_root {figures} {
+    set cases [file join $::root tests cases cardview]
+    set osc [makeDirectory cardview_root]
+    file copy [file join $cases signoff] $osc
+    file mkdir [file join $osc benches]
+    file copy [file join $cases command drift.tcl] [file join $osc benches drift.tcl]
+    set run [file join $osc build signoff osc spec drift tt]
+    file mkdir $run [file join $osc build signoff osc spice]
+    file copy [file join $cases spiceinit] [file join $osc build signoff osc spice .spiceinit]
+    file copy [file join $cases cells.spice] $run
+    foreach file {header.spice command.log drift_tm40.sp} {
+        file copy [file join $cases command $file] $run
+    }
+    set adjunct [file join $osc card_adjunct.spice]
+    write_text $adjunct "* adjunct\n"
+    if {$figures ne ""} {
+        write_text [file join $osc figures.txt] $figures
+    }
+    return [list $osc $adjunct]
+}
+
+set inside "temp_drift_pct = -1.499\ntemp_drift_pct = 1.499\nvdd_drift_pct = 0.999\nanalysis_gap = 0.999\n"
+
+test cardview-command-start "the command runs from the root with --view card and the copy's files" -setup {
+    lassign [osc_root $inside] osc adjunct
+} -body {
+    set counts [cardview::main $osc signoff/osc.toml drift $adjunct]
+    set log [read_text [file join $osc build cardview osc drift tt command.log]]
+    list $counts [string map [list $osc ROOT] [join [lrange [split $log \n] 0 13] \n]]
+} -cleanup {
+    removeDirectory cardview_root
+} -output * -match glob -result {{0 0} {arguments: drift --view card
+folder: ROOT
+SIGNOFF_DIR: 'ROOT/build/cardview/osc/drift/tt'
+SIGNOFF_HEADER: 'ROOT/build/cardview/osc/drift/tt/header.spice'
+SIGNOFF_NETLIST: 'ROOT/build/cardview/osc/drift/tt/cells.spice'
+SIGNOFF_CORNER: 'tt'
+SIGNOFF_PROCESS: 'tt'
+SIGNOFF_VDD: '1.8'
+SIGNOFF_TEMP: '27'
+SIGNOFF_RES: 'typ'
+SIGNOFF_CAP: 'typ'
+SIGNOFF_SEED: ''
+SPICE_USERINIT_DIR: 'ROOT/build/signoff/osc/spice'
+OMP_NUM_THREADS: '1'}}
+
+test cardview-command-copy "the copy keeps the header and netlist alone, renamed and with the adjunct" -setup {
+    lassign [osc_root $inside] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+    set target [file join $osc build cardview osc drift tt]
+    list [lsort [glob -tails -directory $target *]] [read_text [file join $target cells.spice]] \
+        [string map [list $osc ROOT] [read_text [file join $target header.spice]]]
+} -cleanup {
+    removeDirectory cardview_root
+} -output * -match glob -result {{cells.spice command.log header.spice} {.subckt unit A B
+X0 A B B gt_card_res_xhigh_po_0p69 l=10
+.ends unit
+} {* tt
+.temp 27
+.param vdd=1.8
+.include "ROOT/card_adjunct.spice"
+}}
+
+test cardview-command-inside "figures just inside every row pass" -setup {
+    lassign [osc_root $inside] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -match glob -output {*
+PASS  follows_analysis tt: worst 0.999
+PASS  temp_drift tt: worst -1.499
+PASS  vdd_drift tt: worst 0.999
+} -result {0 0}
+
+test cardview-command-fail "a figure just past a row that is not pending, or pending for a tool, fails" -setup {
+    lassign [osc_root [string map {0.999 1.001} $inside]] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -match glob -output {*
+FAIL  follows_analysis tt: worst 1.001
+PASS  temp_drift tt: worst -1.499
+FAIL  vdd_drift tt: worst 1.001
+} -result {2 0}
+
+test cardview-command-open "a figure just past a pending row is open" -setup {
+    lassign [osc_root [string map {1.499 1.501} $inside]] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -match glob -output {*
+PASS  follows_analysis tt: worst 0.999
+OPEN  temp_drift tt: worst -1.501
+PASS  vdd_drift tt: worst 0.999
+} -result {0 1}
+
+test cardview-command-missing "a missing figure fails, even of a pending row" -setup {
+    lassign [osc_root "vdd_drift_pct = 0.999\nanalysis_gap = 0.999\n"] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -match glob -output {*
+MISSING temp_drift tt: no figure printed
+*} -result {1 0}
+
+test cardview-command-exit "a command that exits non-zero stops the check and names its log" -setup {
+    lassign [osc_root ""] osc adjunct
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -returnCodes error -match glob -result {cardview: the command failed at tt, see */build/cardview/osc/drift/tt/command.log}
+
+test cardview-pending-garbled "a pending line without a reason stops the check" -setup {
+    lassign [osc_root $inside] osc adjunct
+    set channel [open [file join $osc signoff pending] a]
+    puts $channel "osc:spec:vdd_drift"
+    close $channel
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -returnCodes error -result {cardview: signoff/pending line 6 gives no reason: 'osc:spec:vdd_drift'}
+
+test cardview-pending-missing "a missing pending list stops the check" -setup {
+    lassign [osc_root $inside] osc adjunct
+    file delete [file join $osc signoff pending]
+} -body {
+    cardview::main $osc signoff/osc.toml drift $adjunct
+} -cleanup {
+    removeDirectory cardview_root
+} -returnCodes error -match glob -result {cardview: */signoff/pending is missing}
 
 cleanupTests

@@ -25,15 +25,16 @@ proc write_log {name text} {
 
 # SYNTHETIC DESIGN
 # Weak-inversion converters whose V_GS falls by n kT/q ln k, a V_GS1 fixed
-# at 0.5 V, a comparator too fast to count, and resistors that are linear in
-# temperature in the ngspice view, so that the converter factor has a closed form
+# at 0.5 V, a comparator that trips at V_GS1, and resistors that are linear
+# in temperature in the ngspice view, so that the converter factor has a
+# closed form
 set slope_factor 1.5
 set kelvin_volts [expr {1.380649e-23 / 1.602176634e-19}]
 
 proc synthetic_runs {} {
     set runs [dict create]
     foreach temp {-40 0 26 27 28 55 85} {
-        set values [dict create vgs1 0.5 gm1 1e3]
+        set values [dict create vgs1 0.5 vgs1c 0.5 vtrip 0.5 gm1 1e3]
         foreach k [dict get $rosc::settings widenings] {
             dict set values vgsk$k [expr {0.5 - $::slope_factor * $::kelvin_volts * ($temp + 273.15) * log($k)}]
         }
@@ -55,25 +56,24 @@ proc synthetic_design {} {
 }
 
 # FREQUENCY
-test rosc-frequency-hand "f is 1 / (2 R C) with no delay and equal V_GS" -body {
+test rosc-frequency-hand "f is 1 / (2 R C) when the trip is at V_GS1" -body {
     # 1 / (2 x 5.435 Mohm x 2.807 pF) = 32,774 Hz
-    expr {abs([rosc::frequency 5.435e6 2.807e-12 1.0 0.0] / 32774.0 - 1) < 1e-4}
+    expr {abs([rosc::frequency 5.435e6 2.807e-12 1.0] / 32774.0 - 1) < 1e-4}
 } -result 1
 
-test rosc-frequency-delay "the delay adds to each half period" -body {
-    # 1 / (2 x (15.255 us + 0.15 us)) = 32,457 Hz
-    expr {abs([rosc::frequency 5.435e6 2.807e-12 1.0 0.15e-6] / 32457.0 - 1) < 1e-4}
+test rosc-frequency-ratio "a trip above V_GS1 lengthens the period" -body {
+    expr {abs([rosc::frequency 5.0e6 3.0e-12 1.1] / 30303.0 - 1) < 1e-4}
 } -result 1
 
-test rosc-frequency-ratio "a converter V_GS above V_GS1 lengthens the period" -body {
-    expr {abs([rosc::frequency 5.0e6 3.0e-12 1.1 0.0] / 30303.0 - 1) < 1e-4}
-} -result 1
+test rosc-trip-ratio-hand "a widened converter trips lower by its V_GS drop" -body {
+    # (0.52 + 0.47 - 0.50) / 0.54 = 0.9074
+    set runs {tt {27 {vtrip 0.52 vgs1c 0.54 vgsk1 0.50 vgsk2 0.47}}}
+    list [format %.4f [rosc::trip_ratio $runs tt 27 1]] [format %.4f [rosc::trip_ratio $runs tt 27 2]]
+} -result {0.9630 0.9074}
 
-test rosc-delay-hand "the comparator delay by hand" -body {
-    # excess current rising at 2 uS x 100 nA / 2.8 pF moves 15 fF by 0.2 V in
-    # sqrt(2 x 15 fF x 0.2 V / 71.4 nA/us) = 0.290 us
-    format %.3f [expr {[rosc::comparator_delay 2e-6 1e-7 2.8e-12] * 1e6}]
-} -result 0.290
+test rosc-trip-ratio-missing "a corner with no comparator run stops the ratio" -body {
+    rosc::trip_ratio {tt {27 {vgs1c 0.54 vgsk1 0.50 vgsk2 0.47}}} tt 27 1
+} -returnCodes error -result {rosc: the tt run has no vtrip at 27 C}
 
 # ZERO-TC SHARE
 test rosc-zero-share-hand "the zero-TC share from two TCs" -body {
@@ -171,7 +171,7 @@ test rosc-converter-outside "a widening outside the runs stops the interpolation
 # HEADROOM AND CURRENT
 test rosc-headroom-hand "margins of the cascode leg by hand at 85 C" -body {
     set values {vgs1 0.5 vdsat1 0.06 d1 1.1 vdsat2 0.07 vsg0 0.2 vdsat0 0.07 vsgc 0.19 vdsatc 0.07
-        vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsk1 0.5 vgsk2 0.47}
+        vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsk1 0.5 vgsk2 0.47 vcmp 0.5}
     set rows [rosc::headroom [dict create fs [dict create 85 $values]] fs 85 1.62]
     # 4 kT/q at 85 C is 0.1234 V, above every V_DSAT given
     set table [dict create]
@@ -181,10 +181,10 @@ test rosc-headroom-hand "margins of the cascode leg by hand at 85 C" -body {
     list [dict get $table MP0] [dict get $table MPCB] [dict get $table MNC] [dict get $table MN2] [dict get $table MPRC]
 } -result {{0.200 0.077} {0.190 0.067} {1.230 1.107} {0.920 0.797} {0.920 0.797}}
 
-test rosc-current-hand "eight branches of V_GS1 / R" -body {
-    # 8 x 0.5 V / 5 Mohm = 0.8 uA
-    format %.3f [expr {[rosc::supply_current {runs {tt {27 {vgs1 0.5}}} total 5e6}] * 1e6}]
-} -result 0.800
+test rosc-current-hand "seven branches of V_GS1 / R, two latch loads and the leak" -body {
+    # 7 x 0.5 V / 5 Mohm + 2 x 90 nA + 20 nA = 0.9 uA
+    format %.3f [expr {[rosc::supply_current {runs {tt {27 {vgs1 0.5 load 9e-8 startup 2e-8}}} total 5e6}] * 1e6}]
+} -result 0.900
 
 # WORST, LEAST AND SMALLEST
 test rosc-worst-first "the worst of unequal values, largest first" -body {
@@ -256,7 +256,7 @@ test rosc-garbled-card "a garbled MIM coefficient stops the analysis" -setup {
 test rosc-missing-run "a corner with no MOS run stops the frequency" -body {
     set design [synthetic_design]
     rosc::corner_frequency $design {name ss_hh process ss res high cap high} 27 0 2.8e-12 card
-} -returnCodes error -result {rosc: the ss run has no vgs1 at 27 C}
+} -returnCodes error -result {rosc: the ss run has no vgsk1 at 27 C}
 
 test rosc-missing-log "a missing run log stops the reader" -body {
     rosc::read_values [file join [temporaryDirectory] nothing.log]

@@ -43,6 +43,11 @@ proc cardview::include_adjunct {text adjunct} {
     return [join [linsert $lines 1 ".include \"$adjunct\""] \n]
 }
 
+# The command's header with the adjunct included after the kit's models
+proc cardview::append_adjunct {text adjunct} {
+    return "[string trimright $text \n]\n.include \"$adjunct\"\n"
+}
+
 # FIGURES
 # Values printed as "name = number" under the names asked for. A wanted name
 # followed by anything but a number stops the check.
@@ -118,6 +123,37 @@ proc cardview::judge {rows bench corner figures} {
     return $results
 }
 
+# PENDING
+# Keys and reasons of signoff/pending, as a flat list. A line with a key and
+# no reason stops the check.
+proc cardview::pending {root} {
+    set entries {}
+    set index 0
+    foreach line [split [read_text [file join $root signoff pending]] \n] {
+        incr index
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "cardview: signoff/pending line $index gives no reason: '$line'"
+        }
+        lappend entries $key $reason
+    }
+    return $entries
+}
+
+# Whether a missed row of a configuration is open. A row pending for a
+# tool fault stays binding: the card view is the own check that stands in for it.
+proc cardview::open_row {entries name row} {
+    foreach {key reason} $entries {
+        if {[string match $key $name:spec:$row] && ![string match tool:* $reason]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # RUNS
 proc cardview::read_text {path} {
     if {![file readable $path]} {
@@ -155,9 +191,24 @@ proc cardview::configuration {root config} {
     return [dict create name $name rows $rows corners $corners benches $benches]
 }
 
-# One corner: copy signoff's run folder, rename, rerun ngspice and the post.
-# Returns what they printed and how many instances were renamed.
-proc cardview::rerun {root source target bench corner adjunct spiceinit} {
+# SIGNOFF_* settings of a corner, with the run folder's files
+proc cardview::corner_variables {corner files} {
+    set variables {}
+    foreach {variable path} $files {
+        lappend variables $variable=$path
+    }
+    lappend variables SIGNOFF_SEED=
+    foreach {key variable default} {name SIGNOFF_CORNER {} process SIGNOFF_PROCESS {} vdd SIGNOFF_VDD {}
+            temp SIGNOFF_TEMP {} res SIGNOFF_RES typ cap SIGNOFF_CAP typ} {
+        lappend variables $variable=[expr {[dict exists $corner $key] ? [dict get $corner $key] : $default}]
+    }
+    return $variables
+}
+
+# One corner of a deck bench: copy signoff's run folder, rename, rerun ngspice
+# and the post. Returns what they printed, how many instances were renamed and
+# the log to show whole, if any.
+proc cardview::rerun_deck {root source target bench corner adjunct spiceinit} {
     set corner_name [dict get $corner name]
     if {![file isdirectory $source]} {
         error "cardview: signoff left no run folder $source"
@@ -186,20 +237,47 @@ proc cardview::rerun {root source target bench corner adjunct spiceinit} {
     if {$status || [regexp -line {^Error\M} $output]} {
         error "cardview: ngspice failed at $corner_name, see $log"
     }
-    if {[dict exists $bench post]} {
-        lappend variables SIGNOFF_DIR=$target SIGNOFF_NETLIST=[file join $target cells.spice] SIGNOFF_SEED= MODEL_VIEW=card
-        foreach {key variable default} {name SIGNOFF_CORNER {} process SIGNOFF_PROCESS {} vdd SIGNOFF_VDD {}
-                temp SIGNOFF_TEMP {} res SIGNOFF_RES typ cap SIGNOFF_CAP typ} {
-            lappend variables $variable=[expr {[dict exists $corner $key] ? [dict get $corner $key] : $default}]
-        }
-        set post_log [file join $target post.log]
-        set status [catch {exec env {*}$variables sh -c "cd '$root' && [dict get $bench post] > '$post_log' 2>&1"}]
-        if {$status} {
-            error "cardview: the post script failed at $corner_name, see $post_log"
-        }
-        append output \n [read_text $post_log]
+    if {![dict exists $bench post]} {
+        return [list $output $renamed {}]
     }
-    return [list $output $renamed]
+    lappend variables {*}[corner_variables $corner [list SIGNOFF_DIR $target \
+        SIGNOFF_NETLIST [file join $target cells.spice]]] MODEL_VIEW=card
+    set post_log [file join $target post.log]
+    set status [catch {exec env {*}$variables sh -c "cd '$root' && [dict get $bench post] > '$post_log' 2>&1"}]
+    if {$status} {
+        error "cardview: the post script failed at $corner_name, see $post_log"
+    }
+    set post [read_text $post_log]
+    return [list "$output\n$post" $renamed $post]
+}
+
+# One corner of a command bench: take signoff's header and netlist alone, so
+# that none of the command's earlier decks, data or logs survive, rename,
+# include the adjunct and rerun the command in the card view
+proc cardview::rerun_command {root source target bench corner adjunct spiceinit} {
+    set corner_name [dict get $corner name]
+    if {![file isdirectory $source]} {
+        error "cardview: signoff left no run folder $source"
+    }
+    file delete -force $target
+    file mkdir $target
+    set header [file join $target header.spice]
+    set netlist [file join $target cells.spice]
+    lassign [rename [read_text [file join $source cells.spice]]] text renamed
+    write_text $netlist $text
+    write_text $header [append_adjunct [read_text [file join $source header.spice]] $adjunct]
+
+    # Same start-up file and shell as signoff's runs, one thread
+    set variables [list SPICE_USERINIT_DIR=$spiceinit OMP_NUM_THREADS=1 {*}[corner_variables $corner \
+        [list SIGNOFF_DIR $target SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]]]
+    set log [file join $target command.log]
+    set status [catch {exec env {*}$variables bash -e -o pipefail -c \
+        "cd '$root' && [dict get $bench command] --view card > '$log' 2>&1"}]
+    if {$status} {
+        error "cardview: the command failed at $corner_name, see $log"
+    }
+    set output [read_text $log]
+    return [list $output $renamed $output]
 }
 
 proc cardview::main {root config bench_name adjunct} {
@@ -217,6 +295,10 @@ proc cardview::main {root config bench_name adjunct} {
     if {$bench eq ""} {
         error "cardview: $config has no bench $bench_name"
     }
+    if {[dict exists $bench deck] == [dict exists $bench command]} {
+        error "cardview: bench $bench_name of $config needs either a deck or a command"
+    }
+    set kind [expr {[dict exists $bench deck] ? "deck" : "command"}]
     set rows [lmap row [dict get $setup rows] {expr {[string match $bench_name.* [dict get $row figure]] ? $row : [continue]}}]
     if {![llength $rows]} {
         error "cardview: no row of $config reads a figure of $bench_name"
@@ -231,36 +313,43 @@ proc cardview::main {root config bench_name adjunct} {
     if {![file readable [file join $spiceinit .spiceinit]]} {
         error "cardview: signoff left no .spiceinit in $spiceinit"
     }
+    set pending [pending $root]
 
     set failed 0
+    set open 0
     set renamed 0
     foreach corner [dict get $setup corners] {
         set corner_name [dict get $corner name]
         set source [file join $root build signoff $name spec $bench_name $corner_name]
         set target [file join $root build cardview $name $bench_name $corner_name]
-        lassign [rerun $root $source $target $bench $corner $adjunct $spiceinit] output count
+        lassign [rerun_$kind $root $source $target $bench $corner $adjunct $spiceinit] output count whole
         incr renamed $count
         puts "$bench_name at $corner_name, rerun in $target:"
-        set post_log [file join $target post.log]
-        set shown [expr {[file exists $post_log] ? [read_text $post_log] : $output}]
-        foreach line [split [string trim $shown] \n] {
-            if {[file exists $post_log] || [regexp "^\\s*([join $names |])\\s*=" $line]} {
+        foreach line [split [string trim [expr {$whole ne "" ? $whole : $output}]] \n] {
+            if {$whole ne "" || [regexp "^\\s*([join $names |])\\s*=" $line]} {
                 puts "    $line"
             }
         }
+
+        # A miss of a pending row is open, a missing figure never is
         foreach result [judge $rows $bench_name $corner_name [figures $output $names]] {
             lassign $result row status value
+            if {$status eq "fail" && [open_row $pending $name $row]} {
+                set status open
+            }
             puts [format "%-5s %s %s: %s" [string toupper $status] $row $corner_name \
                 [expr {$status eq "missing" ? "no figure printed" : "worst $value"}]]
             if {$status in {fail missing}} {
                 incr failed
+            } elseif {$status eq "open"} {
+                incr open
             }
         }
     }
     if {!$renamed} {
         error "cardview: no kit resistor of $bench_name was renamed, so the card view would equal signoff's"
     }
-    return $failed
+    return [list $failed $open]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -275,14 +364,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $arguments config bench
-    if {[catch {cardview::main $root $config $bench $adjunct} failed]} {
-        puts stderr $failed
+    if {[catch {cardview::main $root $config $bench $adjunct} counts]} {
+        puts stderr $counts
         puts "CARDVIEW FAIL $config $bench: the check could not run"
         exit 1
     }
+    lassign $counts failed open
     if {$failed} {
         puts "CARDVIEW FAIL $config $bench: $failed rows missed in the card view"
         exit 1
+    }
+    if {$open} {
+        puts "CARDVIEW OPEN $config $bench: $open rows missed in the card view, all pending"
+        exit 0
     }
     puts "CARDVIEW PASS $config $bench"
 }

@@ -3,44 +3,71 @@
 set gt_rosc {
     frequency 32768
     bias_current 100e-9
-    resistance 5435027
-    ramp_capacitance 2.8075e-12
+    resistance 5435769
+    ramp_capacitance 2.8071e-12
     devices {
         converter {model nfet_01v8 w 2 l 4}
         follower {model nfet_01v8 w 2 l 4}
         mirror {model pfet_01v8_lvt w 40 l 16}
-        clamp {model nfet_01v8 w 2 l 4}
+        clamp {model nfet_01v8 w 0.42 l 4}
         reset {model nfet_01v8 w 0.42 l 0.15}
-        converter_widened {model nfet_01v8 w 13.965 l 4}
+        latch_input {model nfet_01v8 w 1.68 l 4}
+        latch_load {model pfet_01v8_lvt w 40 l 16}
+        startup_leak {model pfet_01v8 w 0.55 l 20}
+        startup_sense {model nfet_01v8 w 8 l 4}
+        startup_inject {model nfet_01v8 w 0.42 l 4}
+        logic_n {model nfet_01v8 w 0.42 l 0.15}
+        logic_p {model pfet_01v8 w 0.42 l 0.15}
+        buffer_n {model nfet_01v8 w 0.84 l 0.15}
+        buffer_p {model pfet_01v8 w 1.68 l 0.15}
+        latch_strong_n {model nfet_01v8 w 1.68 l 0.15}
+        latch_strong_p {model pfet_01v8 w 1.68 l 0.15}
+        latch_tip_n {model nfet_01v8 w 1 l 1}
+        latch_tip_p {model pfet_01v8 w 1 l 1}
+        reset_sense_n {model nfet_01v8 w 0.42 l 1}
+        reset_sense_p {model pfet_01v8 w 1.68 l 0.15}
+        tc_switch {model nfet_01v8 w 10 l 0.15}
+        cap_switch {model nfet_01v8 w 0.42 l 0.15}
+        converter_widened {model nfet_01v8 w 11.1 l 4}
     }
     resistor {
         pairs 6
         segments {
-            {hpo 27 0.35 59.73}
-            {hpo 32 0.35 51.055}
-            {hpo 16 0.35 51.055}
-            {hpo 8 0.35 51.055}
-            {hpo 4 0.35 51.055}
-            {hpo 2 0.35 51.055}
-            {hpo 1 0.35 51.055}
-            {xpo 1 0.69 16.49}
-            {xpo 2 0.69 16.49}
-            {xpo 4 0.69 16.49}
-            {xpo 8 0.69 16.49}
-            {xpo 16 0.69 16.49}
-            {xpo 32 0.69 16.49}
-            {xpo 6 0.69 28.86}
+            {hpo 14 0.35 57.565}
+            {hpo 32 0.35 68.41}
+            {hpo 16 0.35 68.41}
+            {hpo 8 0.35 68.41}
+            {hpo 4 0.35 68.41}
+            {hpo 2 0.35 68.41}
+            {hpo 1 0.35 68.41}
+            {xpo 1 0.69 21.99}
+            {xpo 2 0.69 21.99}
+            {xpo 1 0.69 87.96}
+            {xpo 2 0.69 87.96}
+            {xpo 4 0.69 87.96}
+            {xpo 8 0.69 87.96}
+            {xpo 3 0.69 28.86}
         }
     }
-    capacitor {bits 8 base 10 unit 2.5}
-    converter_factor 6.983
+    capacitor {bits 8 base 0 unit 2.6}
+    converter_factor 5.551
     codes {
-        tt {card {tctrim 55 ctrim 157} ngspice {tctrim 0 ctrim 156}}
-        ss_hh {card {tctrim 56 ctrim 115} ngspice {tctrim 0 ctrim 111}}
-        ff_ll {card {tctrim 53 ctrim 222} ngspice {tctrim 0 ctrim 226}}
-        ff_hh {card {tctrim 55 ctrim 107} ngspice {tctrim 0 ctrim 108}}
-        ss_ll {card {tctrim 54 ctrim 236} ngspice {tctrim 0 ctrim 231}}
-        sf_hl {card {tctrim 55 ctrim 162} ngspice {tctrim 0 ctrim 160}}
-        fs_lh {card {tctrim 54 ctrim 158} ngspice {tctrim 0 ctrim 158}}
+        tt {card {tctrim 55 ctrim 159} ngspice {tctrim 0 ctrim 159}}
+        ss_hh {card {tctrim 56 ctrim 119} ngspice {tctrim 0 ctrim 114}}
+        ff_ll {card {tctrim 54 ctrim 222} ngspice {tctrim 0 ctrim 227}}
+        ff_hh {card {tctrim 56 ctrim 113} ngspice {tctrim 0 ctrim 115}}
+        ss_ll {card {tctrim 55 ctrim 233} ngspice {tctrim 0 ctrim 227}}
+        sf_hl {card {tctrim 56 ctrim 166} ngspice {tctrim 0 ctrim 164}}
+        fs_lh {card {tctrim 54 ctrim 159} ngspice {tctrim 0 ctrim 159}}
+    }
+    drift_error 0.3
+    drift {
+        tt {card {-40 -0.5286 0 -0.0637 27 0.0000 55 -0.1476 85 -0.5321} ngspice {-40 0.1910 0 0.0904 27 0.0000 55 -0.1128 85 -0.2429}}
+        ss_hh {card {-40 -0.4496 0 -0.0353 27 0.0000 55 -0.1707 85 -0.5866} ngspice {-40 0.2457 0 0.1094 27 0.0000 55 -0.1271 85 -0.2805}}
+        ff_ll {card {-40 -0.6118 0 -0.0941 27 0.0000 55 -0.1120 85 -0.4595} ngspice {-40 0.1176 0 0.0636 27 0.0000 55 -0.0801 85 -0.1753}}
+        ff_hh {card {-40 -0.4314 0 -0.0246 27 0.0000 55 -0.1784 85 -0.5898} ngspice {-40 0.1129 0 0.0615 27 0.0000 55 -0.0777 85 -0.1701}}
+        ss_ll {card {-40 -0.3841 0 -0.0068 27 0.0000 55 -0.2028 85 -0.6554} ngspice {-40 0.2502 0 0.1114 27 0.0000 55 -0.1294 85 -0.2854}}
+        sf_hl {card {-40 -0.5471 0 -0.0738 27 0.0000 55 -0.1274 85 -0.4855} ngspice {-40 0.0721 0 0.0416 27 0.0000 55 -0.0552 85 -0.1221}}
+        fs_lh {card {-40 -0.5261 0 -0.0582 27 0.0000 55 -0.1508 85 -0.5436} ngspice {-40 0.2822 0 0.1298 27 0.0000 55 -0.1484 85 -0.3180}}
     }
 }

@@ -1,0 +1,1 @@
+* an earlier deck of signoff's run

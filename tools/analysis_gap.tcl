@@ -1,0 +1,61 @@
+namespace eval analysis_gap {
+    variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+}
+
+# The gap that one run printed
+proc analysis_gap::read_gap {log} {
+    variable number
+    if {![file readable $log]} {
+        error "analysis_gap: $log is missing"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set gaps {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*analysis_gap\s*=\s*(.*?)\s*$} $line -> value]} {
+            if {![regexp $number $value]} {
+                error "analysis_gap: $log gives analysis_gap no number: '$line'"
+            }
+            lappend gaps $value
+        }
+    }
+    if {[llength $gaps] != 1} {
+        error "analysis_gap: $log prints analysis_gap [llength $gaps] times, not once"
+    }
+    return [lindex $gaps 0]
+}
+
+# The drift bench prints analysis_gap, its largest distance from the hand
+# analysis's prediction in units of the error that the analysis states. Each
+# corner's run must print it once, at most 1.
+proc analysis_gap::check {folder corners} {
+    set failed 0
+    foreach corner $corners {
+        set gap [read_gap [file join $folder $corner command.log]]
+        set verdict [expr {$gap <= 1.0 ? "PASS" : "FAIL"}]
+        if {$verdict eq "FAIL"} {
+            incr failed
+        }
+        puts [format "%-4s %s: %s of the analysis's error" $verdict $corner $gap]
+    }
+    return $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh tools/analysis_gap.tcl BENCH_FOLDER CORNER ..."
+        exit 2
+    }
+    puts "drift runs in [lindex $argv 0]:"
+    if {[catch {analysis_gap::check [lindex $argv 0] [lrange $argv 1 end]} failed]} {
+        puts stderr $failed
+        puts "analysis_gap: ERROR"
+        exit 1
+    }
+    if {$failed} {
+        puts "analysis_gap: FAIL, $failed corners"
+        exit 1
+    }
+    puts "analysis_gap: PASS, [expr {[llength $argv] - 1}] corners"
+}

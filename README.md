@@ -2,7 +2,7 @@
 
 glacialtick is a Tcl library of Magic layout generators for matched SKY130 primitives, and the always-on blocks that we build from them. Every generator draws its cell and writes the cell's SPICE subcircuit from the same parameters, so that LVS compares two independent descriptions.
 
-The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_rosc), then a power-on reset and brown-out monitor, a reduced-supply oscillator and an always-on tile. The primitives are built, and the oscillator has its hand analysis but no schematic or layout yet.
+The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_rosc), then a power-on reset and brown-out monitor, a reduced-supply oscillator and an always-on tile. The primitives are built. The oscillator has its hand analysis, its schematic and the trim, drift and startup benches on that schematic, and no layout yet.
 
 ## Primitives
 
@@ -41,7 +41,7 @@ The string post script reads the run's extracted netlist, takes each resistor's 
 signoff simulates the kit's models in ngspice 45 as they are. ngspice drops the body TC of res_xhigh_po and loses precision on every res_generic_pd terminal (findings 13 and 14), so the string rows cannot be met in signoff's runs, and they stand in `signoff/pending` with reasons that start with 'tool:'. We design to the cards, and a check of our own stands in for those rows.
 
 - `make` writes the model adjunct, `build/models/card_adjunct.spice`, from the kit's card text with `tclsh analysis/resmodel.tcl adjunct`. It holds `gt_card_res_xhigh_po`, whose body carries its model's tc1, tc2 and tnom in its value, with the kit's width wrappers, and `gt_card_res_generic_pd`, whose diodes sit behind 0 V sources and whose body is referred to the card's tref. The names are our own, because ngspice stops with "Mismatch: 17 formal but 3 actual params" when a kit subcircuit that holds .param lines is defined twice. The adjunct is never committed.
-- `tclsh tools/cardview.tcl CONFIG BENCH` copies each corner's run folder that signoff left in `build/signoff/NAME/spec/BENCH`, renames every res_xhigh_po and res_generic_pd instance to the adjunct's subcircuit, includes the adjunct under the deck's title, and reruns ngspice with signoff's start-up file and the bench's post script. It judges each figure against the bench's rows and fails on a miss, on a missing run folder or figure, and on a run that fails. `make cardview` runs it on the string bench, and `make check` runs it after signoff.
+- `tclsh tools/cardview.tcl CONFIG BENCH` copies each corner's run folder that signoff left in `build/signoff/NAME/spec/BENCH`, renames every res_xhigh_po and res_generic_pd instance to the adjunct's subcircuit, includes the adjunct under the deck's title, and reruns ngspice with signoff's start-up file and the bench's post script. For a bench that signoff runs as a command, it keeps only the run folder's header and netlist, includes the adjunct in the header, and runs the command again with `--view card`. It judges each figure against the bench's rows and fails on a miss, on a missing run folder or figure, and on a run that fails. A miss of a row that `signoff/pending` lists as open is printed as OPEN, unless its reason starts with 'tool:', since the card view stands in for those rows. `make cardview` runs it on the string bench and on the oscillator's drift bench, and `make check` runs it after signoff.
 - res_high_po needs no adjunct, because ngspice follows its model.
 
 The mirror deck's parameter `form` selects the long form, which sweeps every output from 0.3 V to VDD - 0.3 V and writes the currents to `mirror_sweep` in the run folder, as in `signoff sim signoff/prims.toml mirror --at form=1`. The MOS cells are extracted with wire resistance, so the straps' resistance enters the mirror ratio. The strings and arrays, which hold no MOS device, are extracted with capacitance only.
@@ -55,6 +55,27 @@ The mirror deck's parameter `form` selects the long form, which sweeps every out
 - It calibrates every locked corner of `signoff/rosc.limits.toml` in both views as the tester will, at -40 and 85 C, and sizes the capacitor trim, the converter fault, the headroom table and the drift budget from the results.
 
 It writes `blocks/gt_rosc/parameters.tcl`, which the schematic and the layout will read, and `doc/rosc_analysis.md`, the table of every figure. Both are generated and committed. `make analysis` rewrites them, and `make check` runs the analysis again into `build/analysis/out` and fails when either committed file differs.
+
+## Oscillator
+
+The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_rosc/netlist.tcl` fills the hand-written core, `blocks/gt_rosc/core.spice`, with the sizes of `blocks/gt_rosc/parameters.tcl` and types out the resistor string with its TC pair switches and the capacitor array with its group switches. doc/rosc_design.md describes the circuit.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, and ground |
+| CLK | output | full-swing clock |
+| CTRIM[b-1:0] | input | capacitor trim, b in parameters.tcl |
+| TCTRIM[5:0] | input | TC trim |
+
+`signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder with the codes that the analysis predicts for the corner, and prints the figures.
+
+| Bench | Prints |
+|---|---|
+| trim | `freq_err_pct`, `idd_ua` and `duty_pct` over the last two periods of a 160 us run after a 10 us supply ramp, and at tt `freq_untrimmed_khz` |
+| drift | `temp_drift_pct` at -40, 0, 55 and 85 C and `vdd_drift_pct` at 1.62 and 1.98 V against 27 C and 1.8 V, each beside the analysis's prediction, and `analysis_gap`, the largest difference in units of the error that the analysis states |
+| startup | `settle_us`, the end of the first period within 2 % of the final one after a 10 us ramp. With `--at form=1` also `slow_settle_ms` after a 10 ms ramp and `dip_settle_us` after a dip to 0.3 V, at -40 and 85 C and 1.62 V |
+
+A run in which CLK never settles stops the bench. `make gap` fails when any corner's `analysis_gap` exceeds 1, in signoff's runs or in the card view's rerun, and `make startup-long` runs the long form at sf_hl and ff_ll.
 
 ## Geometry check
 
@@ -120,15 +141,18 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, then the card-view check and the comparison of the hand analysis's outputs |
-| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls |
+| `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, then the card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs |
+| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls |
 | `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | runs the tests alone, ending with a line "N passed, N failed" |
 | `make cardview` | writes the model adjunct and reruns signoff's string runs in the card view |
 | `make cells` | builds the layouts and netlists alone |
 | `make review` | runs the operating points behind the design review table |
 | `make analysis` | runs the oscillator's hand analysis and rewrites its parameters and report |
-| `benches/benchmark_extraction.sh` | times the extraction of the three largest arrays into doc/benchmarks.md |
+| `tclsh blocks/gt_rosc/netlist.tcl` | rewrites the oscillator's schematic from its core and parameters |
+| `make gap` | checks that the drift bench follows the hand analysis in both views |
+| `make startup-long` | runs the startup bench's long form at two corners |
+| `benches/benchmark.sh` | times the extraction of the three largest arrays and one run of each oscillator bench into doc/benchmarks.md |
 | `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
@@ -139,8 +163,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
-| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader |
-| `analysis` | the resistor model reader, which also writes the model adjunct |
+| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader, the drift bench's check against the analysis |
+| `analysis` | the resistor model reader, which also writes the model adjunct, and the oscillator's hand analysis |
+| `blocks/gt_rosc` | the oscillator's hand-written core, its netlist generator, and the generated parameters and schematic |
 | `signoff` | configurations, copies of the locked limits, pending list |
 | `tests` | tcltest suites and their runner, cases we write in `tests/cases`, fault patches in `tests/faults` |
 | `doc` | design notes and the design review table |

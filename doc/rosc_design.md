@@ -1,80 +1,97 @@
 # gt_rosc circuit
 
-This note describes the oscillator circuit that the hand analysis sizes. The figures are those of `tclsh analysis/rosc.tcl`, which writes them to doc/rosc_analysis.md and the sizes to blocks/gt_rosc/parameters.tcl. The schematic and the layout read that file and take no size from this note.
+This note describes the oscillator's schematic, blocks/gt_rosc/gt_rosc.spice. `tclsh blocks/gt_rosc/netlist.tcl` writes it from the hand-written core, blocks/gt_rosc/core.spice, and the sizes in blocks/gt_rosc/parameters.tcl, which `tclsh analysis/rosc.tcl` writes together with its report, doc/rosc_analysis.md. The figures below are from those files and name their run otherwise.
 
 ## Operation
 
-We follow the current-comparison relaxation oscillator of the plan. A threshold-referenced bias core forces V_GS1 across the resistor R = R_P + R_N, so that I_B = V_GS1 / R. PMOS copies of I_B charge two ramps, C_RAMP1 and C_RAMP2, in turn. A converter on each ramp, MN3 or MN4, sinks a current that reaches I_B when its gate reaches V_GS1, because it has MN1's size. The current comparator of that half then falls, the latch toggles, and the halves swap. A half period is R C_RAMP, so
+We follow the current-comparison relaxation oscillator of the plan. A threshold-referenced bias core forces V_GS1 across the resistor R = R_P + R_N, so that I_B = V_GS1 / R. Cascoded PMOS copies of I_B charge two ramps in turn. A converter on each ramp, MN3 or MN4, has MN1's size and sinks a current that rises with the ramp. Its current comparator sets a node, CMP1 or CMP2, against a copy of I_B, and a clamp holds that node at one diode voltage while the ramp is reset. A latch input of the clamps' length turns when the clamp's share of I_B falls to a fixed fraction, the latch toggles, and the halves swap. A half period is r R C_RAMP, where r is the ramp voltage at the turn against V_GS1, so
 
-    f = 1 / (2 (R_P + R_N) C_RAMP)
+    f = 1 / (2 r (R_P + R_N) C_RAMP)
 
-The comparator's delay adds to each half period. The analysis counts it from an estimate, below.
+The ideal comparator has r = 1. Ours turns a little early and a little late, and the analysis takes r from an ngspice run of one half's ramp, converter, comparator and latch input at each MOS corner and temperature.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | substrate and ground |
+| CLK | output | full-swing clock, Q buffered by two inverters |
+| CTRIM[b-1:0] | input | capacitor trim, b from parameters.tcl, a high bit connects its group |
+| TCTRIM[5:0] | input | TC trim, a high bit keeps the high_po half of its pair in the path |
 
 ## Devices
 
-Sizes are W/L in um. Every NMOS is nfet_01v8 and every PMOS pfet_01v8_lvt, as the plan asks for headroom.
+The analog devices, their sizes in parameters.tcl, W/L in um.
 
-| Device | Size | Gate | Drain | Source | Body | Role |
-|---|---|---|---|---|---|---|
-| MN1 | 2/4 | X | D1 | VSS | VSS | sets I_B, its V_GS across R |
-| MN2 | 2/4 | D1 | VG | X | VSS | follower that drives R from D1 |
-| MP1 | 40/16 | VG | D1 | VDD | VDD | feeds I_B into MN1's drain |
-| MP0 | 40/16 | VG | VG | VDD | VDD | reference diode, carries MN2's current |
-| MPB | 40/16 | VG | VG | VDD | VDD | second reference diode, carries the cascode leg |
-| MPCB | 40/16 | VC | VC | VG | VG | cascode replica, sets the cascode gate line VC |
-| MNC | 2/4 | X | VC | VSS | VSS | sinks the cascode leg, a copy of MN1 |
-| MPR1, MPR2 | 40/16 | VG | ramp cascode source | VDD | VDD | ramp current sources |
-| MPRC1, MPRC2 | 40/16 | VC | INT1, INT2 | ramp source | VG | ramp cascodes |
-| MPC1, MPC2 | 40/16 | VG | comparator cascode source | VDD | VDD | comparator reference currents |
-| MPCC1, MPCC2 | 40/16 | VC | CMP1, CMP2 | comparator source | VG | comparator cascodes |
-| MN3, MN4 | 2/4 | INT1, INT2 | CMP1, CMP2 | VSS | VSS | converters, MN1's size |
-| MN7, MN8 | 2/4 | CMP1, CMP2 | CMP1, CMP2 | VSS | VSS | clamps that hold each comparator node while its ramp is reset |
-| reset switches | 0.42/0.15 | latch | INT1, INT2 | VSS | VSS | hold the idle ramp at VSS |
+| Device | Part | Size | Role |
+|---|---|---|---|
+| MN1 | converter | nfet_01v8 2/4 | sets I_B, its V_GS across R from X |
+| MN2 | follower | nfet_01v8 2/4 | drives R from D1, drain on VG |
+| MP0 | mirror | pfet_01v8_lvt 40/16 | reference diode on VG, carries MN2's current |
+| MP1 | mirror | pfet_01v8_lvt 40/16 | feeds I_B into MN1's drain D1 |
+| MPB, MPCB | mirror | pfet_01v8_lvt 40/16 | a diode on VB and the cascode replica under it, which sets VC |
+| MNC | converter | nfet_01v8 2/4 | sinks the cascode leg, a copy of MN1 |
+| MPR1, MPRC1 and the same in half 2 | mirror | pfet_01v8_lvt 40/16 | ramp source and its cascode |
+| MPC1, MPCC1 and the same in half 2 | mirror | pfet_01v8_lvt 40/16 | comparator source and its cascode |
+| MN3, MN4 | converter | nfet_01v8 2/4 | converters, MN1's size |
+| MN7, MN8 | clamp | nfet_01v8 0.42/4 | clamp diodes on CMP1 and CMP2 |
+| MNI1, MNI2 | latch_input | nfet_01v8 1.68/4 | latch inputs, the clamps' length and four times their width |
+| MPL1, MPL2 | latch_load | pfet_01v8_lvt 40/16 | copies of I_B that load the latch inputs |
+| MRST1, MRST2 | reset | nfet_01v8 0.42/0.15 | hold the idle ramp at VSS |
 
-R runs from X to VSS. C_RAMP is the binary MIM array on each ramp node with its base, both arrays on the same CTRIM code. The latch, its input devices and the start-up circuit are sized in the schematic. The latch inputs are nfet_01v8 of the clamps' length, so that their threshold tracks the clamp voltage.
+R is a string of res_high_po (hpo) at 0.35 um and res_xhigh_po (xpo) at 0.69 um from X to VSS with a 10/0.15 bypass switch across each pair half. C_RAMP is a binary array of cap_mim_m3_1 units on each ramp, base units on VSS and group k of 2^k units on its own bottom plate, tied to VSS by a switch of 2^k times 0.42/0.15. Every cascode sits in an n-well at the level of its source, VG or VB, so it sees no body effect.
 
 ## Bias and cascodes
 
-The cascode gate line comes from a replica stacked on a reference diode, not from a fixed diode ratio. MPB carries I_B from VDD to VG like MP0, and MPCB, diode-connected, carries it on from VG to VC, where MNC sinks it. Every cascode sits in an n-well tied to VG, so MPCB and each output cascode carry I_B at the same V_SG with no body effect. An output cascode's source then settles at VG, and each output source device sees the V_SD of the reference diode at every corner and temperature. The copy is exact to the cascode's own output resistance.
+The cascode line comes from a replica stacked on a diode of its own. MPB carries MNC's copy of I_B from VDD to VB, and MPCB, diode-connected, carries it on to VC. An output cascode carries I_B at the same V_SG as MPCB, so its source settles near VG and each output source sees the V_SD of the reference diode at every corner and temperature.
 
-This structure answers case S1 of the second review. At fs and 85 C one lvt V_SG is small (0.185 V for the 40/16 unit at I_B), and a reference device and a cascode that share one V_SG cannot both saturate. Here the reference branch drops two V_SG, one across MP0 and one across MPCB, so each device keeps its own. The cost is headroom for MNC at sf and -40 C, where the two V_SG add to 1.41 V and leave 0.21 V at 1.62 V.
+This answers case S1 of the second review. At fs and 85 C one lvt V_SG is small, 0.185 V for the 40/16 unit at I_B, and a reference device and a cascode that share one V_SG cannot both saturate. Here the reference branch has MP0 alone, and the cascode leg drops two V_SG, one across MPB and one across MPCB. The cost is headroom for MNC at sf and -40 C, where the two add to 1.41 V and leave 0.21 V at 1.62 V.
 
-The mirror unit is 40/16 for two reasons.
+A first draft tied MPB's drain to VG, so that MP0 and MPB shared MN2's and MNC's currents. MNC's copy of I_B, at a V_DS that falls at -40 C, then leaked into the reference, and the ramps ran 7 % under V_X / R at -40 C. MPB has its own node since.
 
-- A long channel keeps the copy's output resistance high and its mismatch low, 0.84% in sigma in the analysis's run of 40 pairs at tt_mm.
-- W/L of 2.5 balances the two ends. A wider unit lowers V_SG and relieves MNC at sf and -40 C, but takes the diodes' V_SG at fs and 85 C closer to 4 kT/q. At 40/16 the margins are 0.061 V for MP0 and MPCB at fs, 85 C and 1.62 V, and 0.129 V for MNC at sf, -40 C and 1.62 V.
+The 40/16 unit keeps the copy's output resistance high and its mismatch low, 0.84 % in sigma, and its W/L of 2.5 balances the two ends of the headroom table. MP1 has no cascode. Its V_SD differs from the reference's, so it feeds MN1 0.7 % more than I_B at tt and 27 C, but that error reaches the frequency only through V_GS1's slope against its current, I_B / (gm1 V_GS1), which is 0.08.
 
-MP1 has no cascode. Its V_SD differs from the reference's, so it feeds MN1 about 0.7% more than I_B at tt and 27 C. That error reaches the frequency only through V_GS1's slope against its current, I_B / (gm1 V_GS1), which is 0.08 at tt and 27 C, so the feed moves f by less than 0.1% over temperature (the drift budget gives 0.012% in the card view and 0.104% in the ngspice view).
+## Comparator and latch
 
-MN2's source sits at V_GS1, so its threshold carries body effect. Its drain is VG, which leaves it 0.27 V over V_DSAT at ss and -40 C and 1.62 V.
+The clamp carries what of I_B the converter does not take. MNI1 has the clamp's length and four times its width, and MPL1 loads it with I_B, so A1 rises when the clamp current falls below a quarter of I_B, a fixed fraction at every corner because the two devices differ only in width. The ramp then stands a few percent under V_GS1, and the latch turns a little later as A1 slews. Both effects are in the analysis's trip ratio, which falls from about 0.98 at -40 C to 0.96 at 85 C at tt and adds a positive TC to the frequency.
+
+The latch is a pair of NOR gates. Q is NOR(QB, A1, SU), and QB is NOR(Q, A2G) with A2G = A2 and not A1.
+
+- When both ramps have tripped, as after a slow supply ramp, A1 wins and ramp 1 is reset first. A plain NOR latch held both outputs low and both ramps at the rail after a 10 ms ramp to 1.62 V at ss and sf at -40 C and at ff and fs at 85 C.
+- Each reset switch is driven through an inverter whose threshold sits well above the latch's balance point. When the switches took Q and QB directly, a reset began before the latch had turned, ended the trip and with it the set pulse, and left the latch balanced with both switches half on for more than 10 us at tt.
+- The start-up node SU holds Q low while the core starts. A wide QB input on Q's gate, a wide pull-up on QB and gate capacitance from Q to VSS and from QB to VDD make Q low the state that a supply ramp finds.
+
+## Start-up
+
+Four pfet_01v8 0.55/20 in series pull SU towards VDD, with their gates on X, and MNSS, a 4 times wider copy of MN1, pulls it down once the core carries current. While SU is high, MNSI pulls VG down and turns every PMOS copy on, including MP1, which starts MN2 and the loop. With X up, the leak's gates rise and its current falls to about 24 nA at tt and 27 C, which the supply current counts. The gates of the leak sit on X because a pfet_01v8 of 0.42/20 has a bin whose pclm is negative at ss, which stops ngspice.
 
 ## Resistor and TC trim
 
-R is a string of res_high_po (hpo) at 0.35 um and res_xhigh_po (xpo) at 0.69 um. From X it runs through the hpo base, the hpo halves of the six TC pairs with the largest first, the xpo halves with the smallest first, and the xpo base. Bit i of TCTRIM keeps the hpo half of pair i in the path and bypasses its xpo half, and clearing it does the reverse. Pair i holds 2^i units in each half, and the two halves of a pair are equal at 27 C and tt on the cards. The pairs move hpo's share of R from 0.30 at code 0 to 0.90 at code 63, and the cards put zero TC at a share of 0.831.
+From X the string runs through the hpo base, the hpo halves of the six TC pairs with the largest first, the xpo halves with the smallest first, and the xpo base. Bit i of TCTRIM keeps the hpo half of pair i in the path and bypasses its xpo half, and clearing it does the reverse. Pair i holds 2^i units of resistance in each half, and the halves are equal at 27 C and tt on the cards.
 
-The two views differ by a factor of about 6 in the TC step. In the card view the calibration lands near code 55 at every corner. In the ngspice view xhigh_po is flat and the calibration clamps at code 0, which still leaves the drift inside the row in the analysis.
+An xpo half of four units or more is drawn in long units of four, each sized by the model to four units' resistance. ngspice makes every res_xhigh_po instance a behavioural resistor, and the 66 that equal units took 14 of the 22 s of one transient. With 21 instances a trim run takes 12 s.
+
+The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where the plan had 0.30 to 0.90. The comparator's positive TC moved the card view's best code to 60 of 63 with the narrower range, and the ngspice view's below 0. The wider range puts the card view near code 55 and the ngspice view near 0 at every corner, for a TC step of 37.7 ppm/K a code in the card view.
 
 ## Capacitor trim
 
-CTRIM has 8 bits where the plan estimated 7. The unit is 2.5 um (14.05 fF on the nominal card), the base is 10 units, and the array fills a grid of 5 by 53, which the generator's sweep point gt_cap_b8_base10_u25 draws.
+The analysis picks the smallest array among the bit counts, unit sides and bases that the array generator accepts, that holds every corner's code 12 codes inside both ends with the fixed ramp capacitance 50 fF off either way and 3 sigma of mismatch, with an LSB of at most 1 % of C. It now takes 8 bits of 2.6 um units with no base, on a grid of 5 by 51.
 
-A 7-bit array of 2.9 um units with a base of 78 also meets the rules with the estimated ramp parasitics as they stand. It keeps ff_hh only 2.2 codes above the 12-code margin and has an LSB of 0.97%, so about 40 fF more on the ramp node than estimated would break it. The analysis therefore asks every corner's code to hold its margin with the fixed ramp capacitance 50 fF off either way, until extraction gives that capacitance. The unit's own spread over the capacitor corners adds to R's spread, because ff_hh pairs the largest unit with the least capacitance needed and ss_ll the smallest unit with the most.
+The analysis's codes count the wiring of every active unit (1.6 fF) and what a switched-off unit still adds (1 fF) until extraction gives them. The schematic has neither, so on the schematic the codes run the oscillator about 14 % fast.
 
 ## Converter fault
 
-The converter_widened fault widens MN3 and MN4 against MN1. The analysis sizes it where the drift after a clamped calibration at tt reaches 1.95% in the ngspice view, which is 6.98 times MN1's width, where the plan estimated 5.5 to 6. The card view needs 3.70. Before trimming, the widened part runs 20% fast at 27 C, and CTRIM brings it back at code 194, inside the range.
+The converter_widened fault widens MN3 and MN4 against MN1. The analysis sizes it where the drift after a clamped calibration at tt reaches 1.95 % in the ngspice view, 5.55 times MN1's width, where the plan estimated 5.5 to 6.
 
 ## Estimates
 
-These enter the analysis as numbers of its own until the schematic and the extraction replace them.
+These enter the analysis as numbers of its own until the extraction replaces them.
 
-| Quantity | Value | Replaced by |
-|---|---|---|
-| comparator node capacitance | 15 fF | the schematic's transient |
-| comparator swing to the latch's trip | 0.2 V | the schematic's transient |
-| converter drain at the trip point | 80 mV under the clamp | the crossing runs |
-| ramp node capacitance besides the array and MN3's gate | 15 fF | the extraction |
-| error of the fixed ramp capacitance that every code must stand | 50 fF | the extraction |
-| wiring of an active unit to TOP | 1.6 fF | the extraction |
-| what a switched-off unit still adds | 1.0 fF | the extraction |
-| branches of I_B in the supply current | 8 | the schematic's operating point |
+| Quantity | Value |
+|---|---|
+| ramp node capacitance besides the array and MN3's gate | 15 fF |
+| error of the fixed ramp capacitance that every code must stand | 50 fF |
+| wiring of an active unit to TOP | 1.6 fF |
+| what a switched-off unit still adds | 1.0 fF |
+| error of the drift prediction, which the drift bench holds | 0.3 % |
