@@ -13,7 +13,7 @@ elapsed() {
 }
 
 # EXTRACTION
-cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base10_u25)
+cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base0_u26)
 make cells > /dev/null
 extraction=""
 for cell in "${cells[@]}"; do

@@ -208,11 +208,16 @@ proc rosc_bench::trim {rosc view} {
     set frequency [dict get $result frequency]
     puts "codes: TCTRIM [lindex $codes 0], CTRIM [lindex $codes 1], the analysis's $view view for $corner"
     puts "freq_err_pct = [format %.4f [expr {100.0 * ($frequency / $target - 1)}]]"
-    if {$corner eq "tt"} {
-        puts "freq_untrimmed_khz = [format %.5f [expr {$frequency / 1e3}]]"
-    }
     puts "idd_ua = [format %.4f [expr {[dict get $result current] * 1e6}]]"
     puts "duty_pct = [format %.3f [dict get $result duty]]"
+
+    # Untrimmed is the part at tt's codes, so a second run away from tt
+    set nominal [codes $rosc tt $view]
+    if {$nominal ne $codes} {
+        set frequency [dict get [steady [simulate untrimmed [deck_text untrimmed $rosc $nominal [ramp_shape $supply] \
+            [setting SIGNOFF_TEMP] [dict get $lengths trim]]] $supply] frequency]
+    }
+    puts "freq_untrimmed_khz = [format %.5f [expr {$frequency / 1e3}]]"
 }
 
 # Frequency from -40 to 85 C at the corner's supply and at both ends of the

@@ -199,10 +199,10 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - medium
      - The mid-code R reads 4.993 Mohm at tt, 5.854 at ff_hh and 4.143 at ss_ll. With a 22 fF unit and a base of 68, ss_ll needs code 122 and ff_hh an LSB of 0.996%.
      - ff_hh and ss_ll join the oscillator's corners, and CTRIM is sized from them.
-     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits (doc/rosc_design.md says why not 7). tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base10_u25 is clean in DRC and LVS and meets cap_dnl in ``signoff run signoff/prims.toml``. The trim bench sets each corner's predicted codes. The calibration that measures ctrim_code is not built, oscillator calibration.
+     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits of 2.6 um units with no base. tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base0_u26 is clean in DRC and LVS and meets cap_dnl, worst 0.39 LSB, in ``signoff run signoff/prims.toml``. The trim bench sets each corner's predicted codes. The calibration that measures ctrim_code is not built, oscillator calibration.
    * - 20
      - The CI budget leaves out the card-view runs
      - medium
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
-     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md. Each drift transient holds a tight reltol, and the drift run exceeds the plan's 90 s. The xhigh_po halves take long units to shorten every run (doc/rosc_design.md).
+     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). The own checks in the card view and the startup bench's long form take about 19 minutes of the CI run on this machine.

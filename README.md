@@ -71,7 +71,7 @@ The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_ro
 
 | Bench | Prints |
 |---|---|
-| trim | `freq_err_pct`, `idd_ua` and `duty_pct` over the last two periods of a 160 us run after a 10 us supply ramp, and at tt `freq_untrimmed_khz` |
+| trim | `freq_err_pct`, `idd_ua` and `duty_pct` over the last two periods of a 160 us run after a 10 us supply ramp, and `freq_untrimmed_khz` at tt's codes, which takes a second run away from tt |
 | drift | `temp_drift_pct` at -40, 0, 55 and 85 C and `vdd_drift_pct` at 1.62 and 1.98 V against 27 C and 1.8 V, each beside the analysis's prediction, and `analysis_gap`, the largest difference in units of the error that the analysis states |
 | startup | `settle_us`, the end of the first period within 2 % of the final one after a 10 us ramp. With `--at form=1` also `slow_settle_ms` after a 10 ms ramp and `dip_settle_us` after a dip to 0.3 V, at -40 and 85 C and 1.62 V |
 
@@ -152,7 +152,7 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | `tclsh blocks/gt_rosc/netlist.tcl` | rewrites the oscillator's schematic from its core and parameters |
 | `make gap` | checks that the drift bench follows the hand analysis in both views |
 | `make startup-long` | runs the startup bench's long form at two corners |
-| `benches/benchmark.sh` | times the extraction of the three largest arrays and one run of each oscillator bench into doc/benchmarks.md |
+| `benches/benchmark.sh` | times the extraction of three large arrays and one run of each oscillator bench into doc/benchmarks.md |
 | `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.

@@ -54,7 +54,9 @@ The 40/16 unit keeps the copy's output resistance high and its mismatch low, 0.8
 
 ## Comparator and latch
 
-The clamp carries what of I_B the converter does not take. MNI1 has the clamp's length and four times its width, and MPL1 loads it with I_B, so A1 rises when the clamp current falls below a quarter of I_B, a fixed fraction at every corner because the two devices differ only in width. The ramp then stands a few percent under V_GS1, and the latch turns a little later as A1 slews. Both effects are in the analysis's trip ratio, which falls from about 0.98 at -40 C to 0.96 at 85 C at tt and adds a positive TC to the frequency.
+The clamp carries what of I_B the converter does not take. MNI1 has the clamp's length and four times its width, and MPL1 loads it with I_B, so A1 rises when the clamp current falls below a quarter of I_B, a fixed fraction at every corner because the two devices differ only in width. The ramp is then a little under V_GS1, and it goes on rising while A1 slews to the NOR gate's threshold. The analysis's trip ratio holds both effects. At tt it falls from 1.005 at -40 C to 1.000 at 85 C, which adds about +40 ppm/K to the frequency.
+
+MPL1 is a 40/16 copy of I_B. A first draft took a 5/2 device, which drew 1.8 times I_B at a V_SD near VDD, tripped the latch at 0.97 of V_GS1 and moved the frequency by +0.36 % from 1.8 to 1.98 V at tt.
 
 The latch is a pair of NOR gates. Q is NOR(QB, A1, SU), and QB is NOR(Q, A2G) with A2G = A2 and not A1.
 
@@ -72,7 +74,7 @@ From X the string runs through the hpo base, the hpo halves of the six TC pairs 
 
 An xpo half of four units or more is drawn in long units of four, each sized by the model to four units' resistance. ngspice makes every res_xhigh_po instance a behavioural resistor, and the 66 that equal units took 14 of the 22 s of one transient. With 21 instances a trim run takes 12 s.
 
-The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where the plan had 0.30 to 0.90. The comparator's positive TC moved the card view's best code to 60 of 63 with the narrower range, and the ngspice view's below 0. The wider range puts the card view near code 55 and the ngspice view near 0 at every corner, for a TC step of 37.7 ppm/K a code in the card view.
+The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where the plan had 0.30 to 0.90. With the first draft's latch load, which tripped early, the card view's best code on the narrower range was 60 of 63 and the ngspice view's below 0. The wider range puts the card view at codes 54 to 56 and the ngspice view at code 0, clamped from 2 to 8 codes below, at every corner, for a TC step of 37.7 ppm/K a code in the card view.
 
 ## Capacitor trim
 
