@@ -205,4 +205,4 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - medium
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
-     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). The own checks in the card view and the startup bench's long form take about 19 minutes of the CI run on this machine.
+     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). In a CI run held to two cores of this machine, 31 minutes in all, the card-view rerun of the drift bench took 11 minutes and the startup bench's long form 5.

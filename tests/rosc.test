@@ -81,7 +81,7 @@ test rosc-zero-share-hand "the zero-TC share from two TCs" -body {
     format %.4f [rosc::zero_tc_share 514 -2470]
 } -result 0.8277
 
-test rosc-zero-share-cards "the share from the cards' tc1 values by hand" -body {
+test rosc-zero-share-cards "the share against a hand calculation from the cards' tc1 values" -body {
     # tc1 of the high_po body and of the xhigh_po body at its sheet resistance,
     # each unit's heads left out, against the analysis's full expression
     set model [resmodel::load $env(PDK_ROOT)]
@@ -114,7 +114,7 @@ test rosc-code-12-high "a code 12 inside the top passes" -body {
     rosc::code_inside 243.0 8 12
 } -result 1
 
-test rosc-trim-code-hand "the code of a capacitance by hand" -body {
+test rosc-trim-code-hand "the code of a capacitance against a hand calculation" -body {
     # a step of 14.05 + 1.6 - 1.0 fF, so 100 steps above code 0 are 1,465 fF more
     set trim {bits 8 base 10 unit 2.5 fixed 38.5e-15}
     set zero [rosc::ramp_capacitance $trim 14.05e-15 0]
@@ -169,7 +169,7 @@ test rosc-converter-outside "a widening outside the runs stops the interpolation
 } -returnCodes error -result {rosc: a widening of 13 lies outside the runs' 1 to 12}
 
 # HEADROOM AND CURRENT
-test rosc-headroom-hand "margins of the cascode leg by hand at 85 C" -body {
+test rosc-headroom-hand "margins of the cascode leg at 85 C against a hand calculation" -body {
     set values {vgs1 0.5 vdsat1 0.06 d1 1.1 vdsat2 0.07 vsg0 0.2 vdsat0 0.07 vsgc 0.19 vdsatc 0.07
         vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsk1 0.5 vgsk2 0.47 vcmp 0.5}
     set rows [rosc::headroom [dict create fs [dict create 85 $values]] fs 85 1.62]
