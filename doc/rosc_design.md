@@ -1,6 +1,6 @@
 # gt_rosc circuit
 
-This note describes the oscillator's schematic, blocks/gt_rosc/gt_rosc.spice. `tclsh blocks/gt_rosc/netlist.tcl` writes it from the hand-written core, blocks/gt_rosc/core.spice, and the sizes in blocks/gt_rosc/parameters.tcl, which `tclsh analysis/rosc.tcl` writes together with its report, doc/rosc_analysis.md. The figures below are from those files and name their run otherwise.
+This note describes the oscillator's schematic, blocks/gt_rosc/gt_rosc.spice. `tclsh blocks/gt_rosc/netlist.tcl` writes it from the hand-written core, blocks/gt_rosc/core.spice, and the sizes in blocks/gt_rosc/parameters.tcl, which `tclsh analysis/rosc.tcl` writes together with its report, doc/rosc_analysis.md. The figures below are from those files and name their run otherwise. A figure about a first draft comes from a scratch run of that draft, which the tree does not keep.
 
 ## Operation
 
@@ -80,7 +80,7 @@ The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where th
 
 The analysis picks the smallest array among the bit counts, unit sides and bases that the array generator accepts, that holds every corner's code 12 codes inside both ends with the fixed ramp capacitance 50 fF off either way and 3 sigma of mismatch, with an LSB of at most 1 % of C. It now takes 8 bits of 2.6 um units with no base, on a grid of 5 by 51.
 
-The analysis's codes count the wiring of every active unit (1.6 fF) and what a switched-off unit still adds (1 fF) until extraction gives them. The schematic has neither, so on the schematic the codes run the oscillator about 14 % fast.
+The analysis's codes count the wiring of every active unit (1.6 fF) and what a switched-off unit still adds (1 fF) until extraction gives them. The schematic has neither, so on the schematic the codes run the oscillator 12 to 16 % fast.
 
 ## Converter fault
 
