@@ -172,9 +172,12 @@ proc osc_root {figures} {
     file mkdir $run [file join $osc build signoff osc spice]
     file copy [file join $cases spiceinit] [file join $osc build signoff osc spice .spiceinit]
     file copy [file join $cases cells.spice] $run
-    foreach file {header.spice command.log drift_tm40.sp} {
+    foreach file {header.spice drift_tm40.sp} {
         file copy [file join $cases command $file] $run
     }
+
+    # Output of signoff's own run, which the rerun must not read
+    write_text [file join $run command.log] "temp_drift_pct = 9\n"
     set adjunct [file join $osc card_adjunct.spice]
     write_text $adjunct "* adjunct\n"
     if {$figures ne ""} {
