@@ -7,9 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ADJUNCT := build/models/card_adjunct.spice
 
-.PHONY: all cells geometry test signoff cardview analysis analysis-check gap startup-long check clean review
+.PHONY: all cells geometry test signoff cardview analysis analysis-check gap formula-card pairs startup-long trim-long \
+	own-checks check clean review
 
-all: geometry signoff cardview gap startup-long analysis-check
+all: geometry signoff own-checks
 
 # LAYOUTS AND NETLISTS
 cells: build/cells/built
@@ -80,13 +81,23 @@ analysis-check:
 
 # OSCILLATOR OWN CHECKS
 ROSC_CORNERS := $(shell awk '/^\[\[corner\]\]/ { wanted = 1; next } wanted && $$1 == "name" { gsub(/"/, "", $$3); print $$3; wanted = 0 }' signoff/rosc.limits.toml)
-ROSC_SIM := build/signoff/rosc.sim.startup/spec/startup
+ROSC_SIM := build/signoff/rosc.sim
 
 # The drift bench must land within the hand analysis's stated error, in signoff's runs and in the card view
-gap:
+gap: cardview
 	@mkdir -p build/verdicts
 	set -o pipefail; { tclsh tools/analysis_gap.tcl build/signoff/rosc/spec/drift $(ROSC_CORNERS) && \
 	    tclsh tools/analysis_gap.tcl build/cardview/rosc/drift $(ROSC_CORNERS); } | tee build/verdicts/gap.txt
+
+# formula_match in the card view, from the trimmed part of each card-view drift run
+formula-card: cardview
+	@mkdir -p build/verdicts
+	set -o pipefail; tclsh tools/formula_card.tcl build/cardview/rosc/drift $(ROSC_CORNERS) | tee build/verdicts/formula-card.txt
+
+# Finding 2: the drift after a calibration at 27 and 85 C against one at -40 and 85 C, in the card view
+pairs: cardview
+	@mkdir -p build/verdicts
+	set -o pipefail; tclsh tools/calibration_pairs.tcl | tee build/verdicts/pairs.txt
 
 # Case S2: the startup bench's long form at the corners that start slowest and fastest
 startup-long:
@@ -94,13 +105,28 @@ startup-long:
 	@rm -f build/verdicts/startup-long.txt
 	@for corner in sf_hl ff_ll; do \
 	    signoff sim signoff/rosc.toml startup --corner $$corner --schematic --at form=1 | tee -a build/verdicts/startup-long.txt; \
-	    log=$(ROSC_SIM)/$${corner}_form_1.0/command.log; \
+	    log=$(ROSC_SIM).startup/spec/startup/$${corner}_form_1.0/command.log; \
 	    count=$$(grep -cE '^(slow_settle_ms|dip_settle_us) = [0-9.]+$$' $$log || true); \
 	    test "$$count" -eq 4 || { echo "startup-long: $$corner settled in $$count of 4 cases, see $$log" | tee -a build/verdicts/startup-long.txt; exit 1; }; \
 	done
 	@echo "startup-long: every case started and settled at sf_hl and ff_ll" | tee -a build/verdicts/startup-long.txt
 
-check: cells test geometry signoff cardview gap startup-long analysis-check
+# The trim bench's long form at tt: every CTRIM code at the calibrated TC code, and the calibration's code within one code of the best
+trim-long:
+	@mkdir -p build/verdicts
+	@rm -f build/verdicts/trim-long.txt
+	signoff sim signoff/rosc.toml trim --corner tt --schematic --samples 0 --at form=1 | tee build/verdicts/trim-long.txt
+	@log=$(ROSC_SIM).trim/spec/trim/tt_form_1.0/command.log; \
+	distance=$$(sed -n 's/^calibration_distance_lsb = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	test -n "$$distance" || { echo "trim-long: the sweep printed no distance, see $$log" | tee -a build/verdicts/trim-long.txt; exit 1; }; \
+	test "$$distance" -le 1 || { echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best, see $$log" | tee -a build/verdicts/trim-long.txt; exit 1; }; \
+	echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best at tt" | tee -a build/verdicts/trim-long.txt
+
+# Each lane runs one simulation at a time, so two lanes fill a two-core machine
+own-checks: cardview startup-long trim-long analysis-check gap formula-card pairs
+
+check: cells test geometry signoff
+	$(MAKE) --no-print-directory -j2 own-checks
 
 clean:
 	rm -rf build

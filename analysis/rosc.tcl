@@ -421,22 +421,34 @@ proc rosc::worst {values} {
 }
 
 # CAPACITOR TRIM
-# Ramp capacitance at a code: the base and the units that are on at their
-# value plus their wiring to TOP, the units that are off by what a floating
-# unit still adds, and the converter's gate and the node's other parasitics
-proc rosc::ramp_capacitance {trim unit_value code} {
+# Ramp capacitance at a code. On the extracted netlist the units that are on
+# count at their value plus their wiring to TOP, the units that are off by
+# what a floating unit still adds, and the node by its other wiring. The
+# schematic holds none of that wiring, only the converter's gate.
+proc rosc::ramp_capacitance {trim unit_value code {netlist extracted}} {
     variable settings
     dict with settings {}
     set total [expr {(1 << [dict get $trim bits]) - 1}]
     set on [expr {[dict get $trim base] + $code}]
+    if {$netlist eq "schematic"} {
+        return [expr {[dict get $trim fixed] - $ramp_fixed + $on * $unit_value}]
+    }
     return [expr {[dict get $trim fixed] + $on * ($unit_value + $wiring_to_top) + ($total - $code) * $floating_unit}]
 }
 
-# Continuous code at which the ramp capacitance is a target
-proc rosc::trim_code {trim unit_value capacitance} {
+# Capacitance that one code adds on a netlist
+proc rosc::code_step {unit_value netlist} {
     variable settings
-    set step [expr {$unit_value + [dict get $settings wiring_to_top] - [dict get $settings floating_unit]}]
-    return [expr {($capacitance - [ramp_capacitance $trim $unit_value 0]) / $step}]
+    if {$netlist eq "schematic"} {
+        return $unit_value
+    }
+    return [expr {$unit_value + [dict get $settings wiring_to_top] - [dict get $settings floating_unit]}]
+}
+
+# Continuous code at which the ramp capacitance is a target
+proc rosc::trim_code {trim unit_value capacitance {netlist extracted}} {
+    set step [code_step $unit_value $netlist]
+    return [expr {($capacitance - [ramp_capacitance $trim $unit_value 0 $netlist]) / $step}]
 }
 
 # Check that a code lies at least the margin inside both ends of the range
@@ -472,6 +484,21 @@ proc rosc::needed_capacitance {design corner code view {widening 1}} {
         set capacitance [expr {$capacitance * $f / $target}]
     }
     return $capacitance
+}
+
+# Change of each temperature's drift for one TC code, from the codes either
+# side of a calibration's code, one side at an end of the range
+proc rosc::drift_slope {design corner view calibration} {
+    variable settings
+    set top [expr {(1 << [dict get $settings pairs]) - 1}]
+    set code [dict get $calibration code]
+    set below [expr {max(0, $code - 1)}]
+    set above [expr {min($top, $code + 1)}]
+    set measure [list rosc::measured $design $corner [dict get $calibration capacitance] $view 1]
+    set temperatures [dict get $settings drift_temperatures]
+    return [lmap low [drift $measure $below $temperatures] high [drift $measure $above $temperatures] {
+        expr {($high - $low) / ($above - $below)}
+    }]
 }
 
 # TC code, trim capacitance and drift of a corner in a view
@@ -511,7 +538,9 @@ proc rosc::converter_gate {runs} {
 # Capacitor trim: the smallest array, over bit counts, unit sizes and the
 # bases that the generator accepts, that holds every corner's code in both
 # views at least the margin inside the range, with room for 3 sigma of
-# mismatch, and an LSB within the limit where the capacitance is least
+# mismatch, and an LSB within the limit where the capacitance is least. The
+# codes must hold on the schematic and on the extracted netlist, so that the
+# calibration trims both.
 proc rosc::size_trim {design cards calibrations fixed sigma} {
     variable settings
     dict with settings {}
@@ -532,16 +561,19 @@ proc rosc::size_trim {design cards calibrations fixed sigma} {
                     set corner [dict get $design corners $name]
                     set value [unit_capacitance $cards [dict get $corner cap] $side]
                     set needed [dict get $calibration capacitance]
-                    set code [trim_code $trim $value $needed]
-                    set step [expr {$value + $wiring_to_top - $floating_unit}]
-                    set spread [expr {3.0 * $sigma * $needed / $step}]
-                    set lsb [expr {max($lsb, $step / $needed)}]
-                    dict set codes $key $code
-                    # The fixed part is an estimate until extraction, so the code must hold either way
-                    set shift [expr {$fixed_uncertainty / $step}]
-                    foreach moved [list [expr {$code - $shift}] [expr {$code + $shift}]] {
-                        if {![code_inside $moved $bits $code_margin] || $moved - $spread < 0 || $moved + $spread > $top} {
-                            set fits 0
+                    foreach netlist {extracted schematic} {
+                        set code [trim_code $trim $value $needed $netlist]
+                        set step [code_step $value $netlist]
+                        set spread [expr {3.0 * $sigma * $needed / $step}]
+                        set lsb [expr {max($lsb, $step / $needed)}]
+                        dict set codes $key $netlist $code
+
+                        # The fixed part is an estimate until extraction, so the code must hold either way
+                        set shift [expr {$fixed_uncertainty / $step}]
+                        foreach moved [list [expr {$code - $shift}] [expr {$code + $shift}]] {
+                            if {![code_inside $moved $bits $code_margin] || $moved - $spread < 0 || $moved + $spread > $top} {
+                                set fits 0
+                            }
                         }
                     }
                     if {!$fits} {
@@ -777,7 +809,9 @@ proc rosc::analyse {root pdk_root folder} {
     set calibrations [dict create]
     dict for {name corner} $corners {
         foreach view {card ngspice} {
-            dict set calibrations [list $name $view] [calibrate $design $corner $view]
+            set calibration [calibrate $design $corner $view]
+            dict set calibration slope [drift_slope $design $corner $view $calibration]
+            dict set calibrations [list $name $view] $calibration
         }
     }
     set gate [converter_gate $runs]
@@ -862,7 +896,7 @@ proc rosc::parameters_text {result} {
     dict for {key calibration} [dict get $result calibrations] {
         lassign $key name view
         dict set codes $name $view [list tctrim [dict get $calibration code] \
-            ctrim [expr {int(round([dict get $trim codes $key]))}]]
+            ctrim [expr {int(round([dict get $trim codes $key extracted]))}]]
     }
     set lines [list "# Generated by analysis/rosc.tcl from the kit's model cards and its own ngspice runs, not hand-written." \
         "# Lengths and widths in um, currents in A, resistance in ohm, capacitance in F." "set gt_rosc \{"]
@@ -887,7 +921,7 @@ proc rosc::parameters_text {result} {
     }
     lappend lines "        \}" "    \}"
     lappend lines "    capacitor \{bits [dict get $trim bits] base [dict get $trim base] unit [dict get $trim unit]\}"
-    lappend lines "    converter_factor [number $factor 4]"
+    lappend lines "    converter_factor [number $factor 4]" "    calibration_codes \{[dict get $settings calibration_codes]\}"
     lappend lines "    codes \{"
     dict for {name views} $codes {
         lappend lines "        $name \{$views\}"
@@ -906,6 +940,23 @@ proc rosc::parameters_text {result} {
     }
     lappend lines "    drift_error [dict get $settings drift_error]" "    drift \{"
     dict for {name views} $drifts {
+        lappend lines "        $name \{$views\}"
+    }
+    lappend lines "    \}"
+
+    # Change of that drift for one TC code, in %, so that a bench can move
+    # the prediction to the code that its calibration finds
+    set slopes [dict create]
+    dict for {key calibration} [dict get $result calibrations] {
+        lassign $key name view
+        set values {}
+        foreach temp [dict get $settings drift_temperatures] value [dict get $calibration slope] {
+            lappend values $temp [format %.4f $value]
+        }
+        dict set slopes $name $view $values
+    }
+    lappend lines "    drift_slope \{"
+    dict for {name views} $slopes {
         lappend lines "        $name \{$views\}"
     }
     lappend lines "    \}" "\}"
@@ -970,11 +1021,11 @@ proc rosc::report_text {result command} {
         "mismatch, sigma of the period" "[format %.3f [expr {100 * [dict get $result sigma total]}]] %"] {
         lappend lines "| $name | $value |"
     }
-    lappend lines "" "Predicted codes of every locked corner. Each CTRIM code must lie [dict get $settings code_margin] codes inside 0 to [expr {(1 << [dict get $trim bits]) - 1}] with the fixed part off by its error either way, and stay inside the range with 3 sigma of mismatch added." ""
-    lappend lines "| Corner | View | TCTRIM | Note | Ramp capacitance, pF | CTRIM |" "|---|---|---|---|---|---|"
+    lappend lines "" "Predicted codes of every locked corner. Each CTRIM code must lie [dict get $settings code_margin] codes inside 0 to [expr {(1 << [dict get $trim bits]) - 1}] on the extracted netlist, whose wiring the analysis estimates, and on the schematic, which has none. On both it must hold with the fixed part off by its error either way, and stay inside the range with 3 sigma of mismatch added." ""
+    lappend lines "| Corner | View | TCTRIM | Note | Ramp capacitance, pF | CTRIM, extracted | CTRIM, schematic |" "|---|---|---|---|---|---|---|"
     dict for {key calibration} [dict get $result calibrations] {
         lassign $key name view
-        lappend lines "| $name | $view | [dict get $calibration code] | [expr {[dict get $calibration note] eq "" ? "" : [dict get $calibration note]}] | [format %.4f [expr {[dict get $calibration capacitance] * 1e12}]] | [format %.1f [dict get $trim codes $key]] |"
+        lappend lines "| $name | $view | [dict get $calibration code] | [expr {[dict get $calibration note] eq "" ? "" : [dict get $calibration note]}] | [format %.4f [expr {[dict get $calibration capacitance] * 1e12}]] | [format %.1f [dict get $trim codes $key extracted]] | [format %.1f [dict get $trim codes $key schematic]] |"
     }
 
     lappend lines "" "## Drift after the calibration at -40 and 85 C" "" \

@@ -1,17 +1,25 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval rosc_bench {
+    variable here [file dirname [file normalize [info script]]]
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
     variable target 32768.0
 
-    # Supply ramp, run lengths, solver options and load on CLK. The slow
+    # Supply ramp, run length, solver options and load on CLK. The slow
     # ramp of the long form keeps ngspice's default reltol, since a 2 %
     # settling test needs no more and the tight one would take half an hour.
     variable ramp 10e-6
     variable fine {reltol=1e-5 step 1e-6}
     variable coarse {reltol=1e-3 step 1e-6}
     variable load 50e-15
-    variable lengths {trim 160e-6 drift 160e-6 startup 300e-6}
+    variable lengths {startup 300e-6}
+
+    # The calibration's start, its settled readings and its bounds. Two
+    # periods that agree to 1e-4 hold the TC code to a quarter of a code in
+    # the ngspice view and to a twentieth in the card view.
+    variable calibration {
+        trim_temperature 27 warmup 100e-6 tolerance 1e-4 reading_limit 8 chunk_limit 40 stop 40e-3
+    }
 }
 
 # ENVIRONMENT
@@ -191,6 +199,170 @@ proc rosc_bench::settle {rises tolerance} {
     error "rosc_bench: no period before the last two came within [expr {100 * $tolerance}] % of the final one"
 }
 
+# CALIBRATION
+# The tester's calibration, benches/rosc_calibration.ctl, run in a deck of the
+# block with its codes set through two sources and decoded bit by bit, so that
+# the control code changes a code with one alter. The supply ramps to its
+# nominal value and steps from there through vstep. No node may share a name
+# with a vector of the control code, which would read the node's waveform.
+proc rosc_bench::calibration_deck {name rosc options} {
+    variable here
+    variable calibration
+    variable fine
+    variable load
+    variable ramp
+    variable target
+    set supply [dict get $options supply]
+    set bits [dict get $rosc capacitor bits]
+    set pairs [dict get $rosc resistor pairs]
+    if {![dict exists $rosc calibration_codes]} {
+        error "rosc_bench: parameters.tcl has no calibration_codes"
+    }
+    lassign [dict get $rosc calibration_codes] first second
+    lassign [dict get $options temperatures] low high
+    set points [dict get $options points]
+    if {[llength $points] % 2} {
+        error "rosc_bench: the points of $name are not pairs of temperature and supply"
+    }
+    set lines [list "* gt_rosc $name" \
+        ".include \"[setting SIGNOFF_HEADER]\"" ".include \"[setting SIGNOFF_NETLIST]\"" \
+        ".option method=gear [lindex $fine 0]" "vvdd vdd_ramp 0 pwl(0 0 $ramp $supply)" "vstep vdd vdd_ramp dc 0" \
+        "vtcode tctrim_level 0 dc 0" "vccode ctrim_level 0 dc 0"]
+
+    # Bit k of a code is floor(code / 2^k) less twice floor(code / 2^(k+1))
+    set ports {}
+    foreach {prefix source count} [list ctrim ctrim_level $bits tctrim tctrim_level $pairs] {
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend ports $prefix$bit
+            lappend lines "b$prefix$bit $prefix$bit 0 v = v(vdd) * (floor(v($source) / [expr {1 << $bit}] + 0.001)\
+                - 2 * floor(v($source) / [expr {2 << $bit}] + 0.001))"
+        }
+    }
+    lappend lines "xdut vdd 0 clk [join $ports] gt_rosc" "cload clk 0 $load"
+
+    # Inputs of the control code, made before any analysis
+    set count [expr {[llength $points] / 2}]
+    lappend lines ".control" "set num_threads=1" "set numdgt=10" "save v(clk) i(vvdd)"
+    foreach {key value} [list target $target supply $supply low_temperature $low high_temperature $high \
+            trim_temperature [dict get $calibration trim_temperature] tc_first $first tc_second $second \
+            tc_top [expr {(1 << $pairs) - 1}] ctrim_top [expr {(1 << $bits) - 1}] ctrim_start [expr {1 << ($bits - 1)}] \
+            warmup [dict get $calibration warmup] tolerance [dict get $calibration tolerance] \
+            reading_limit [dict get $calibration reading_limit] chunk_limit [dict get $calibration chunk_limit] \
+            tstep [lindex $fine 2] tstop [dict get $calibration stop] sweep [dict get $options sweep] point_count $count] {
+        lappend lines "let $key = $value"
+    }
+    foreach {vector offset} {point_temperature 0 point_supply 1} {
+        # ngspice will not index a vector of one element
+        lappend lines "let $vector = vector([expr {max(2, $count)}]) * 0"
+        foreach {temperature level} $points index [lsearch -all $points *] {
+            if {$index % 2 == 0} {
+                lappend lines "let $vector\[[expr {$index / 2}]\] = [lindex $points [expr {$index + $offset}]]"
+            }
+        }
+    }
+    set path [file join $here rosc_calibration.ctl]
+    if {![file readable $path]} {
+        error "rosc_bench: $path is missing"
+    }
+    set channel [open $path]
+    lappend lines [string trimright [read $channel] \n] ".endc" ".end"
+    close $channel
+    return [join $lines \n]
+}
+
+# Run a calibration deck in the run folder and read it. The searches expect
+# their edge measures to fail until the edges are there, so those failures
+# are the only errors that ngspice may print.
+proc rosc_bench::calibrate {name rosc options} {
+    set folder [setting SIGNOFF_DIR]
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [calibration_deck $name $rosc $options]
+    close $channel
+    set log [file join $folder $name.log]
+    file delete $log
+    set status [catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]
+    if {![file readable $log]} {
+        error "rosc_bench: ngspice left no log for $name"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set stops [lsearch -all -inline -regexp [split $text \n] {^calibration: }]
+    if {$status} {
+        error "rosc_bench: the calibration of $name failed[expr {[llength $stops] ? ": [join $stops {; }]" : ""}], see $log"
+    }
+    return [read_calibration $text $log]
+}
+
+# Readings, codes and notes of a calibration's log
+proc rosc_bench::read_calibration {text log} {
+    variable number
+    set readings {}
+    set results [dict create]
+    set notes {}
+    set reading {}
+    set index 0
+    set pattern {^calibration reading (\d+): stage (\d+), (\S+) C, (\S+) V, TCTRIM (\d+), CTRIM (\d+)$}
+    foreach line [split $text \n] {
+        incr index
+        set line [string trim $line]
+        if {[regexp $pattern $line -> pass stage temperature supply tctrim ctrim]} {
+            if {$reading ne "" && [dict size $reading] != 9} {
+                error "rosc_bench: $log line $index starts a reading before the last one was whole"
+            }
+            set reading [dict create pass $pass stage $stage temperature $temperature supply $supply \
+                tctrim $tctrim ctrim $ctrim]
+            continue
+        }
+        if {[regexp {^(frequency|duty|current|tctrim_code|ctrim_code|calibration_runs|tc_exact|tc_clamped)\s*=\s*(\S+)$} \
+                $line -> key value]} {
+            if {![regexp $number $value]} {
+                error "rosc_bench: $log line $index gives $key no number: '$line'"
+            }
+            if {$key in {frequency duty current}} {
+                if {$reading eq "" || [dict exists $reading $key]} {
+                    error "rosc_bench: $log line $index gives a $key outside a reading"
+                }
+                dict set reading $key $value
+                if {[dict size $reading] == 9} {
+                    lappend readings $reading
+                }
+            } else {
+                dict set results $key $value
+            }
+            continue
+        }
+        if {[regexp {^calibration: (TC code clamped .*)$} $line -> note]} {
+            lappend notes $note
+            continue
+        }
+        if {[regexp {^Error\M} $line] && ![regexp {^Error: measure\s+edge_(first|third)\s} $line]} {
+            error "rosc_bench: ngspice stopped short in $log line $index: '$line'"
+        }
+    }
+    foreach key {tctrim_code ctrim_code calibration_runs tc_exact} {
+        if {![dict exists $results $key]} {
+            error "rosc_bench: $log gives no $key"
+        }
+    }
+    if {![llength $readings] || [dict size [lindex $readings end]] != 9} {
+        error "rosc_bench: $log holds no whole reading"
+    }
+    return [dict create tctrim [expr {int([dict get $results tctrim_code])}] \
+        ctrim [expr {int([dict get $results ctrim_code])}] runs [expr {int([dict get $results calibration_runs])}] \
+        exact [dict get $results tc_exact] notes $notes readings $readings]
+}
+
+# The readings of one stage of a calibration, in order. A stage that the
+# caller needs and that left no reading is an error.
+proc rosc_bench::readings {result stage} {
+    set found [lmap reading [dict get $result readings] {expr {[dict get $reading stage] == $stage ? $reading : [continue]}}]
+    if {![llength $found]} {
+        error "rosc_bench: the calibration left no reading of stage $stage"
+    }
+    return $found
+}
+
 # BENCHES
 proc rosc_bench::ramp_shape {supply} {
     variable ramp
@@ -199,71 +371,130 @@ proc rosc_bench::ramp_shape {supply} {
 
 proc rosc_bench::trim {rosc view} {
     variable target
-    variable lengths
-    set corner [setting SIGNOFF_CORNER]
     set supply [setting SIGNOFF_VDD]
-    set codes [codes $rosc $corner $view]
-    set result [steady [simulate trim [deck_text trim $rosc $codes [ramp_shape $supply] [setting SIGNOFF_TEMP] \
-        [dict get $lengths trim]]] $supply]
-    set frequency [dict get $result frequency]
-    puts "codes: TCTRIM [lindex $codes 0], CTRIM [lindex $codes 1], the analysis's $view view for $corner"
-    puts "freq_err_pct = [format %.4f [expr {100.0 * ($frequency / $target - 1)}]]"
-    puts "idd_ua = [format %.4f [expr {[dict get $result current] * 1e6}]]"
-    puts "duty_pct = [format %.3f [dict get $result duty]]"
+    set long [expr {[info exists ::env(SIGNOFF_FORM)] && $::env(SIGNOFF_FORM) ni {"" 0}}]
+    set result [calibrate trim $rosc [dict create supply $supply temperatures {-40 85} sweep $long points {}]]
+    report_codes $result
+    set trimmed [lindex [readings $result 6] 0]
+    puts "freq_err_pct = [format %.4f [expr {100.0 * ([dict get $trimmed frequency] / $target - 1)}]]"
+    puts "idd_ua = [format %.4f [expr {[dict get $trimmed current] * 1e6}]]"
+    puts "duty_pct = [format %.3f [dict get $trimmed duty]]"
 
-    # Untrimmed is the part at tt's codes, so a second run away from tt
-    set nominal [codes $rosc tt $view]
-    if {$nominal ne $codes} {
-        set frequency [dict get [steady [simulate untrimmed [deck_text untrimmed $rosc $nominal [ramp_shape $supply] \
-            [setting SIGNOFF_TEMP] [dict get $lengths trim]]] $supply] frequency]
+    # Untrimmed is the first reading of the CTRIM search, at mid-scale CTRIM
+    # and the calibrated TC code
+    set untrimmed [lindex [readings $result 4] 0]
+    puts "freq_untrimmed_khz = [format %.5f [expr {[dict get $untrimmed frequency] / 1e3}]]"
+
+    report_formula $result $view
+    if {$long} {
+        report_sweep $result
     }
-    puts "freq_untrimmed_khz = [format %.5f [expr {$frequency / 1e3}]]"
+}
+
+# The formula comparison on the run's netlist at the trimmed codes and
+# frequency. signoff takes a post script only beside a deck, so the command
+# runs it as its last step.
+proc rosc_bench::report_formula {result view} {
+    variable here
+    set trimmed [lindex [readings $result 6] 0]
+    set script [file join $here rosc_formula.tcl]
+    if {[catch {exec tclsh $script --view $view --tctrim [dict get $result tctrim] --ctrim [dict get $result ctrim] \
+            --frequency [dict get $trimmed frequency] [setting SIGNOFF_NETLIST] 2>@1} output]} {
+        error "rosc_bench: the formula comparison failed: $output"
+    }
+    puts $output
+}
+
+# Codes and readings of a calibration
+proc rosc_bench::report_codes {result} {
+    foreach reading [dict get $result readings] {
+        puts [format "reading %d, stage %d: %s C, %s V, TCTRIM %d, CTRIM %d, %.4f Hz" [dict get $reading pass] \
+            [dict get $reading stage] [dict get $reading temperature] [dict get $reading supply] \
+            [dict get $reading tctrim] [dict get $reading ctrim] [dict get $reading frequency]]
+    }
+    foreach note [dict get $result notes] {
+        puts $note
+    }
+    puts "tctrim_code = [dict get $result tctrim]"
+    puts "ctrim_code = [dict get $result ctrim]"
+    puts "calibration_runs = [dict get $result runs]"
+}
+
+# Every CTRIM code at the calibrated TC code, its best against the target
+# and the calibration's distance from it
+proc rosc_bench::report_sweep {result} {
+    variable target
+    set sweep [readings $result 7]
+    set top [expr {[llength $sweep] - 1}]
+    set best {}
+    foreach reading $sweep {
+        set error [expr {100.0 * ([dict get $reading frequency] / $target - 1)}]
+        puts [format "sweep CTRIM %d: %.4f Hz, %+.4f %%" [dict get $reading ctrim] [dict get $reading frequency] $error]
+        if {$best eq "" || abs($error) < abs([lindex $best 1])} {
+            set best [list [dict get $reading ctrim] $error]
+        }
+    }
+    if {$best eq "" || [dict get [lindex $sweep 0] ctrim] != 0 || [dict get [lindex $sweep end] ctrim] != $top} {
+        error "rosc_bench: the sweep did not read every CTRIM code"
+    }
+    lassign $best code error
+    puts "sweep_best_code = $code"
+    puts "sweep_best_err_pct = [format %.4f $error]"
+    puts "calibration_distance_lsb = [expr {abs([dict get $result ctrim] - $code)}]"
 }
 
 # Frequency from -40 to 85 C at the corner's supply and at both ends of the
-# supply range at 27 C, each against 27 C and the corner's supply, set beside
-# the analysis's prediction for the same view and codes
-proc rosc_bench::drift {rosc view} {
-    variable lengths
+# supply range at 27 C, each against the trimmed frequency at 27 C and the
+# corner's supply, set beside the analysis's prediction for the same view
+# moved to the calibrated TC code. A calibration at other temperatures than
+# -40 and 85 C has no prediction.
+proc rosc_bench::drift {rosc view {temperatures {-40 85}}} {
     set corner [setting SIGNOFF_CORNER]
     set supply [setting SIGNOFF_VDD]
-    set codes [codes $rosc $corner $view]
-    if {![dict exists $rosc drift $corner $view] || ![dict exists $rosc drift_error]} {
-        error "rosc_bench: parameters.tcl has no $view drift prediction for corner $corner"
+    foreach key {drift drift_slope codes} {
+        if {![dict exists $rosc $key $corner $view]} {
+            error "rosc_bench: parameters.tcl has no $view $key for corner $corner"
+        }
+    }
+    if {![dict exists $rosc drift_error]} {
+        error "rosc_bench: parameters.tcl has no drift_error"
     }
     set predicted [dict get $rosc drift $corner $view]
-    set allowed [dict get $rosc drift_error]
-    set points {}
+    set slope [dict get $rosc drift_slope $corner $view]
+    set points [list 27 1.62 27 1.98]
     foreach temperature [dict keys $predicted] {
-        lappend points t[string map {- m} $temperature] $temperature $supply
+        if {$temperature != 27} {
+            lappend points $temperature $supply
+        }
     }
-    lappend points v162 27 1.62 v198 27 1.98
-    set frequencies [dict create]
-    foreach {name temperature level} $points {
-        set result [steady [simulate drift_$name [deck_text drift_$name $rosc $codes [ramp_shape $level] $temperature \
-            [dict get $lengths drift]]] $level]
-        dict set frequencies $name [dict get $result frequency]
-    }
-    if {![dict exists $frequencies t27]} {
-        error "rosc_bench: the analysis's prediction has no 27 C point"
-    }
-    set reference [dict get $frequencies t27]
+    set result [calibrate drift $rosc [dict create supply $supply temperatures $temperatures sweep 0 points $points]]
+    report_codes $result
+    report_formula $result $view
+    set reference [dict get [lindex [readings $result 6] 0] frequency]
+    set shift [expr {[dict get $result tctrim] - [dict get $rosc codes $corner $view tctrim]}]
+    set compared [expr {$temperatures eq {-40 85}}]
 
     # Simulated against predicted, the supply predicted flat
     set gap 0.0
-    foreach {name temperature level} $points {
-        if {$name eq "t27"} {
-            continue
+    foreach reading [readings $result 8] {
+        set temperature [dict get $reading temperature]
+        set level [dict get $reading supply]
+        set simulated [expr {100.0 * ([dict get $reading frequency] / $reference - 1)}]
+        set kind [expr {$level == $supply ? "temp" : "vdd"}]
+        set expected 0.0
+        if {$kind eq "temp"} {
+            set expected [expr {[dict get $predicted $temperature] + $shift * [dict get $slope $temperature]}]
         }
-        set simulated [expr {100.0 * ([dict get $frequencies $name] / $reference - 1)}]
-        set expected [expr {[string match t* $name] ? [dict get $predicted $temperature] : 0.0}]
         set gap [expr {max($gap, abs($simulated - $expected))}]
         puts [format "%s C, %s V: %.3f kHz, %+.3f %%, analysis %+.3f %%" $temperature $level \
-            [expr {[dict get $frequencies $name] / 1e3}] $simulated $expected]
-        puts "[expr {[string match t* $name] ? "temp_drift_pct" : "vdd_drift_pct"}] = [format %.4f $simulated]"
+            [expr {[dict get $reading frequency] / 1e3}] $simulated $expected]
+        puts "${kind}_drift_pct = [format %.4f $simulated]"
     }
-    puts "codes: TCTRIM [lindex $codes 0], CTRIM [lindex $codes 1], the analysis's $view view for $corner"
-    puts "analysis_gap = [format %.3f [expr {$gap / $allowed}]]"
+    if {$compared} {
+        puts "analysis_gap = [format %.3f [expr {$gap / [dict get $rosc drift_error]}]]"
+    } else {
+        puts "calibrated at [join $temperatures { and }] C, for which the analysis predicts nothing"
+    }
 }
 
 # Short form: a 10 us ramp at the corner. Long form (parameter form=1):
@@ -299,20 +530,30 @@ proc rosc_bench::startup {rosc view} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh benches/rosc_bench.tcl trim|drift|startup \[--view card|ngspice\]"
+    set usage "usage: tclsh benches/rosc_bench.tcl trim|drift|startup \[--view card|ngspice\] \[--calibration LOW,HIGH\]"
     set view ngspice
-    if {[llength $argv] == 3 && [lindex $argv 1] eq "--view" && [lindex $argv 2] in {card ngspice}} {
-        set view [lindex $argv 2]
-    } elseif {[llength $argv] != 1} {
-        puts stderr $usage
-        exit 2
-    }
+    set temperatures {-40 85}
     set bench [lindex $argv 0]
-    if {$bench ni {trim drift startup}} {
+    set options [lrange $argv 1 end]
+    if {$bench ni {trim drift startup} || [llength $options] % 2} {
         puts stderr $usage
         exit 2
     }
-    if {[catch {rosc_bench::$bench [rosc_bench::parameters $root] $view} message]} {
+    foreach {option value} $options {
+        if {$option eq "--view" && $value in {card ngspice}} {
+            set view $value
+        } elseif {$option eq "--calibration" && $bench eq "drift" && [regexp {^(-?\d+),(-?\d+)$} $value -> low high] && $low < $high} {
+            set temperatures [list $low $high]
+        } else {
+            puts stderr $usage
+            exit 2
+        }
+    }
+    set arguments [list [rosc_bench::parameters $root] $view]
+    if {$bench eq "drift"} {
+        lappend arguments $temperatures
+    }
+    if {[catch {rosc_bench::$bench {*}$arguments} message]} {
         puts stderr $message
         exit 1
     }

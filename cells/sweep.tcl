@@ -34,5 +34,5 @@ set sweep {
     gt_cap_b7_base16_u4      caparray {bits 7 base 16 unit 4}
     gt_cap_b7_base68_u315    caparray {bits 7 base 68 unit 3.15}
     gt_cap_b8_base10_u25     caparray {bits 8 base 10 unit 2.5}
-    gt_cap_b8_base0_u26      caparray {bits 8 base 0 unit 2.6}
+    gt_cap_b8_base10_u27     caparray {bits 8 base 10 unit 2.7}
 }

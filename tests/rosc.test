@@ -126,6 +126,50 @@ test rosc-ramp-capacitance-hand "code 0 holds the base, the fixed part and every
     format %.1f [expr {[rosc::ramp_capacitance {bits 8 base 10 unit 2.5 fixed 38.5e-15} 14.05e-15 0] * 1e15}]
 } -result 450.0
 
+test rosc-ramp-capacitance-schematic "the schematic's code 0 holds the base and the converter's gate only" -body {
+    # 38.5 - 15 fF of node wiring + 10 x 14.05 = 164.0 fF
+    format %.1f [expr {[rosc::ramp_capacitance {bits 8 base 10 unit 2.5 fixed 38.5e-15} 14.05e-15 0 schematic] * 1e15}]
+} -result 164.0
+
+test rosc-trim-code-schematic "a code on the schematic steps by the unit alone" -body {
+    set trim {bits 8 base 10 unit 2.5 fixed 38.5e-15}
+    set zero [rosc::ramp_capacitance $trim 14.05e-15 0 schematic]
+    format %.3f [rosc::trim_code $trim 14.05e-15 [expr {$zero + 1405e-15}] schematic]
+} -result 100.000
+
+# 3.6 pF with 2.5 um units of 14.045 fF: with no base the extracted code is
+# (3600 - 40 - 255 x 1.0) / 14.645 = 225.7, inside the margin, but the
+# schematic's is (3600 - 25) / 14.045 = 254.5. The first base whose count
+# fills a grid and holds 243 less the 3.6 codes of the fixed part's error is
+# 20, at (3600 - 25 - 20 x 14.045) / 14.045 = 234.5.
+test rosc-trim-schematic "a code that fits the extracted netlist but not the schematic moves the base" -setup {
+    set saved $rosc::settings
+} -body {
+    dict set rosc::settings cap_units {2.5}
+    dict set rosc::settings cap_bits {8}
+    set cards {nom {ca 2e-15 dw 0.15} low {ca 1.77e-15 dw 0.055} high {ca 2.23e-15 dw 0.245}}
+    set trim [rosc::size_trim [synthetic_design] $cards [dict create {tt card} [dict create capacitance 3.6e-12]] 40e-15 0.009]
+    list [dict get $trim base] [format %.1f [dict get $trim codes {tt card} schematic]] \
+        [format %.1f [dict get $trim codes {tt card} extracted]]
+} -cleanup {
+    set rosc::settings $saved
+} -result {20 234.5 204.3}
+
+# DRIFT SLOPE
+# With V_GS flat in temperature f goes as 1 / R, so one code moves the drift
+# at 85 C by about minus the TC step times 58 K. The step itself comes from
+# the resistors' TC at codes 0 and 63.
+test rosc-drift-slope-hand "the drift slope at 85 C against the TC step, card view" -body {
+    set design [synthetic_design]
+    set calibration [rosc::calibrate $design [dict get $design corners tt] card]
+    set slope [lindex [rosc::drift_slope $design [dict get $design corners tt] card $calibration] end]
+    set model [dict get $design model]
+    set segments [dict get $design segments]
+    set step [expr {([rosc::resistance_tc $model $segments 63 tt nom card] - [rosc::resistance_tc $model $segments 0 tt nom card]) / 63.0}]
+    set hand [expr {-$step * 1e-6 * 58 * 100}]
+    list [expr {$slope < 0}] [expr {abs($slope / $hand - 1) < 0.1}]
+} -result {1 1}
+
 # TC CODE
 test rosc-tc-code-inside "an exact code of 63.4 rounds to 63 with no note" -body {
     rosc::tc_code {apply {{temp code} {expr {exp(($temp - 27) * (63.4 - $code) * 1e-5)}}}} {16 48} 63

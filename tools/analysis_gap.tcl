@@ -2,8 +2,8 @@ namespace eval analysis_gap {
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
-# The gap that one run printed
-proc analysis_gap::read_gap {log} {
+# A figure that one run printed, exactly once
+proc analysis_gap::read_figure {log name} {
     variable number
     if {![file readable $log]} {
         error "analysis_gap: $log is missing"
@@ -11,19 +11,19 @@ proc analysis_gap::read_gap {log} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    set gaps {}
+    set values {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*analysis_gap\s*=\s*(.*?)\s*$} $line -> value]} {
+        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
             if {![regexp $number $value]} {
-                error "analysis_gap: $log gives analysis_gap no number: '$line'"
+                error "analysis_gap: $log gives $name no number: '$line'"
             }
-            lappend gaps $value
+            lappend values $value
         }
     }
-    if {[llength $gaps] != 1} {
-        error "analysis_gap: $log prints analysis_gap [llength $gaps] times, not once"
+    if {[llength $values] != 1} {
+        error "analysis_gap: $log prints $name [llength $values] times, not once"
     }
-    return [lindex $gaps 0]
+    return [lindex $values 0]
 }
 
 # The drift bench prints analysis_gap, its largest distance from the hand
@@ -32,7 +32,7 @@ proc analysis_gap::read_gap {log} {
 proc analysis_gap::check {folder corners} {
     set failed 0
     foreach corner $corners {
-        set gap [read_gap [file join $folder $corner command.log]]
+        set gap [read_figure [file join $folder $corner command.log] analysis_gap]
         set verdict [expr {$gap <= 1.0 ? "PASS" : "FAIL"}]
         if {$verdict eq "FAIL"} {
             incr failed

@@ -253,8 +253,9 @@ proc cardview::rerun_deck {root source target bench corner adjunct spiceinit} {
 
 # One corner of a command bench: take signoff's header and netlist alone, so
 # that none of the command's earlier decks, data or logs survive, rename,
-# include the adjunct and rerun the command in the card view
-proc cardview::rerun_command {root source target bench corner adjunct spiceinit} {
+# include the adjunct and rerun the command in the card view, with any
+# further arguments
+proc cardview::rerun_command {root source target bench corner adjunct spiceinit {arguments {}}} {
     set corner_name [dict get $corner name]
     if {![file isdirectory $source]} {
         error "cardview: signoff left no run folder $source"
@@ -272,7 +273,7 @@ proc cardview::rerun_command {root source target bench corner adjunct spiceinit}
         [list SIGNOFF_DIR $target SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]]]
     set log [file join $target command.log]
     set status [catch {exec env {*}$variables bash -e -o pipefail -c \
-        "cd '$root' && [dict get $bench command] --view card > '$log' 2>&1"}]
+        "cd '$root' && [dict get $bench command] --view card [join $arguments] > '$log' 2>&1"}]
     if {$status} {
         error "cardview: the command failed at $corner_name, see $log"
     }

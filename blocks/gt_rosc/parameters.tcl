@@ -49,16 +49,17 @@ set gt_rosc {
             {xpo 3 0.69 28.86}
         }
     }
-    capacitor {bits 8 base 0 unit 2.6}
+    capacitor {bits 8 base 10 unit 2.7}
     converter_factor 5.551
+    calibration_codes {16 48}
     codes {
-        tt {card {tctrim 55 ctrim 159} ngspice {tctrim 0 ctrim 159}}
-        ss_hh {card {tctrim 56 ctrim 119} ngspice {tctrim 0 ctrim 114}}
-        ff_ll {card {tctrim 54 ctrim 222} ngspice {tctrim 0 ctrim 227}}
-        ff_hh {card {tctrim 56 ctrim 113} ngspice {tctrim 0 ctrim 115}}
-        ss_ll {card {tctrim 55 ctrim 233} ngspice {tctrim 0 ctrim 227}}
-        sf_hl {card {tctrim 56 ctrim 166} ngspice {tctrim 0 ctrim 164}}
-        fs_lh {card {tctrim 54 ctrim 159} ngspice {tctrim 0 ctrim 159}}
+        tt {card {tctrim 55 ctrim 138} ngspice {tctrim 0 ctrim 137}}
+        ss_hh {card {tctrim 56 ctrim 101} ngspice {tctrim 0 ctrim 97}}
+        ff_ll {card {tctrim 54 ctrim 196} ngspice {tctrim 0 ctrim 201}}
+        ff_hh {card {tctrim 56 ctrim 95} ngspice {tctrim 0 ctrim 97}}
+        ss_ll {card {tctrim 55 ctrim 207} ngspice {tctrim 0 ctrim 201}}
+        sf_hl {card {tctrim 56 ctrim 144} ngspice {tctrim 0 ctrim 142}}
+        fs_lh {card {tctrim 54 ctrim 139} ngspice {tctrim 0 ctrim 138}}
     }
     drift_error 0.3
     drift {
@@ -69,5 +70,14 @@ set gt_rosc {
         ss_ll {card {-40 -0.3841 0 -0.0068 27 0.0000 55 -0.2028 85 -0.6554} ngspice {-40 0.2502 0 0.1114 27 0.0000 55 -0.1294 85 -0.2854}}
         sf_hl {card {-40 -0.5471 0 -0.0738 27 0.0000 55 -0.1274 85 -0.4855} ngspice {-40 0.0721 0 0.0416 27 0.0000 55 -0.0552 85 -0.1221}}
         fs_lh {card {-40 -0.5261 0 -0.0582 27 0.0000 55 -0.1508 85 -0.5436} ngspice {-40 0.2822 0 0.1298 27 0.0000 55 -0.1484 85 -0.3180}}
+    }
+    drift_slope {
+        tt {card {-40 0.2598 0 0.1034 27 0.0000 55 -0.1039 85 -0.2099} ngspice {-40 0.0359 0 0.0161 27 0.0000 55 -0.0190 85 -0.0419}}
+        ss_hh {card {-40 0.2813 0 0.1121 27 0.0000 55 -0.1127 85 -0.2277} ngspice {-40 0.0348 0 0.0156 27 0.0000 55 -0.0184 85 -0.0407}}
+        ff_ll {card {-40 0.2397 0 0.0955 27 0.0000 55 -0.0959 85 -0.1939} ngspice {-40 0.0368 0 0.0165 27 0.0000 55 -0.0195 85 -0.0430}}
+        ff_hh {card {-40 0.2686 0 0.1069 27 0.0000 55 -0.1072 85 -0.2167} ngspice {-40 0.0364 0 0.0164 27 0.0000 55 -0.0193 85 -0.0426}}
+        ss_ll {card {-40 0.2528 0 0.1004 27 0.0000 55 -0.1005 85 -0.2027} ngspice {-40 0.0351 0 0.0158 27 0.0000 55 -0.0186 85 -0.0410}}
+        sf_hl {card {-40 0.2747 0 0.1094 27 0.0000 55 -0.1100 85 -0.2225} ngspice {-40 0.0356 0 0.0160 27 0.0000 55 -0.0189 85 -0.0417}}
+        fs_lh {card {-40 0.2453 0 0.0977 27 0.0000 55 -0.0982 85 -0.1984} ngspice {-40 0.0360 0 0.0161 27 0.0000 55 -0.0190 85 -0.0420}}
     }
 }

@@ -1,0 +1,248 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases calibration]
+source [file join $root benches rosc_bench.tcl]
+
+# STEPPED TABLE
+# The calibration's own control code and deck, run on a behavioural block
+# whose frequency comes from a table of CTRIM codes. Each table is a formula
+# in c, the code, and in f, the target.
+set stepped_rosc {capacitor {bits 8} resistor {pairs 6} calibration_codes {16 48}}
+
+proc stepped_table {formula} {
+    set pairs {}
+    for {set c 0} {$c < 256} {incr c} {
+        lappend pairs $c [format %.6f [expr [string map [list c $c f 32768.0] $formula]]]
+    }
+    return [join $pairs ", "]
+}
+
+# SIGNOFF_* variables set for a script and restored after it
+proc with_settings {values script} {
+    set saved {}
+    foreach {name value} $values {
+        lappend saved $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+        set ::env($name) $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    foreach {name value} $saved {
+        if {[llength $value]} {
+            set ::env($name) [lindex $value 0]
+        } else {
+            unset ::env($name)
+        }
+    }
+    return -code $status $result
+}
+
+# Runs the calibration on a table in its own folder. The TC of the table's
+# block is exp((T - 27) (slope + step x TCTRIM) + bow (T - 27)^2).
+proc stepped_run {name formula {options {}} {tc {1e-4 -5e-6 0}} {wander 0}} {
+    global cases stepped_rosc
+    lassign $tc slope step bow
+    set folder [file join [tcltest::temporaryDirectory] calibration $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $cases stepped.spice]]
+    set text [read $channel]
+    close $channel
+    set text [string map [list @frequencies@ [stepped_table $formula] @slope@ $slope @step@ $step @bow@ $bow \
+        @wander@ $wander] $text]
+    set channel [open [file join $folder stepped.spice] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder header.spice] w]
+    puts $channel "* no models"
+    close $channel
+    set settings [dict merge {supply 1.8 temperatures {-40 85} sweep 0 points {}} $options]
+    with_settings [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
+            SIGNOFF_NETLIST [file join $folder stepped.spice]] {
+        rosc_bench::calibrate cal $stepped_rosc $settings
+    }
+}
+
+# Codes, run count and notes of a calibration
+proc stepped_summary {result} {
+    list [dict get $result tctrim] [dict get $result ctrim] [dict get $result runs] [dict get $result notes]
+}
+
+# CTRIM SEARCH
+test calibration-between-lower "f(100) is 0.08 % high and f(101) 0.32 % low, so the search ends on 100" -body {
+    stepped_summary [stepped_run lower {f * (1 + 0.004 * (100.2 - c))}]
+} -result {20 100 13 {}}
+
+test calibration-between-upper "f(100) is 0.32 % high and f(101) 0.08 % low, so the search ends on 101" -body {
+    stepped_summary [stepped_run upper {f * (1 + 0.004 * (100.8 - c))}]
+} -result {20 101 13 {}}
+
+test calibration-past-top "every code runs 0.1 % fast or more, so the search ends on 255" -body {
+    stepped_summary [stepped_run top {f * (1.001 + 0.004 * (255 - c))}]
+} -result {20 255 13 {}}
+
+test calibration-past-bottom "every code runs 0.1 % slow or more, so code 0 is read and chosen" -body {
+    # The search reads 128 down to 1 and never 0 on its own
+    stepped_summary [stepped_run bottom {f * (0.999 - 0.004 * c)}]
+} -result {20 0 14 {}}
+
+test calibration-trimmed-reading "the trimmed part reads f(100) = 1.0008 f" -body {
+    set result [stepped_run reading {f * (1 + 0.004 * (100.2 - c))}]
+    set trimmed [lindex [rosc_bench::readings $result 6] 0]
+    list [dict get $trimmed ctrim] [format %.3f [expr {100 * ([dict get $trimmed frequency] / 32768.0 - 1)}]] \
+        [format %.2f [dict get $trimmed duty]] [format %.3f [expr {[dict get $trimmed current] * 1e6}]]
+} -result {100 0.080 50.00 1.800}
+
+test calibration-continues "each search step runs on from the last one, only three runs start from power-up" -body {
+    stepped_run continues {f * (1 + 0.004 * (100.2 - c))}
+    set channel [open [file join [tcltest::temporaryDirectory] calibration continues cal.log]]
+    set text [read $channel]
+    close $channel
+    regexp -all -line {^Initial Transient Solution} $text
+} -result 3
+
+# A step of 2 LSB back up at code 96: f(95) +0.12 %, f(96) +0.42 %,
+# f(97) +0.02 %, f(98) -0.38 %. The search reads 128, 64, 96, 112, 104,
+# 100, 98 and 97.
+test calibration-non-monotonic "a step back up beside the target still ends on the best code, 97" -body {
+    stepped_summary [stepped_run step {f * (1 + 0.004 * (95.3 - c) + (c >= 96 ? 0.007 : 0.0))}]
+} -result {20 97 13 {}}
+
+# Codes 40 to 47 dip to within 0.01 % of the target, far from where the
+# table crosses it near 100. The search never reads them and ends at the
+# crossing, which is 0.08 % off. The sweep of the long form would name 43.
+test calibration-non-monotonic-dip "a dip that the search never reads leaves it at the crossing" -body {
+    stepped_summary [stepped_run dip {f * (1 + 0.004 * (100.2 - c) - (c >= 40 && c <= 47 ? 0.004 * (100.2 - c) + 0.0001 * abs(c - 43) : 0.0))}]
+} -result {20 100 13 {}}
+
+# FAILED MEASUREMENTS
+test calibration-no-clock "a code at which CLK stops ends the run with an error" -body {
+    # The search reads 128, 64 and 96 and then tries 112
+    stepped_run stopped {c > 100 && c < 128 ? 0.0 : f * (1 + 0.004 * (100.2 - c))}
+} -returnCodes error -match glob -result {rosc_bench: the calibration of cal failed: calibration: no period of CLK at 27 C, TCTRIM 20, CTRIM 112, see */stopped/cal.log}
+
+test calibration-unsettled "a period that never settles ends the run with an error" -body {
+    stepped_run unsettled {f * (1 + 0.004 * (100.2 - c))} {} {1e-4 -5e-6 0} 1e-2
+} -returnCodes error -match glob -result {rosc_bench: the calibration of cal failed: calibration: the period did not settle in 8 periods at -40 C, TCTRIM 16, CTRIM 128, see */unsettled/cal.log}
+
+# TC CODE
+# The table's block has zero TC at TCTRIM = -slope / step, and its CTRIM
+# search ends on 100
+set crossing {f * (1 + 0.004 * (100.2 - c))}
+
+test calibration-tc-both-signs "a zero TC at code 20 is found whichever way the code moves the TC" -body {
+    list [dict get [stepped_run tc_falling $crossing {} {1e-4 -5e-6 0}] tctrim] \
+        [dict get [stepped_run tc_rising $crossing {} {-1e-4 5e-6 0}] tctrim]
+} -result {20 20}
+
+test calibration-tc-low-end "a zero TC at -0.4 rounds to 0 and one at -0.6 is clamped to 0 with a note" -body {
+    list [stepped_summary [stepped_run tc_low_inside $crossing {} {-2e-6 -5e-6 0}]] \
+        [stepped_summary [stepped_run tc_low_past $crossing {} {-3e-6 -5e-6 0}]]
+} -match glob -result {{0 100 13 {}} {0 100 13 {{TC code clamped to 0 from -0.5*}}}}
+
+test calibration-tc-high-end "a zero TC at 63.4 rounds to 63 and one at 63.6 is clamped to 63 with a note" -body {
+    list [stepped_summary [stepped_run tc_high_inside $crossing {} {3.17e-4 -5e-6 0}]] \
+        [stepped_summary [stepped_run tc_high_past $crossing {} {3.18e-4 -5e-6 0}]]
+} -match glob -result {{63 100 13 {}} {63 100 13 {{TC code clamped to 63 from 63.5*}}}}
+
+# Finding 2: a bow of -2.37e-6 /K^2 on a TC of 1e-3 /K, 3.77e-5 /K a code.
+# From -40 and 85 C the chord is nulled at 26.5 + 1125 x 2.37e-6 / (125 x
+# 3.77e-5) = 27.07, from 27 and 85 C at (1e-3 - 58 x 2.37e-6) / 3.77e-5 = 22.88.
+test calibration-bow "the bow tilts a calibration at 27 and 85 C to code 23, one at -40 and 85 C stays at 27" -body {
+    list [dict get [stepped_run bow_wide $crossing {} {1e-3 -3.77e-5 -2.37e-6}] tctrim] \
+        [dict get [stepped_run bow_hot $crossing {temperatures {27 85}} {1e-3 -3.77e-5 -2.37e-6}] tctrim]
+} -result {27 23}
+
+# POINTS AND SWEEP
+# Zero TC at 1.04e-3 / 3.77e-5 = 27.59, so TCTRIM 28 leaves 1.04e-3 - 28 x
+# 3.77e-5 = -1.56e-5 /K, and -40 C runs exp(67 x 1.56e-5) - 1 = 0.1046 %
+# fast. The supply moves only CLK's swing. The readings of the table's
+# block are good to about 5e-5.
+test calibration-points "points after the trim step the supply at 27 C and start afresh at -40 C" -body {
+    set result [stepped_run points $crossing {points {27 1.62 -40 1.8}} {1.04e-3 -3.77e-5 0}]
+    set reference [dict get [lindex [rosc_bench::readings $result 6] 0] frequency]
+    lmap reading [rosc_bench::readings $result 8] expected {0.0 0.1046} {
+        set drift [expr {100 * ([dict get $reading frequency] / $reference - 1)}]
+        list [dict get $reading temperature] [dict get $reading supply] [dict get $reading tctrim] [dict get $reading ctrim] \
+            [expr {abs($drift - $expected) < 0.005}]
+    }
+} -result {{27 1.62 28 100 1} {-40 1.8 28 100 1}}
+
+test calibration-point-supply "a point at another temperature and supply stops the run" -body {
+    stepped_run point_supply {f} {points {-40 1.62}}
+} -returnCodes error -match glob -result {rosc_bench: the calibration of cal failed: calibration: a point at another temperature must be at the nominal supply, see *}
+
+test calibration-sweep "the sweep reads every code and names the best, 100, beside the calibration's" -body {
+    set result [stepped_run sweep $crossing {sweep 1}]
+    set sweep [rosc_bench::readings $result 7]
+    rosc_bench::report_sweep $result
+    list [llength $sweep] [dict get [lindex $sweep 0] ctrim] [dict get [lindex $sweep end] ctrim]
+} -match glob -output {*sweep_best_code = 100
+sweep_best_err_pct = 0.08*
+calibration_distance_lsb = 0
+} -result {256 0 255}
+
+# DECK
+test calibration-deck-bits "code 5 of TCTRIM sets bits 2 and 0, read from the decoder of each bit" -body {
+    set text [with_settings {SIGNOFF_HEADER /run/header.spice SIGNOFF_NETLIST /run/cells.spice} {
+        rosc_bench::calibration_deck trim $stepped_rosc {supply 1.8 temperatures {-40 85} sweep 0 points {}}
+    }]
+    set lines [split $text \n]
+    set bits {}
+    foreach bit {2 1 0} {
+        set line [lsearch -inline $lines "btctrim$bit *"]
+        regexp {/ (\d+) \+ 0\.001\) - 2 \* floor\(v\(tctrim_level\) / (\d+) } $line -> low high
+        lappend bits [expr {(5 / $low) - 2 * (5 / $high)}]
+    }
+    list {*}[lsearch -all -inline -regexp $lines {^let (tc_first|tc_second|tc_top|ctrim_top|ctrim_start|point_count) }] $bits
+} -result {{let tc_first = 16} {let tc_second = 48} {let tc_top = 63} {let ctrim_top = 255} {let ctrim_start = 128} {let point_count = 0} {1 0 1}}
+
+test calibration-deck-odd-points "points that are not pairs of temperature and supply stop the bench" -body {
+    with_settings {SIGNOFF_HEADER /run/header.spice SIGNOFF_NETLIST /run/cells.spice} {
+        rosc_bench::calibration_deck drift $stepped_rosc {supply 1.8 temperatures {-40 85} sweep 0 points {-40 1.8 0}}
+    }
+} -returnCodes error -result {rosc_bench: the points of drift are not pairs of temperature and supply}
+
+test calibration-deck-no-codes "parameters.tcl without the calibration's TC codes stops the bench" -body {
+    rosc_bench::calibration_deck trim {capacitor {bits 8} resistor {pairs 6}} {supply 1.8 temperatures {-40 85} sweep 0 points {}}
+} -returnCodes error -result {rosc_bench: parameters.tcl has no calibration_codes}
+
+# LOG
+set reading_lines {calibration reading 1: stage 0, -40 C, 1.8 V, TCTRIM 16, CTRIM 128
+frequency = 3.2768000000e+04
+duty = 5.0000000000e+01
+current = 9.0000000000e-07}
+set result_lines {tctrim_code = 2.0000000000e+01
+ctrim_code = 1.0000000000e+02
+calibration_runs = 1.3000000000e+01
+tc_exact = 2.0000000000e+01}
+
+test calibration-log-whole "a whole log gives its reading and codes, the expected measure errors pass" -body {
+    set text "$reading_lines\nError: measure  edge_third  when(WHEN) : out of interval\n$result_lines"
+    set result [rosc_bench::read_calibration $text cal.log]
+    list [dict get $result tctrim] [dict get $result ctrim] [dict get $result runs] \
+        [dict get [lindex [dict get $result readings] 0] frequency]
+} -result {20 100 13 3.2768000000e+04}
+
+test calibration-log-garbled "a reading whose frequency is no number stops the reader" -body {
+    rosc_bench::read_calibration [string map {3.2768000000e+04 3.27x8e+04} "$reading_lines\n$result_lines"] cal.log
+} -returnCodes error -result {rosc_bench: cal.log line 2 gives frequency no number: 'frequency = 3.27x8e+04'}
+
+test calibration-log-cut "a reading cut short before the next one stops the reader" -body {
+    set text "[join [lrange [split $reading_lines \n] 0 2] \n]\n$reading_lines\n$result_lines"
+    rosc_bench::read_calibration $text cal.log
+} -returnCodes error -result {rosc_bench: cal.log line 4 starts a reading before the last one was whole}
+
+test calibration-log-no-code "a log without the CTRIM code stops the reader" -body {
+    rosc_bench::read_calibration "$reading_lines\n[string map {"\nctrim_code" "\nskipped_code"} $result_lines]" cal.log
+} -returnCodes error -result {rosc_bench: cal.log gives no ctrim_code}
+
+test calibration-log-other-error "an error other than an edge measure stops the reader" -body {
+    rosc_bench::read_calibration "$reading_lines\nError: no such vector vtcode\n$result_lines" cal.log
+} -returnCodes error -result {rosc_bench: ngspice stopped short in cal.log line 5: 'Error: no such vector vtcode'}
+
+test calibration-log-empty "a log without readings stops the reader" -body {
+    rosc_bench::read_calibration $result_lines cal.log
+} -returnCodes error -result {rosc_bench: cal.log holds no whole reading}
+
+cleanupTests

@@ -1,0 +1,25 @@
+* Stepped-table oscillator for the calibration's tests. CLK runs at the
+* frequency that @frequencies@ gives the CTRIM code, as pairs of code and Hz,
+* times exp((T - 27) (@slope@ + @step@ TCTRIM) + @bow@ (T - 27)^2), and
+* wanders by @wander@ of itself with a period of 37 us.
+.subckt gt_rosc vdd vss clk c7 c6 c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0
+
+* CODES
+bcode code vss v = 128 * u(v(c7) - v(vdd) / 2) + 64 * u(v(c6) - v(vdd) / 2) + 32 * u(v(c5) - v(vdd) / 2)
++ + 16 * u(v(c4) - v(vdd) / 2) + 8 * u(v(c3) - v(vdd) / 2) + 4 * u(v(c2) - v(vdd) / 2)
++ + 2 * u(v(c1) - v(vdd) / 2) + u(v(c0) - v(vdd) / 2)
+btc tc vss v = 32 * u(v(t5) - v(vdd) / 2) + 16 * u(v(t4) - v(vdd) / 2) + 8 * u(v(t3) - v(vdd) / 2)
++ + 4 * u(v(t2) - v(vdd) / 2) + 2 * u(v(t1) - v(vdd) / 2) + u(v(t0) - v(vdd) / 2)
+
+* FREQUENCY AND PHASE
+* The phase in cycles integrates the frequency once the supply is up. The
+* resistor only gives the phase node a DC path for the operating point.
+bfrequency frequency vss v = pwl(v(code), @frequencies@)
++ * exp((temper - 27) * (@slope@ + @step@ * v(tc)) + (@bow@) * (temper - 27) * (temper - 27))
++ * (1 + (@wander@) * sin(6.283185307179586 * time / 37e-6))
+bphase vss phase i = v(frequency) * u(v(vdd) - 1)
+cphase phase vss 1
+rphase phase vss 1e12
+bclk clk vss v = v(vdd) * (0.5 + 0.5 * sin(6.283185307179586 * v(phase)))
+rload vdd vss 1e6
+.ends

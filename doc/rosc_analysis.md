@@ -41,35 +41,35 @@ The string runs from X to VSS in this order. Bit i of TCTRIM keeps the high_po h
 | Quantity | Value |
 |---|---|
 | CTRIM bits | 8 |
-| unit side | 2.6 um, 15.13 fF on the nominal card |
-| base units | 0 |
-| grid | 5 by 51 |
+| unit side | 2.7 um, 16.25 fF on the nominal card |
+| base units | 10 |
+| grid | 5 by 53 |
 | converter gate, average over the ramp | 23.5 fF |
 | other fixed ramp capacitance | 15 fF |
 | error of the fixed part that every code must stand, either way | 50 fF |
-| largest LSB against the ramp capacitance | 0.777 % |
+| largest LSB against the ramp capacitance | 0.831 % |
 | mismatch, sigma of V_GS3 / V_GS1 | 0.319 % |
 | mismatch, sigma of a mirror copy | 0.841 % |
 | mismatch, sigma of the period | 0.899 % |
 
-Predicted codes of every locked corner. Each CTRIM code must lie 12 codes inside 0 to 255 with the fixed part off by its error either way, and stay inside the range with 3 sigma of mismatch added.
+Predicted codes of every locked corner. Each CTRIM code must lie 12 codes inside 0 to 255 on the extracted netlist, whose wiring the analysis estimates, and on the schematic, which has none. On both it must hold with the fixed part off by its error either way, and stay inside the range with 3 sigma of mismatch added.
 
-| Corner | View | TCTRIM | Note | Ramp capacitance, pF | CTRIM |
-|---|---|---|---|---|---|
-| tt | card | 55 |  | 2.7993 | 159.3 |
-| tt | ngspice | 0 | clamped from -5.5 | 2.7876 | 158.6 |
-| ss_hh | card | 56 |  | 2.5137 | 119.0 |
-| ss_hh | ngspice | 0 | clamped from -6.3 | 2.4272 | 114.4 |
-| ff_ll | card | 54 |  | 3.2133 | 222.1 |
-| ff_ll | ngspice | 0 | clamped from -4.1 | 3.2827 | 227.4 |
-| ff_hh | card | 56 |  | 2.4003 | 113.0 |
-| ff_hh | ngspice | 0 | clamped from -3.9 | 2.4314 | 114.6 |
-| ss_ll | card | 55 |  | 3.3610 | 233.3 |
-| ss_ll | ngspice | 0 | clamped from -6.5 | 3.2775 | 227.0 |
-| sf_hl | card | 56 |  | 2.4783 | 166.2 |
-| sf_hl | ngspice | 0 | clamped from -2.4 | 2.4500 | 164.0 |
-| fs_lh | card | 54 |  | 3.2653 | 159.3 |
-| fs_lh | ngspice | 0 | clamped from -7.7 | 3.2584 | 159.0 |
+| Corner | View | TCTRIM | Note | Ramp capacitance, pF | CTRIM, extracted | CTRIM, schematic |
+|---|---|---|---|---|---|---|
+| tt | card | 55 |  | 2.7993 | 138.2 | 160.9 |
+| tt | ngspice | 0 | clamped from -5.5 | 2.7876 | 137.5 | 160.1 |
+| ss_hh | card | 56 |  | 2.5137 | 100.8 | 118.8 |
+| ss_hh | ngspice | 0 | clamped from -6.3 | 2.4272 | 96.5 | 114.3 |
+| ff_ll | card | 54 |  | 3.2133 | 196.2 | 226.1 |
+| ff_ll | ngspice | 0 | clamped from -4.1 | 3.2827 | 201.1 | 231.2 |
+| ff_hh | card | 56 |  | 2.4003 | 95.2 | 112.9 |
+| ff_hh | ngspice | 0 | clamped from -3.9 | 2.4314 | 96.7 | 114.5 |
+| ss_ll | card | 55 |  | 3.3610 | 206.7 | 237.0 |
+| ss_ll | ngspice | 0 | clamped from -6.5 | 3.2775 | 200.8 | 230.9 |
+| sf_hl | card | 56 |  | 2.4783 | 144.1 | 171.7 |
+| sf_hl | ngspice | 0 | clamped from -2.4 | 2.4500 | 142.1 | 169.6 |
+| fs_lh | card | 54 |  | 3.2653 | 138.5 | 157.6 |
+| fs_lh | ngspice | 0 | clamped from -7.7 | 3.2584 | 138.2 | 157.3 |
 
 ## Drift after the calibration at -40 and 85 C
 
@@ -114,7 +114,7 @@ Each term's share of the drift in %. Where the calibration clamps its code, a te
 | the same in the card view | 4.33 |
 | widening of the fault, the larger | 5.55 |
 | frequency shift at 27 C before trimming | 18.03 % |
-| TCTRIM and CTRIM of the faulty part at tt, ngspice view | 63 clamped from 110.0, 191.4 |
+| TCTRIM and CTRIM of the faulty part at tt, ngspice view | 63 clamped from 110.0, 168.1 |
 | its drift at -40 to 85 C | -1.71, -0.74, 0.00, 0.86, 1.95 % |
 
 ## Headroom
