@@ -13,7 +13,7 @@ elapsed() {
 }
 
 # EXTRACTION
-cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base0_u26)
+cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base10_u27)
 make cells > /dev/null
 extraction=""
 for cell in "${cells[@]}"; do
@@ -44,6 +44,6 @@ ${extraction%$'\n'}
 |---|---|---|---|
 ${benches%$'\n'}
 
-The drift run holds seven transients, five temperatures and two supplies.
+The trim run is one calibration, three starts from power-up and ten readings that run on from the state before, then the formula comparison. The drift run adds four starts at the other temperatures and two supply steps.
 TEXT
 cat doc/benchmarks.md

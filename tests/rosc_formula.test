@@ -237,7 +237,7 @@ test formula-deck "the device deck holds the netlist's sizes at their levels" -b
 # DEVICE LOG
 # Up 15.9389 fC, down -17.9954 fC: (15.9389 + 17.9954) / 2 / 0.546305 V = 31.058 fF
 test formula-log "the log of a device run gives its charge over V_GS" -body {
-    format %.3f [expr {[rosc_formula::read_devices_log [file join $formula_test::cases devices.log] 27] * 1e15}]
+    format %.3f [expr {[rosc_formula::read_devices_log [file join $formula_test::cases devices_run.txt] 27] * 1e15}]
 } -result 31.058
 
 foreach {name replacements message} {
@@ -251,7 +251,7 @@ foreach {name replacements message} {
         {rosc_formula: */garbled.log line 38 gives vgs no number: 'formula vgs 0.54.6305'}
 } {
     test formula-log-$name "a device log with $name stops the script" -body {
-        rosc_formula::read_devices_log [formula_test::variant $name.log $replacements devices.log] 27
+        rosc_formula::read_devices_log [formula_test::variant $name.log $replacements devices_run.txt] 27
     } -returnCodes error -match glob -result $message
 }
 

@@ -78,9 +78,12 @@ The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where th
 
 ## Capacitor trim
 
-The analysis picks the smallest array among the bit counts, unit sides and bases that the array generator accepts, that holds every corner's code 12 codes inside both ends with the fixed ramp capacitance 50 fF off either way and 3 sigma of mismatch, with an LSB of at most 1 % of C. It now takes 8 bits of 2.6 um units with no base, on a grid of 5 by 51.
+The analysis picks the smallest array among the bit counts, unit sides and bases that the array generator accepts, that holds every corner's code 12 codes inside both ends with the fixed ramp capacitance 50 fF off either way and 3 sigma of mismatch, with an LSB of at most 1 % of C. The codes must hold twice, on the extracted netlist and on the schematic.
 
-The analysis's codes count the wiring of every active unit (1.6 fF) and what a switched-off unit still adds (1 fF) until extraction gives them. The schematic has neither, so on the schematic the codes run the oscillator 12 to 16 % fast.
+- On the extracted netlist each active unit adds its wiring to TOP (1.6 fF), each switched-off unit still adds about 1 fF, and the node holds 15 fF of other wiring. These are estimates until extraction gives them.
+- The schematic has none of that wiring, so it needs about 13 % more array capacitance for the same frequency. The first array, 8 bits of 2.6 um units with no base, ran the schematic 12 to 16 % fast at the analysis's codes, and at its top code it still ran 1.7 % fast at ss_ll and 2.1 % fast at ff_ll, so the calibration could not trim the schematic there.
+
+The analysis now takes 8 bits of 2.7 um units (16.25 fF at the nominal card) with a base of 10, on a grid of 5 by 53. Its predicted codes on the schematic run from 113 at ff_hh to 237 at ss_ll, and on the extracted netlist from 95 to 207 (doc/rosc_analysis.md). The calibration (doc/rosc_calibration.md) measures the code on whichever netlist it runs.
 
 ## Converter fault
 
