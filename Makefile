@@ -99,17 +99,21 @@ pairs: cardview
 	@mkdir -p build/verdicts
 	set -o pipefail; tclsh tools/calibration_pairs.tcl | tee build/verdicts/pairs.txt
 
-# Case S2: the startup bench's long form at the corners that start slowest and fastest
-startup-long:
+# Case S2: the startup bench's long form at the corners that start slowest and fastest, one target each so that
+# the two lanes of own-checks can share them
+STARTUP_LONG := sf_hl ff_ll
+
+startup-long-%:
 	@mkdir -p build/verdicts
-	@rm -f build/verdicts/startup-long.txt
-	@for corner in sf_hl ff_ll; do \
-	    signoff sim signoff/rosc.toml startup --corner $$corner --schematic --at form=1 | tee -a build/verdicts/startup-long.txt; \
-	    log=$(ROSC_SIM).startup/spec/startup/$${corner}_form_1.0/command.log; \
-	    count=$$(grep -cE '^(slow_settle_ms|dip_settle_us) = [0-9.]+$$' $$log || true); \
-	    test "$$count" -eq 4 || { echo "startup-long: $$corner settled in $$count of 4 cases, see $$log" | tee -a build/verdicts/startup-long.txt; exit 1; }; \
-	done
-	@echo "startup-long: every case started and settled at sf_hl and ff_ll" | tee -a build/verdicts/startup-long.txt
+	@rm -f build/verdicts/startup-long-$*.txt
+	signoff sim signoff/rosc.toml startup --corner $* --schematic --at form=1 | tee build/verdicts/startup-long-$*.txt
+	@log=$(ROSC_SIM).startup/spec/startup/$*_form_1.0/command.log; \
+	count=$$(grep -cE '^(slow_settle_ms|dip_settle_us) = [0-9.]+$$' $$log || true); \
+	test "$$count" -eq 4 || { echo "startup-long: $* settled in $$count of 4 cases, see $$log" | tee -a build/verdicts/startup-long-$*.txt; exit 1; }; \
+	echo "startup-long: $* settled in 4 of 4 cases" | tee -a build/verdicts/startup-long-$*.txt
+
+startup-long: $(addprefix startup-long-,$(STARTUP_LONG))
+	@echo "startup-long: every case started and settled at $(STARTUP_LONG)" | tee build/verdicts/startup-long.txt
 
 # The trim bench's long form at tt: every CTRIM code at the calibrated TC code, and the calibration's code within one code of the best
 trim-long:
@@ -122,11 +126,12 @@ trim-long:
 	test "$$distance" -le 1 || { echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best, see $$log" | tee -a build/verdicts/trim-long.txt; exit 1; }; \
 	echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best at tt" | tee -a build/verdicts/trim-long.txt
 
-# Each lane runs one simulation at a time, so two lanes fill a two-core machine
-own-checks: cardview startup-long trim-long analysis-check gap formula-card pairs
+# Each lane runs one simulation at a time, so two lanes fill a two-core machine. The longest come first, and -k
+# runs every check even after one fails.
+own-checks: cardview trim-long startup-long analysis-check gap formula-card pairs
 
 check: cells test geometry signoff
-	$(MAKE) --no-print-directory -j2 own-checks
+	$(MAKE) --no-print-directory -k -j2 own-checks
 
 clean:
 	rm -rf build

@@ -6,11 +6,11 @@ namespace eval rosc_bench {
     variable target 32768.0
 
     # Supply ramp, run length, solver options and load on CLK. The slow
-    # ramp of the long form keeps ngspice's default reltol, since a 2 %
-    # settling test needs no more and the tight one would take half an hour.
+    # ramp of the long form takes the fine solver too. At reltol 1e-3 and
+    # with signoff's start-up file, sf_hl at -40 C took X to 2.97 V against a
+    # supply of 1.27 V during a latch turn and slowed CLK to a stop.
     variable ramp 10e-6
     variable fine {reltol=1e-5 step 1e-6}
-    variable coarse {reltol=1e-3 step 1e-6}
     variable load 50e-15
     variable lengths {startup 300e-6}
 
@@ -56,13 +56,10 @@ proc rosc_bench::codes {rosc corner view} {
 # ngspice's default reltol the period wanders by 0.2 % from cycle to cycle,
 # and at reltol 3e-5 a step once flipped the latch for one nanosecond and
 # discharged a ramp. Gear and a reltol of 1e-5 hold the period within 0.01 %.
-proc rosc_bench::deck_text {name rosc codes supply temperature length {solver ""}} {
+proc rosc_bench::deck_text {name rosc codes supply temperature length} {
     variable fine
     variable load
-    if {$solver eq ""} {
-        set solver $fine
-    }
-    lassign $solver tolerance - step
+    lassign $fine tolerance - step
     lassign $codes tctrim ctrim
     lassign $supply shape
     set bits [dict get $rosc capacitor bits]
@@ -501,7 +498,6 @@ proc rosc_bench::drift {rosc view {temperatures {-40 85}}} {
 # also a 10 ms ramp and a dip to 0.3 V, at -40 and 85 C and 1.62 V.
 proc rosc_bench::startup {rosc view} {
     variable lengths
-    variable coarse
     set supply [setting SIGNOFF_VDD]
     set codes [codes $rosc [setting SIGNOFF_CORNER] $view]
     set result [steady [simulate startup [deck_text startup $rosc $codes [ramp_shape $supply] [setting SIGNOFF_TEMP] \
@@ -514,8 +510,8 @@ proc rosc_bench::startup {rosc view} {
     set low 1.62
     foreach temperature {-40 85} {
         set name slow_t[string map {- m} $temperature]
-        set result [steady [simulate $name [deck_text $name $rosc $codes [list "pwl(0 0 10m $low)"] $temperature 10.4e-3 \
-            $coarse]] $low]
+        set result [steady [simulate $name [deck_text $name $rosc $codes [list "pwl(0 0 10m $low)"] $temperature \
+            10.4e-3]] $low]
         puts "$temperature C, 10 ms ramp to $low V:"
         puts "slow_settle_ms = [format %.3f [expr {[settle [dict get $result rises] 0.02] * 1e3}]]"
 

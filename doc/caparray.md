@@ -33,11 +33,11 @@ From `signoff run signoff/prims.toml` of this change, and for the first layout f
 | gt_cap_b7_base16_u4 | 11 by 13 | 14,191 | 6,290 | 6.13, 5.53, 6.80 | 0.24, 0.21, 0.28 |
 | gt_cap_b7_base68_u315 | 5 by 39 | | 6,802 | | 0.23, 0.20, 0.27 |
 | gt_cap_b8_base10_u25 | 5 by 53 | | 6,860 | | 0.30, 0.26, 0.35 |
-| gt_cap_b8_base0_u26 | 5 by 51 | | 6,927 | | 0.33, 0.28, 0.39 |
+| gt_cap_b8_base10_u27 | 5 by 53 | | 7,527 | | 0.29, 0.25, 0.34 |
 
 gt_cap_b7_base68_u315 is the point of the plan's first estimate: 7 bits, a base of 68 and units of 3.15 um, which are 21.8 fF at the nominal card. Each array is 188.6 um by 36.1 um.
 
-gt_cap_b8_base0_u26 is the array that the hand analysis chose for the oscillator once the comparator's trip entered it (doc/rosc_design.md): 8 bits, no base and units of 2.6 um, which are 15.13 fF at the nominal card. Each array is 215.0 um by 32.2 um, and the oscillator's two take 13,850 um² of its 50,000 um² area row. It has the least margin of all points, at bit 5 and ff_ll, and its row of the table comes from the run of Oscillator II. gt_cap_b8_base10_u25 is the first analysis's choice, from the run of Oscillator I, and stays in the sweep.
+gt_cap_b8_base10_u27 is the array that the hand analysis chose for the oscillator once its codes had to hold on the schematic as well as on the extracted netlist (doc/rosc_design.md): 8 bits, a base of 10 and units of 2.7 um, which are 16.25 fF at the nominal card. The oscillator's two arrays take 15,053 um² of its 50,000 um² area row. Its row of the table comes from the CI run of Oscillator III. It replaced gt_cap_b8_base0_u26, the choice of Oscillator II, whose worst DNL was 0.39 LSB at ff_ll. gt_cap_b8_base10_u25 is the first analysis's choice, from the run of Oscillator I, and stays in the sweep.
 
 gt_cap_b7_base16_u4 has the least margin among the 7-bit points. Its 143 units fill no five-row grid, so its small groups sit in the centre column of an 11 by 13 grid and their ways out are about five rows long.
 
