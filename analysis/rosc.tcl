@@ -928,39 +928,34 @@ proc rosc::parameters_text {result} {
     }
     lappend lines "    \}"
 
-    # Drift at each temperature against 27 C, in %, at those codes
-    set drifts [dict create]
-    dict for {key calibration} [dict get $result calibrations] {
-        lassign $key name view
+    # Drift at each temperature against 27 C, in %, at those codes, and its
+    # change for one TC code, so that a bench can move the prediction to the
+    # code that its calibration finds
+    lappend lines "    drift_error [dict get $settings drift_error]"
+    lappend lines {*}[temperature_block $result drift drift] {*}[temperature_block $result drift_slope slope]
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# A block of parameters.tcl with one value of each calibration's KEY at
+# every drift temperature, by corner and view
+proc rosc::temperature_block {result name key} {
+    variable settings
+    set table [dict create]
+    dict for {pair calibration} [dict get $result calibrations] {
+        lassign $pair corner view
         set values {}
-        foreach temp [dict get $settings drift_temperatures] value [dict get $calibration drift] {
+        foreach temp [dict get $settings drift_temperatures] value [dict get $calibration $key] {
             lappend values $temp [format %.4f $value]
         }
-        dict set drifts $name $view $values
+        dict set table $corner $view $values
     }
-    lappend lines "    drift_error [dict get $settings drift_error]" "    drift \{"
-    dict for {name views} $drifts {
-        lappend lines "        $name \{$views\}"
+    set lines [list "    $name \{"]
+    dict for {corner views} $table {
+        lappend lines "        $corner \{$views\}"
     }
     lappend lines "    \}"
-
-    # Change of that drift for one TC code, in %, so that a bench can move
-    # the prediction to the code that its calibration finds
-    set slopes [dict create]
-    dict for {key calibration} [dict get $result calibrations] {
-        lassign $key name view
-        set values {}
-        foreach temp [dict get $settings drift_temperatures] value [dict get $calibration slope] {
-            lappend values $temp [format %.4f $value]
-        }
-        dict set slopes $name $view $values
-    }
-    lappend lines "    drift_slope \{"
-    dict for {name views} $slopes {
-        lappend lines "        $name \{$views\}"
-    }
-    lappend lines "    \}" "\}"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 # The report, a table for each part of the analysis

@@ -27,13 +27,13 @@ First review
      - high
      - With the TC code from 27 and 85 C, f at -40 C ends 1.96% low against 1.5%.
      - The calibration measures at -40 and 85 C, which leaves about -0.92% at both ends. The analysis budgets the rest within 0.5%.
-     - Drift bench at tt and ss_hh with both calibration pairs, and a calibration tcltest on a bow of 2.37e-6 /K². Not built, oscillator calibration.
+     - Drift bench at tt and ss_hh with both calibration pairs, and a calibration tcltest on a bow of 2.37e-6 /K². tests/calibration.test runs the calibration's control code on a behavioural block with that bow and finds TC code 27 from -40 and 85 C and 23 from 27 and 85 C, the hand calculation's 27.07 and 22.88. make pairs reruns the drift bench in the card view at tt and ss_hh with the calibration at 27 and 85 C beside the one at -40 and 85 C (doc/rosc_calibration.md).
    * - 3
      - CTRIM range badly centred
      - high
      - ss_hh at code 0 with a base of 100 units of 24 fF lands 1.2 to 2.6% low, and about 35 top codes are never used.
      - The base is sized from the ss_hh target less the code-0 ramp capacitance. Every corner's code lies 12 codes inside both ends.
-     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. The hand analysis sizes the base from all seven locked corners and picks only bases that the array generator accepts, and tests/rosc.test fails a code 11 from either end and passes one 12 inside. The trim bench prints the codes it sets at every corner, and the analysis's codes put every corner at least 12 codes inside the range. On the schematic they run the oscillator 12 to 16 % fast, because they count the wiring that extraction will add.
+     - Trim bench prints ctrim_code at every corner, and an analysis tcltest fails within 12 codes of an end. The hand analysis sizes the base from all seven locked corners and picks only bases that the array generator accepts, and tests/rosc.test fails a code 11 from either end and passes one 12 inside. The analysis now holds every corner's code inside the range on the schematic as well as on the extracted netlist. The trim bench's calibration prints ctrim_code at every corner, 112 to 232 on the schematic, and trims every corner within 0.2 %.
    * - 4
      - string_ratio against the drawn ratio
      - high
@@ -57,13 +57,13 @@ First review
      - high
      - A widening of 1.8 saturates the TC code and the drift improves to 0.66%. A calibration that stops on an out-of-range code voids the run.
      - The analysis picks the factor where the drift after a clamped calibration exceeds 1.5% by 30%. The calibration clamps the code with a note.
-     - The converter_widened fault through signoff, and a calibration tcltest just past each end of the TC range. The hand analysis picks the factor in the ngspice view and checks its frequency shift against the CTRIM range, tests/rosc.test checks the factor against a closed form and the analysis's TC code clamp just past each end. The fault and the calibration script are not built, oscillator faults and calibration.
+     - The converter_widened fault through signoff, and a calibration tcltest just past each end of the TC range. The hand analysis picks the factor in the ngspice view and checks its frequency shift against the CTRIM range, tests/rosc.test checks the factor against a closed form and the analysis's TC code clamp just past each end. tests/calibration.test runs the calibration just past each end of the TC range, where it clamps with a note and ends with a measured frequency. The fault is not built, oscillator faults.
    * - 8
      - formula_match sums the wrong R and misses device capacitance
      - medium
      - Summing every resistor counts both halves of the TC pairs (+17%). Leaving out MN3's gate costs 2.4%.
      - R along the path that TCTRIM selects, C with MN3, the reset switch and the mirror drain from their extracted sizes.
-     - tcltest on a small extracted fixture at TCTRIM 0 and 63, and the trim bench at tt. Not built, oscillator trim bench.
+     - tcltest on a small extracted fixture at TCTRIM 0 and 63, and the trim bench at tt. benches/rosc_formula.tcl runs at the end of the trim and drift benches. tests/rosc_formula.test holds a small schematic fixture at TCTRIM 0 and 63 against a hand calculation, and R and C at one code against an ngspice operating point and measure within 0.1 %. formula_err_pct reads -2.10 to +0.76 % at the seven corners on the schematic. The extracted fixture waits for the layout.
    * - 9
      - Odd unit counts have no exact common centroid
      - medium
@@ -193,16 +193,16 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - high
      - R of 4.99 Mohm at tt with res_high_po at 83% of R has a frequency TC near -400 ppm/K in the ngspice view. A TC trim sized for the cards clamps there and drifts +2.03% and -2.28%. A converter 4.5 times as wide as MN1 drifts only -1.04% and +1.20% in that view.
      - The TC pairs move res_high_po's share from 0.30 to 0.90, the calibration measures the TC per code at two codes, the fault is sized in the ngspice view, and the CTRIM range covers the pair halves' shift at other corners.
-     - The hand analysis calibrates every locked corner in both views and predicts a drift inside the row in both. It sizes the fault in the ngspice view, wider than the plan's 5.5 to 6, and tests/rosc.test checks that factor against a closed form. The drift bench follows the analysis within its stated error at every corner in both views (make gap). The fault through signoff is not built, oscillator faults.
+     - The hand analysis calibrates every locked corner in both views and predicts a drift inside the row in both. It sizes the fault in the ngspice view, wider than the plan's 5.5 to 6, and tests/rosc.test checks that factor against a closed form. The calibration measures the TC per code from its four readings at every corner and finds code 0 in signoff's ngspice view, from exact codes of -8.4 to -0.2, where the analysis predicts -7.7 to -2.4. The drift bench follows the analysis within its stated error at every corner in both views (make gap). The fault through signoff is not built, oscillator faults.
    * - 19
      - With res_high_po the R times C extremes are ff_hh and ss_ll
      - medium
      - The mid-code R reads 4.993 Mohm at tt, 5.854 at ff_hh and 4.143 at ss_ll. With a 22 fF unit and a base of 68, ss_ll needs code 122 and ff_hh an LSB of 0.996%.
      - ff_hh and ss_ll join the oscillator's corners, and CTRIM is sized from them.
-     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits of 2.6 um units with no base. tests/rosc.test fails a code 11 from either end and passes one 12 inside. The array point gt_cap_b8_base0_u26 is clean in DRC and LVS and meets cap_dnl, worst 0.39 LSB, in ``signoff run signoff/prims.toml``. The trim bench sets each corner's predicted codes. The calibration that measures ctrim_code is not built, oscillator calibration.
+     - The hand analysis sizes CTRIM over all seven locked corners in both views, with the 12-code margin, 3 sigma of mismatch, the pair halves' shift and an error of the fixed ramp capacitance, and takes 8 bits of 2.6 um units with no base. tests/rosc.test fails a code 11 from either end and passes one 12 inside. Its codes must now hold on the schematic too, which takes 8 bits of 2.7 um units with a base of 10. The array point gt_cap_b8_base10_u27 is clean in DRC and LVS and meets cap_dnl, worst 0.34 LSB, in ``signoff run signoff/prims.toml``. The calibration reads ctrim_code at all seven corners, 112 at ss_hh to 232 at ff_ll.
    * - 20
      - The CI budget leaves out the card-view runs
      - medium
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
-     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). In a CI run held to two cores of this machine, 31 minutes in all, the card-view rerun of the drift bench took 11 minutes and the startup bench's long form 5.
+     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). The calibration's steps run on from the state before, yet a trim run now takes about 65 s and a drift run about 2 minutes, over the plan's 30 and 90 s, because each calibration starts from power-up three times. In the CI run of commit 53ec770 held to two cores of this machine, signoff's oscillator run took 35 minutes and the exhaustive sweep 10. The own checks run in two lanes after sign-off (make own-checks).

@@ -66,3 +66,49 @@ tests/calibration.test runs the control code, through the bench's own deck write
 | bow of -2.37e-6 /K² | calibration at -40 and 85 C against 27 and 85 C | 27 against 23, the hand calculation of finding 2 |
 
 Further cases check that a calibration starts from power-up only three times, the points after the trim, the sweep, the bit decoders of the deck, and a garbled, cut or short log.
+
+## Results
+
+From `signoff run signoff/rosc.toml` in the CI run of commit 53ec770, on the schematic in signoff's ngspice view. Every corner clamps its TC code at 0 or rounds to it, as the hand analysis predicts for the ngspice view, and every calibration takes 13 readings.
+
+| Corner | TC code, exact | TCTRIM | CTRIM | freq_err_pct | formula_err_pct | idd_ua |
+|---|---|---|---|---|---|---|
+| tt | -5.11, clamped | 0 | 159 | -0.087 | -0.76 | 0.959 |
+| ss_hh | -4.14, clamped | 0 | 112 | +0.168 | -2.10 | 0.844 |
+| ff_ll | -5.50, clamped | 0 | 232 | -0.160 | +0.76 | 1.132 |
+| ff_hh | -0.15 | 0 | 113 | -0.044 | -0.55 | 0.855 |
+| ss_ll | -8.44, clamped | 0 | 231 | -0.155 | -0.63 | 1.151 |
+| sf_hl | -3.49, clamped | 0 | 168 | +0.144 | +0.25 | 0.787 |
+| fs_lh | -4.95, clamped | 0 | 156 | +0.197 | -1.22 | 1.202 |
+
+- The 40 mismatch samples at tt trim to -0.28 % to +0.27 %, on CTRIM 155 to 161. One sample (15) finds TC code 1, from an exact code of 0.78, and the other 39 find 0. Their untrimmed spread is 0.78 % (sigma/mean).
+- A trim run took about 65 s and a drift run about 2 minutes on this machine, against 13 s and 88 s before the calibration. The calibration's three starts from power-up and its two TC code changes take about three quarters of it, in a run of the deck with ngspice's timing printed.
+
+After the calibration the drift bench reads, in % against 27 C and 1.8 V:
+
+| Corner | -40 C | 0 C | 55 C | 85 C | 1.62 V | 1.98 V | analysis_gap |
+|---|---|---|---|---|---|---|---|
+| tt | +0.088 | +0.053 | -0.053 | -0.132 | -0.088 | +0.080 | 0.370 |
+| ss_hh | +0.196 | +0.103 | -0.099 | -0.259 | -0.100 | +0.085 | 0.334 |
+| ff_ll | -0.064 | -0.013 | +0.002 | +0.025 | -0.084 | +0.073 | 0.666 |
+| ff_hh | +0.021 | +0.028 | -0.028 | -0.070 | -0.089 | +0.082 | 0.335 |
+| ss_ll | +0.104 | +0.056 | -0.068 | -0.154 | -0.093 | +0.081 | 0.486 |
+| sf_hl | -0.068 | -0.011 | -0.002 | -0.053 | -0.090 | +0.088 | 0.467 |
+| fs_lh | +0.173 | +0.087 | -0.067 | -0.088 | -0.088 | +0.073 | 0.766 |
+
+## Exhaustive sweep
+
+`make trim-long` in the same CI run read every CTRIM code at tt with TCTRIM 0. The best code is 159 at 32,739.65 Hz (-0.087 %), where the calibration lands, so the distance is 0 codes. Its neighbours read 32,925.06 Hz (158, +0.48 %) and 32,555.26 Hz (160, -0.65 %). The sweep took about 9 minutes on one core.
+
+## Second calibration pair
+
+`make pairs` in the CI run of commit d5376fb, in the card view. Drift in % against 27 C and 1.8 V.
+
+| Corner | Calibrated at | TCTRIM | -40 C | 0 C | 55 C | 85 C |
+|---|---|---|---|---|---|---|
+| tt | -40 and 85 C | 55 | -0.647 | -0.116 | -0.105 | -0.447 |
+| tt | 27 and 85 C | 52 | -1.414 | -0.423 | +0.206 | +0.184 |
+| ss_hh | -40 and 85 C | 56 | -0.510 | -0.047 | -0.137 | -0.550 |
+| ss_hh | 27 and 85 C | 54 | -1.068 | -0.270 | +0.088 | -0.095 |
+
+The pair on one side of 27 C tilts the code by 2 to 3 codes and doubles the drift at -40 C, as finding 2 says, though it stays inside the 1.5 % row here. The same run's card-view formula_err_pct lies between -1.96 and +0.68 % at the seven corners (make formula-card).
