@@ -142,7 +142,7 @@ We ran the shortest simulation for each case that the present tree can run. Both
      - The start-up test can pass with a start-up circuit that does not work
      - Holds for the plan by calculation, not simulated because the oscillator is not built. A 10 us ramp drives about 18 nA through 0.1 pF of gate line, which can start the loop alone. A 10 ms ramp gives 18 pA, and a dip to 0.3 V is not tested at all.
      - The startup bench also runs a 10 ms ramp and a dip to 0.3 V with recovery, at -40 and 85 C and 1.62 V, and a run whose CLK never reaches its final period fails.
-     - The startup bench's long form runs a 10 ms ramp and a dip to 0.3 V at -40 and 85 C and 1.62 V, and stops when CLK never settles. make startup-long runs it at sf_hl and ff_ll on the schematic. The latch first held both ramps at the rail after a 10 ms ramp at four of those points, and now a tripped ramp 1 wins over ramp 2 (doc/rosc_design.md). The rows wait for the layout.
+     - The startup bench's long form runs a 10 ms ramp and a dip to 0.3 V at -40 and 85 C and 1.62 V, and stops when CLK never settles. make startup-long runs it at sf_hl and ff_ll on the schematic. Until Oscillator III the slow ramp ran at reltol 1e-3, where sf_hl at -40 C later took X far above the supply and stalled CLK, so the slow ramp now takes the bench's fine solver and passes at both corners in CI. The lock-up of the plain latch below was seen before that change and has not been rerun on the fine solver. The latch first held both ramps at the rail after a 10 ms ramp at four of those points, and now a tripped ramp 1 wins over ramp 2 (doc/rosc_design.md). The rows wait for the layout.
    * - S3
      - A brown-out threshold from a bare V_BE moves by about 0.5 V over temperature
      - Holds for the plan. A pnp_05v5 of 3.4 by 3.4 um at 1 uA has a V_BE of 0.804, 0.680 and 0.566 V at -40, 27 and 85 C. A trip point set to 1.5 V at 27 C moves to 1.77 V at -40 C, above the 1.62 V minimum supply, and to 1.25 V at 85 C.
