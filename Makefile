@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ADJUNCT := build/models/card_adjunct.spice
 
 .PHONY: all cells geometry test signoff cardview analysis analysis-check gap formula-card pairs startup-long trim-long \
-	own-checks check clean review
+	accuracy cold-start own-checks characterise check clean review
 
 all: geometry signoff own-checks
 
@@ -100,14 +100,15 @@ pairs: cardview
 	set -o pipefail; tclsh tools/calibration_pairs.tcl | tee build/verdicts/pairs.txt
 
 # Case S2: the startup bench's long form at the corners that start slowest and fastest, one target each so that
-# the two lanes of own-checks can share them
+# the two lanes of own-checks can share them. Each has a folder of its own, since signoff empties its folder first.
 STARTUP_LONG := sf_hl ff_ll
 
 startup-long-%:
 	@mkdir -p build/verdicts
 	@rm -f build/verdicts/startup-long-$*.txt
-	signoff sim signoff/rosc.toml startup --corner $* --schematic --at form=1 | tee build/verdicts/startup-long-$*.txt
-	@log=$(ROSC_SIM).startup/spec/startup/$*_form_1.0/command.log; \
+	signoff sim signoff/rosc.toml startup --corner $* --schematic --at form=1 -j 1 --out build/signoff/rosc.startup-long-$* \
+	    | tee build/verdicts/startup-long-$*.txt
+	@log=build/signoff/rosc.startup-long-$*/spec/startup/$*_form_1.0/command.log; \
 	count=$$(grep -cE '^(slow_settle_ms|dip_settle_us) = [0-9.]+$$' $$log || true); \
 	test "$$count" -eq 4 || { echo "startup-long: $* settled in $$count of 4 cases, see $$log" | tee -a build/verdicts/startup-long-$*.txt; exit 1; }; \
 	echo "startup-long: $* settled in 4 of 4 cases" | tee -a build/verdicts/startup-long-$*.txt
@@ -126,9 +127,41 @@ trim-long:
 	test "$$distance" -le 1 || { echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best, see $$log" | tee -a build/verdicts/trim-long.txt; exit 1; }; \
 	echo "trim-long: the calibration's CTRIM code is $$distance codes from the sweep's best at tt" | tee -a build/verdicts/trim-long.txt
 
+# The calibration's readings against a plain transient of the same codes from a supply ramp, at the corners of the
+# highest and lowest untrimmed frequency and at tt
+ACCURACY := tt ss_ll ff_hh
+
+accuracy:
+	@mkdir -p build/verdicts
+	@rm -f build/verdicts/accuracy.txt
+	signoff sim signoff/rosc.toml trim --corner $(shell echo $(ACCURACY) | tr " " ,) --schematic --samples 0 --at form=2 -j 1 \
+	    --out build/signoff/rosc.accuracy | tee build/verdicts/accuracy.txt
+	set -o pipefail; tclsh tools/reading_accuracy.tcl build/signoff/rosc.accuracy/spec/trim $(addsuffix _form_2.0,$(ACCURACY)) \
+	    | tee -a build/verdicts/accuracy.txt
+
+# The draw in which a res_xhigh_po body overflowed at a TC code change and voided sample 14. Every one of the 14
+# samples must trim.
+COLD_START := build/signoff/rosc.cold-start
+
+cold-start:
+	@mkdir -p build/verdicts
+	@rm -f build/verdicts/cold-start.txt
+	signoff sim signoff/rosc.toml trim --corner tt --schematic --samples 14 --seed 60611 -j 1 --out $(COLD_START) \
+	    | tee build/verdicts/cold-start.txt
+	@log=$(COLD_START)/spec/trim/tt_sample_606110014/command.log; \
+	test -s $$log || { echo "cold-start: sample 14 left no log" | tee -a build/verdicts/cold-start.txt; exit 1; }; \
+	! grep -q "not measured\|runs failed" build/verdicts/cold-start.txt || \
+	    { echo "cold-start: a sample gave no figure, see $(COLD_START)" | tee -a build/verdicts/cold-start.txt; exit 1; }; \
+	grep -qE '^row mc_trimmed, met on the schematic: .*; 14 values' build/verdicts/cold-start.txt || \
+	    { echo "cold-start: mc_trimmed does not hold in all 14 samples" | tee -a build/verdicts/cold-start.txt; exit 1; }; \
+	echo "cold-start: all 14 samples trim, sample 14 at $$(grep '^freq_err_pct' $$log)" | tee -a build/verdicts/cold-start.txt
+
 # Each lane runs one simulation at a time, so two lanes fill a two-core machine. The longest come first, and -k
 # runs every check even after one fails.
-own-checks: cardview trim-long startup-long analysis-check gap formula-card pairs
+own-checks: cardview trim-long cold-start startup-long accuracy analysis-check gap formula-card
+
+# Studies that show a finding once and gate no row. Their figures are in doc/rosc_calibration.md.
+characterise: pairs
 
 check: cells test geometry signoff
 	$(MAKE) --no-print-directory -k -j2 own-checks

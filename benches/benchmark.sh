@@ -2,6 +2,29 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 cores=$(nproc)
+if [ "$cores" -lt 2 ]; then
+    echo "benchmark: needs two cores or more"
+    exit 1
+fi
+
+# The single-core runs take the last core. With --ci a clean clone runs .ci/run on cores 0 and 1 meanwhile,
+# which needs four cores so that the other runs keep two to themselves.
+with_ci=0
+if [ "${1:-}" = "--ci" ]; then
+    with_ci=1
+    if [ "$cores" -lt 4 ]; then
+        echo "benchmark: --ci needs four cores or more"
+        exit 1
+    fi
+elif [ $# -gt 0 ]; then
+    echo "usage: benches/benchmark.sh [--ci]"
+    exit 2
+fi
+single=$((cores - 1))
+others="2-$((cores - 1))"
+if [ "$with_ci" -eq 0 ]; then
+    others="0-$((cores - 1))"
+fi
 
 # Wall time of a command, in seconds
 elapsed() {
@@ -12,38 +35,155 @@ elapsed() {
     awk -v start="$start" -v end="$end" 'BEGIN { printf "%.1f", end - start }'
 }
 
+# CPU minutes of a command and the processes that it waited for
+cpu_minutes() {
+    local report
+    report=$(mktemp)
+    /usr/bin/time -f "%U %S" -o "$report" "$@" > /dev/null
+    awk '{ printf "%.1f", ($1 + $2) / 60 }' "$report"
+    rm -f "$report"
+}
+
+# TWO-CORE CI
+# A clean clone of HEAD with the shared folder beside it, as CI sees the project
+if [ "$with_ci" -eq 1 ]; then
+    clone=$(mktemp -d)
+    git clone -q . "$clone/main"
+    rsync -a ../shared/ "$clone/shared/"
+    (
+        cd "$clone/main"
+        start=$(date +%s)
+        status=0
+        env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" CI=true taskset -c 0-1 bash .ci/run > "$clone/ci.log" 2>&1 || status=$?
+        echo "$status $(( $(date +%s) - start ))" > "$clone/ci.result"
+    ) &
+    ci_job=$!
+fi
+
 # EXTRACTION
 cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base10_u27)
-make cells > /dev/null
+taskset -c "$others" make cells > /dev/null
 extraction=""
 for cell in "${cells[@]}"; do
-    seconds=$(elapsed signoff extract signoff/prims.toml "$cell")
+    seconds=$(elapsed taskset -c "$single" signoff extract signoff/prims.toml "$cell")
     units=$(grep -c cap_mim_m3_1 "build/extracted/$cell.spice")
-    extraction+="| $cell | $units | c | $cores | $seconds |"$'\n'
+    extraction+="| $cell | $units | c | 1 | $seconds |"$'\n'
 done
 
 # OSCILLATOR BENCHES
-# One run each at tt on the schematic, one ngspice thread a run
-declare -A budget=([trim]="30 a run" [drift]="90 a run" [startup]="34 a run, from 4 CPU minutes for 7 corners")
+# One run each at tt on the schematic on one core, one ngspice thread a run
+declare -A limit=([trim]=24 [drift]=48 [startup]=16)
+declare -A seconds
 benches=""
 for bench in trim drift startup; do
-    seconds=$(elapsed signoff sim signoff/rosc.toml "$bench" --corner tt --schematic --samples 0)
-    benches+="| $bench | schematic | $seconds | ${budget[$bench]} |"$'\n'
+    seconds[$bench]=$(elapsed taskset -c "$single" signoff sim signoff/rosc.toml "$bench" --corner tt --schematic --samples 0 -j 1)
+    verdict=$(awk -v s="${seconds[$bench]}" -v l="${limit[$bench]}" 'BEGIN { print (s <= l ? "within" : "over") }')
+    benches+="| $bench | ${seconds[$bench]} | ${limit[$bench]} | $verdict |"$'\n'
 done
+trim_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.trim/spec/trim/tt/trim.log "${seconds[trim]}")
+drift_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.drift/spec/drift/tt/drift.log "${seconds[drift]}")
+
+# CI STAGES
+# Each stage as make check runs it, on the cores that the CI clone leaves
+stage() {
+    cpu_minutes taskset -c "$others" "$@"
+}
+make clean > /dev/null
+build=$(stage make cells geometry test analysis-check)
+prims=$(stage signoff run signoff/prims.toml)
+rosc=$(stage signoff run signoff/rosc.toml)
+cardview=$(stage make cardview)
+# The gap and formula checks read the card-view reruns that the stage before left
+declare -A own
+for check in trim-long cold-start startup-long accuracy gap formula-card; do
+    own[$check]=$(stage make -o cardview "$check")
+done
+own_total=$(awk -v c="$cardview" -v a="${own[trim-long]}" -v b="${own[cold-start]}" -v d="${own[startup-long]}" \
+    -v e="${own[accuracy]}" -v f="${own[gap]}" -v g="${own[formula-card]}" 'BEGIN { printf "%.1f", c + a + b + d + e + f + g }')
+today=$(awk -v a="$build" -v b="$prims" -v c="$rosc" -v d="$own_total" 'BEGIN { printf "%.1f", a + b + c + d }')
+
+# PROJECTION
+# The extracted block runs each oscillator bench four thirds as long as the schematic. The plan gives the
+# layout's checks, the faults and the jitter bench. The fault line is wall time on one core, since signoff
+# runs the faults last and shares the cores among them.
+extracted=$(awk -v r="$rosc" -v c="$cardview" -v o="$own_total" 'BEGIN { printf "%.1f", (r + o) * 4 / 3 }')
+fault_card=$(awk -v d="${seconds[drift]}" 'BEGIN { printf "%.1f", d * 4 / 3 / 60 }')
+projected=$(awk -v a="$build" -v b="$prims" -v e="$extracted" -v f="$fault_card" 'BEGIN { printf "%.1f", a + b + 6 + e + 5 + f }')
+projected_wall=$(awk -v p="$projected" 'BEGIN { printf "%.0f", p / 2 + 9 }')
+
+ci_line="The two-core run of .ci/run was not made, since benches/benchmark.sh ran without --ci."
+if [ "$with_ci" -eq 1 ]; then
+    wait "$ci_job"
+    read -r ci_status ci_seconds < "$clone/ci.result"
+    ci_line="A clean clone of $(git rev-parse --short HEAD) ran .ci/run held to cores 0 and 1 with taskset, with an empty HOME and CI=true, in $((ci_seconds / 60)) min $((ci_seconds % 60)) s and exited $ci_status."
+    rm -rf "$clone"
+fi
 
 cat > doc/benchmarks.md <<TEXT
 # Benchmarks
 
-Written by benches/benchmark.sh on this machine with $cores cores. It times one run of \`signoff extract signoff/prims.toml CELL\` for each array below, and one run of each oscillator bench at tt with \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0\`.
+Written by benches/benchmark.sh on this machine with $cores cores, at commit $(git rev-parse --short HEAD).
+
+## Extraction
+
+One run of \`signoff extract signoff/prims.toml CELL\` on one core for each array.
 
 | Cell | MIM units | Parasitics | Cores | Wall time, s |
 |---|---|---|---|---|
 ${extraction%$'\n'}
 
-| Bench | Netlist | Wall time, s | Plan's CI budget, s |
+## Oscillator benches
+
+One run of \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0 -j 1\` for each bench, held to one core. The limits leave a quarter for the extracted block within the plan's 30, 60 and 20 s.
+
+| Bench | Wall time, s | Limit, s | |
 |---|---|---|---|
 ${benches%$'\n'}
 
-The trim run is one calibration, three starts from power-up and ten readings that run on from the state before, then the formula comparison. The drift run adds four starts at the other temperatures and two supply steps.
+The profiles below come from the logs of the same trim and drift runs. Each reading prints its simulated time and ngspice's totals of analysis time, timepoints and rejected timepoints. A fresh start solves its operating point and reads from its first edge of CLK, and a CTRIM reading runs from the code change to the end of its period. Shares are of the run's wall time. The time outside the analyses holds the start state's power-up, the model loads, the formula comparison and signoff's own work.
+
+Trim run:
+
+| Phase | Readings | Periods | Analysis time, s | Share, % | Timepoints a period | Rejected a period |
+|---|---|---|---|---|---|---|
+$trim_profile
+
+Drift run:
+
+| Phase | Readings | Periods | Analysis time, s | Share, % | Timepoints a period | Rejected a period |
+|---|---|---|---|---|---|---|
+$drift_profile
+
+## CI
+
+Each stage of make check, measured alone as CPU time of the stage and its child processes.
+
+| Stage | CPU minutes |
+|---|---|
+| building all cells, geometry check, own tests, analysis check | $build |
+| primitive sign-off | $prims |
+| oscillator sign-off on the schematic, 47 trim, 7 drift and 7 startup runs | $rosc |
+| card-view reruns of the strings and of the 7 drift runs | $cardview |
+| exhaustive CTRIM sweep at tt | ${own[trim-long]} |
+| 14 samples of the draw with seed 60611 | ${own[cold-start]} |
+| long start-up form at sf_hl and ff_ll | ${own[startup-long]} |
+| readings against the reference at tt, ss_ll and ff_hh | ${own[accuracy]} |
+| analysis gap and card-view formula | $(awk -v a="${own[gap]}" -v b="${own[formula-card]}" 'BEGIN { printf "%.1f", a + b }') |
+| total | $today |
+
+$ci_line
+
+The projection for the laid-out block takes the oscillator's sign-off and own checks four thirds as long, and adds the layout's DRC, LVS, extraction and LEF (6 CPU minutes in the plan), the jitter bench (5), the card-view check of the converter fault at tt and the fault line, which counts as 9 minutes of wall time on one core (finding 24).
+
+| Projection | CPU minutes |
+|---|---|
+| building, own tests and primitive sign-off as today | $(awk -v a="$build" -v b="$prims" 'BEGIN { printf "%.1f", a + b }') |
+| oscillator layout checks | 6 |
+| oscillator benches and own checks on the extracted block | $extracted |
+| jitter bench, 7 corners | 5 |
+| card-view check of the converter fault, one drift run at tt | $fault_card |
+| total besides the fault line | $projected |
+
+With the fault line's 9 minutes of wall time on one core, the laid-out block's CI comes to about $projected_wall minutes of wall time on two cores, against 60.
 TEXT
 cat doc/benchmarks.md

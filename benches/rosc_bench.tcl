@@ -12,14 +12,23 @@ namespace eval rosc_bench {
     variable ramp 10e-6
     variable fine {reltol=1e-5 step 1e-6}
     variable load 50e-15
-    variable lengths {startup 300e-6}
+    variable lengths {startup 300e-6 reference 400e-6}
 
     # The calibration's start, its settled readings and its bounds. Two
     # periods that agree to 1e-4 hold the TC code to a quarter of a code in
     # the ngspice view and to a twentieth in the card view.
     variable calibration {
-        trim_temperature 27 warmup 100e-6 tolerance 1e-4 reading_limit 8 chunk_limit 40 stop 40e-3
+        trim_temperature 27 tolerance 1e-4 reading_limit 8 chunk_limit 40 stop 40e-3 state_length 60e-6
+        change_delay 200e-9
     }
+
+    # The start state's power-up needs only a guess of each node
+    variable coarse reltol=1e-3
+
+    # Nets of gt_rosc that a fresh start holds during its operating point,
+    # both ramps discharged and Q low. The extracted block must keep these
+    # names as labels in its top cell.
+    variable start_state {int1 0 int2 0 q 0}
 }
 
 # ENVIRONMENT
@@ -197,17 +206,114 @@ proc rosc_bench::settle {rises tolerance} {
 }
 
 # CALIBRATION
-# The tester's calibration, benches/rosc_calibration.ctl, run in a deck of the
-# block with its codes set through two sources and decoded bit by bit, so that
-# the control code changes a code with one alter. The supply ramps to its
-# nominal value and steps from there through vstep. No node may share a name
-# with a vector of the control code, which would read the node's waveform.
-proc rosc_bench::calibration_deck {name rosc options} {
+# The block with its codes set through two sources and decoded bit by bit, so
+# that the control code changes a code with one alter. The supply source is
+# given by the caller. No node may share a name with a vector of the control
+# code, which would read the node's waveform.
+proc rosc_bench::coded_block {name rosc tolerance supply} {
+    variable load
+    set bits [dict get $rosc capacitor bits]
+    set pairs [dict get $rosc resistor pairs]
+    set lines [list "* gt_rosc $name" \
+        ".include \"[setting SIGNOFF_HEADER]\"" ".include \"[setting SIGNOFF_NETLIST]\"" \
+        ".option method=gear $tolerance" "vvdd vdd 0 $supply" \
+        "vtcode tctrim_level 0 dc 0" "vccode ctrim_level 0 dc 0"]
+
+    # Bit k of a code is floor(code / 2^k) less twice floor(code / 2^(k+1))
+    set ports {}
+    foreach {prefix source count} [list ctrim ctrim_level $bits tctrim tctrim_level $pairs] {
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend ports $prefix$bit
+            lappend lines "b$prefix$bit $prefix$bit 0 v = v(vdd) * (floor(v($source) / [expr {1 << $bit}] + 0.001)\
+                - 2 * floor(v($source) / [expr {2 << $bit}] + 0.001))"
+        }
+    }
+    lappend lines "xdut vdd 0 clk [join $ports] gt_rosc" "cload clk 0 $load"
+    return $lines
+}
+
+# START STATE
+# A short power-up of the block on the coarse solver from 0 V, where every
+# node starts at zero and no operating point is solved. Its last node
+# voltages become the calibration's node sets. It runs at the calibration's
+# low temperature, where the operating point is hardest. From a zero guess
+# that operating point needs gmin stepping, and during that a res_xhigh_po
+# body once overflowed.
+proc rosc_bench::state_deck {name rosc supply temperature} {
+    variable calibration
+    variable coarse
+    variable ramp
+    lassign [dict get $rosc calibration_codes] first
+    set bits [dict get $rosc capacitor bits]
+    set length [dict get $calibration state_length]
+    set lines [coded_block $name $rosc $coarse "pwl(0 0 $ramp $supply)"]
+    lappend lines ".control" "set num_threads=1" "set filetype=ascii" "alter vtcode dc = $first" \
+        "alter vccode dc = [expr {1 << ($bits - 1)}]" "option temp = $temperature" \
+        "tran 1e-6 $length [format %g [expr {$length - 1e-6}]] 1e-6 uic" "write $name.raw" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Node voltages of the block at the last point of an ASCII raw file
+proc rosc_bench::read_state {path} {
+    variable number
+    if {![file readable $path]} {
+        error "rosc_bench: $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    set values {}
+    set part header
+    set index 0
+    foreach line $lines {
+        incr index
+        if {$part eq "header"} {
+            if {$line eq "Variables:"} {
+                set part variables
+            }
+        } elseif {$part eq "variables"} {
+            if {$line eq "Values:"} {
+                set part values
+                continue
+            }
+            lappend names [lindex $line 1]
+        } elseif {[string trim $line] ne ""} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] == 2} {
+                set values {}
+                set words [lrange $words 1 end]
+            }
+            if {[llength $words] != 1 || ![regexp $number [lindex $words 0]]} {
+                error "rosc_bench: $path line $index cannot be read: '$line'"
+            }
+            lappend values [lindex $words 0]
+        }
+    }
+    if {![llength $names] || [llength $values] != [llength $names]} {
+        error "rosc_bench: $path holds no whole point"
+    }
+    set state {}
+    foreach name $names value $values {
+        if {[regexp {^v\((xdut\.[^)]+)\)$} $name -> node]} {
+            lappend state $node $value
+        }
+    }
+    if {![llength $state]} {
+        error "rosc_bench: $path holds no node of the block"
+    }
+    return $state
+}
+
+# CALIBRATION
+# The tester's calibration, benches/rosc_calibration.ctl, in a deck of the
+# coded block. Each fresh start solves its operating point from the start
+# state's node sets, with the nets of start_state held.
+proc rosc_bench::calibration_deck {name rosc options {state {}}} {
     variable here
     variable calibration
     variable fine
-    variable load
-    variable ramp
+    variable start_state
     variable target
     set supply [dict get $options supply]
     set bits [dict get $rosc capacitor bits]
@@ -221,21 +327,11 @@ proc rosc_bench::calibration_deck {name rosc options} {
     if {[llength $points] % 2} {
         error "rosc_bench: the points of $name are not pairs of temperature and supply"
     }
-    set lines [list "* gt_rosc $name" \
-        ".include \"[setting SIGNOFF_HEADER]\"" ".include \"[setting SIGNOFF_NETLIST]\"" \
-        ".option method=gear [lindex $fine 0]" "vvdd vdd_ramp 0 pwl(0 0 $ramp $supply)" "vstep vdd vdd_ramp dc 0" \
-        "vtcode tctrim_level 0 dc 0" "vccode ctrim_level 0 dc 0"]
-
-    # Bit k of a code is floor(code / 2^k) less twice floor(code / 2^(k+1))
-    set ports {}
-    foreach {prefix source count} [list ctrim ctrim_level $bits tctrim tctrim_level $pairs] {
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend ports $prefix$bit
-            lappend lines "b$prefix$bit $prefix$bit 0 v = v(vdd) * (floor(v($source) / [expr {1 << $bit}] + 0.001)\
-                - 2 * floor(v($source) / [expr {2 << $bit}] + 0.001))"
-        }
+    set lines [coded_block $name $rosc [lindex $fine 0] "dc $supply"]
+    lappend lines ".ic [join [lmap {net level} $start_state {string cat "v(xdut.$net)=$level"}]]"
+    foreach {node level} $state {
+        lappend lines ".nodeset v($node)=$level"
     }
-    lappend lines "xdut vdd 0 clk [join $ports] gt_rosc" "cload clk 0 $load"
 
     # Inputs of the control code, made before any analysis
     set count [expr {[llength $points] / 2}]
@@ -243,7 +339,7 @@ proc rosc_bench::calibration_deck {name rosc options} {
     foreach {key value} [list target $target supply $supply low_temperature $low high_temperature $high \
             trim_temperature [dict get $calibration trim_temperature] tc_first $first tc_second $second \
             tc_top [expr {(1 << $pairs) - 1}] ctrim_top [expr {(1 << $bits) - 1}] ctrim_start [expr {1 << ($bits - 1)}] \
-            warmup [dict get $calibration warmup] tolerance [dict get $calibration tolerance] \
+            tolerance [dict get $calibration tolerance] change_delay [dict get $calibration change_delay] \
             reading_limit [dict get $calibration reading_limit] chunk_limit [dict get $calibration chunk_limit] \
             tstep [lindex $fine 2] tstop [dict get $calibration stop] sweep [dict get $options sweep] point_count $count] {
         lappend lines "let $key = $value"
@@ -267,13 +363,20 @@ proc rosc_bench::calibration_deck {name rosc options} {
     return [join $lines \n]
 }
 
-# Run a calibration deck in the run folder and read it. The searches expect
-# their edge measures to fail until the edges are there, so those failures
-# are the only errors that ngspice may print.
+# Run a calibration deck in the run folder and read it. Every measure runs
+# after its edge has passed, so any error that ngspice prints voids the run.
 proc rosc_bench::calibrate {name rosc options} {
     set folder [setting SIGNOFF_DIR]
+    set state ${name}_state
+    set channel [open [file join $folder $state.sp] w]
+    puts $channel [state_deck $state $rosc [dict get $options supply] [lindex [dict get $options temperatures] 0]]
+    close $channel
+    file delete [file join $folder $state.raw]
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $state.sp > $state.log 2>&1"}]} {
+        error "rosc_bench: ngspice failed on $state, see [file join $folder $state.log]"
+    }
     set channel [open [file join $folder $name.sp] w]
-    puts $channel [calibration_deck $name $rosc $options]
+    puts $channel [calibration_deck $name $rosc $options [read_state [file join $folder $state.raw]]]
     close $channel
     set log [file join $folder $name.log]
     file delete $log
@@ -333,7 +436,7 @@ proc rosc_bench::read_calibration {text log} {
             lappend notes $note
             continue
         }
-        if {[regexp {^Error\M} $line] && ![regexp {^Error: measure\s+edge_(first|third)\s} $line]} {
+        if {[regexp {^Error\M} $line]} {
             error "rosc_bench: ngspice stopped short in $log line $index: '$line'"
         }
     }
@@ -366,10 +469,27 @@ proc rosc_bench::ramp_shape {supply} {
     return [list "pwl(0 0 $ramp $supply)"]
 }
 
+# Form of a bench from the parameter form, 0 where it is not given
+proc rosc_bench::form {} {
+    if {![info exists ::env(SIGNOFF_FORM)] || $::env(SIGNOFF_FORM) eq ""} {
+        return 0
+    }
+    if {![string is double -strict $::env(SIGNOFF_FORM)]} {
+        error "rosc_bench: form '$::env(SIGNOFF_FORM)' is no number"
+    }
+    return [expr {int($::env(SIGNOFF_FORM))}]
+}
+
+# Short form: the calibration and its trimmed part. Form 1 adds the sweep of
+# every CTRIM code, form 2 the readings against the reference.
 proc rosc_bench::trim {rosc view} {
     variable target
     set supply [setting SIGNOFF_VDD]
-    set long [expr {[info exists ::env(SIGNOFF_FORM)] && $::env(SIGNOFF_FORM) ni {"" 0}}]
+    set form [form]
+    if {$form ni {0 1 2}} {
+        error "rosc_bench: the trim bench has no form $form"
+    }
+    set long [expr {$form == 1}]
     set result [calibrate trim $rosc [dict create supply $supply temperatures {-40 85} sweep $long points {}]]
     report_codes $result
     set trimmed [lindex [readings $result 6] 0]
@@ -385,6 +505,32 @@ proc rosc_bench::trim {rosc view} {
     report_formula $result $view
     if {$long} {
         report_sweep $result
+    }
+    if {$form == 2} {
+        report_reference $rosc $result
+    }
+}
+
+# The calibration's readings against the reference, a plain transient of the
+# same codes on the same solver from a supply ramp, read over its last two
+# periods. Two readings are compared, the first at the high temperature,
+# which starts furthest from its periodic state, and the trimmed part.
+proc rosc_bench::report_reference {rosc result} {
+    variable lengths
+    variable ramp
+    variable target
+    set supply [setting SIGNOFF_VDD]
+    foreach stage {2 6} {
+        set reading [lindex [readings $result $stage] 0]
+        set temperature [dict get $reading temperature]
+        set codes [list [dict get $reading tctrim] [dict get $reading ctrim]]
+        set name reference_stage$stage
+        set text [deck_text $name $rosc $codes [ramp_shape $supply] $temperature [dict get $lengths reference]]
+        set reference [dict get [steady [simulate $name $text] $supply] frequency]
+        set error [expr {100.0 * ([dict get $reading frequency] / $reference - 1)}]
+        puts [format "reference at %s C, TCTRIM %d, CTRIM %d: reading %.4f Hz, reference %.4f Hz" $temperature \
+            {*}$codes [dict get $reading frequency] $reference]
+        puts "reference_err_pct = [format %.5f $error]"
     }
 }
 
@@ -503,7 +649,7 @@ proc rosc_bench::startup {rosc view} {
     set result [steady [simulate startup [deck_text startup $rosc $codes [ramp_shape $supply] [setting SIGNOFF_TEMP] \
         [dict get $lengths startup]]] $supply]
     puts "settle_us = [format %.2f [expr {[settle [dict get $result rises] 0.02] * 1e6}]]"
-    if {![info exists ::env(SIGNOFF_FORM)] || $::env(SIGNOFF_FORM) in {"" 0}} {
+    if {[form] == 0} {
         return
     }
 

@@ -8,6 +8,20 @@ let pass_limit = 16 + point_count + sweep * (ctrim_top + 1)
 let stage = 0
 let temperature = low_temperature
 let vsupply = supply
+let begin = 0
+let simulated = 0
+let sense = 0
+let after = 0
+let guard = 0
+let running = 0
+let level = 0
+let reached = 0
+let last_edge = 0
+let unchanged = 0
+let applied = 0
+let count = 0
+let edge_start = 0
+let edge_middle = 0
 let tcode = tc_first
 let ccode = ctrim_start
 let fresh = 1
@@ -16,8 +30,6 @@ let period = 1 / target
 let frequency = 0
 let duty = 0
 let current = 0
-let start = 0
-let stop_at = 0
 let previous = 0
 let periods = 0
 let chunks = 0
@@ -48,6 +60,8 @@ let half = supply / 2
 dowhile stage < 9
 
   * NEXT POINT
+  * Every change of temperature, supply or TC code starts afresh, and only a
+  * CTRIM step runs on from the state before
   let fresh = 0
   let settle = 0
   if stage < 4
@@ -56,12 +70,11 @@ dowhile stage < 9
       let temperature = high_temperature
     end
     let tcode = tc_first
-    let fresh = 1
     if (stage = 1) | (stage = 3)
       let tcode = tc_second
-      let fresh = 0
     end
     let ccode = ctrim_start
+    let fresh = 1
     let settle = 1
   end
   if stage = 4
@@ -84,106 +97,162 @@ dowhile stage < 9
   if stage = 8
     let ccode = best
     let vsupply = point_supply[index]
+    let temperature = point_temperature[index]
+    let fresh = 1
     let settle = 1
-    if point_temperature[index] <> temperature
-      let temperature = point_temperature[index]
-      let fresh = 1
-    end
   end
 
   * APPLY
-  * A fresh start ramps the nominal supply, a point at another supply steps
-  * to it from the running state
+  * A fresh start solves the operating point at the point's supply with both
+  * ramps and Q held by the deck's initial conditions, so the block starts
+  * with the bias settled, CLK low and ramp 2 rising. A CTRIM step changes
+  * the code a short delay after the edge of CLK at which the last reading
+  * stopped, once the ramp that tripped there is reset. A group switched off
+  * on a charged ramp floats its bottom plate below VSS when the ramp resets,
+  * which leaves the frequency off by a few 1e-4 for several periods.
+  delete all
+  let unchanged = 0
+  if fresh = 0
+    if ccode = applied
+      let unchanged = 1
+    end
+  end
+  if (fresh = 0) & (unchanged = 0)
+    let after = last_edge + change_delay
+    stop when time ge $&after
+    resume
+    delete all
+  end
   alter vtcode dc = $&tcode
   alter vccode dc = $&ccode
-  delete all
+  let applied = ccode
   if fresh = 1
-    if vsupply <> supply
-      echo "calibration: a point at another temperature must be at the nominal supply"
-      quit 1
-    end
-    alter vstep dc = 0
+    alter vvdd dc = $&vsupply
     option temp = $&temperature
-    let start = warmup
-    let stop_at = start + 1.4 * period
-    stop when time ge $&stop_at
+    let half = vsupply / 2
+    let sense = 1
+    let after = 0
+    let guard = period
+    stop when v(clk) > $&half
+    stop when time ge $&guard
     tran $&tstep $&tstop 0 $&tstep
+    let begin = 0
   else
-    let offset = vsupply - supply
-    alter vstep dc = $&offset
-    let start = time[length(time) - 1]
-    let stop_at = start + 1.4 * period
-    stop when time ge $&stop_at
-    resume
+    let after = time[length(time) - 1]
+    let begin = last_edge
   end
 
   * READING
-  * A period runs from the first edge of either sense after the start to the
-  * third, so that both ramps start after the change. A settled reading
-  * repeats it until two periods agree within the tolerance.
+  * A period runs from the first edge of CLK after the change to the next
+  * edge of the same sense. The ramp that runs at a CTRIM step takes the
+  * switches' charge and ends at that first edge, and both ramps of the
+  * period start after it. The run stops just after each edge, which a stop
+  * on the level of CLK finds, and a guard stop every half period counts
+  * towards the bound when CLK stands still. A settled reading goes on by
+  * half a period at a time, until a period agrees within the tolerance with
+  * the one that started an edge before it.
   let previous = 0
   let periods = 0
   let chunks = 0
   let settled = 0
+  let count = 0
+  let running = fresh
+
+  * A reading at the code that already runs starts at the last edge
+  if unchanged = 1
+    let count = 1
+    let edge_start = last_edge
+  end
   dowhile settled = 0
-    let edge_first = 0
-    let edge_third = 0
-    meas tran edge_first when v(clk)=$&half cross=1 td=$&start
-    meas tran edge_third when v(clk)=$&half cross=3 td=$&start
-    if edge_third > 0
-      let period = edge_third - edge_first
-      let periods = periods + 1
-      let settled = 1
-      if settle = 1
-        let settled = 0
-        if previous > 0
-          if abs(period / previous - 1) < tolerance
-            let settled = 1
-          end
-        end
+    if running = 0
+      delete all
+      let guard = time[length(time) - 1] + 0.5 * period
+      if sense = 1
+        stop when v(clk) > $&half
+      else
+        stop when v(clk) < $&half
       end
-      if settled = 0
-        if periods >= reading_limit
-          echo "calibration: the period did not settle in $&reading_limit periods at $&temperature C, TCTRIM $&tcode, CTRIM $&ccode"
-          quit 1
-        end
-        let previous = period
-        let start = edge_third + 0.05 * period
-        let stop_at = start + 1.4 * period
+      stop when time ge $&guard
+      resume
+    end
+    let running = 0
+    let level = v(clk)[length(time) - 1]
+    let reached = 0
+    if sense = 1
+      if level > half
+        let reached = 1
       end
     else
+      if level < half
+        let reached = 1
+      end
+    end
+
+    * ngspice's continue leaves an inner loop for the outer one, so both
+    * cases are branches
+    if reached = 0
       let chunks = chunks + 1
       if chunks > chunk_limit
         echo "calibration: no period of CLK at $&temperature C, TCTRIM $&tcode, CTRIM $&ccode"
         quit 1
       end
-      let stop_at = stop_at + 0.25 * period
-    end
-    if settled = 0
-      delete all
-      stop when time ge $&stop_at
-      resume
+    else
+      if sense = 1
+        meas tran edge_time when v(clk)=$&half rise=1 td=$&after
+      else
+        meas tran edge_time when v(clk)=$&half fall=1 td=$&after
+      end
+      let after = time[length(time) - 1]
+      let last_edge = edge_time
+      let count = count + 1
+      if count = 1
+        let edge_start = edge_time
+      end
+      if count = 2
+        let edge_middle = edge_time
+      end
+      if count > 2
+        let period = edge_time - edge_start
+        let duty = 100 * (edge_time - edge_middle) / period
+        if sense = 1
+          let duty = 100 * (edge_middle - edge_start) / period
+        end
+        meas tran charge integ i(vvdd) from=$&edge_start to=$&edge_time
+        let current = -charge / period
+        let periods = periods + 1
+        let settled = 1
+        if settle = 1
+          let settled = 0
+          if previous > 0
+            if abs(period / previous - 1) < tolerance
+              let settled = 1
+            end
+          end
+        end
+        if settled = 0
+          if periods >= reading_limit
+            echo "calibration: the period did not settle in $&reading_limit periods at $&temperature C, TCTRIM $&tcode, CTRIM $&ccode"
+            quit 1
+          end
+          let previous = period
+          let edge_start = edge_middle
+          let edge_middle = edge_time
+        end
+      end
+      let sense = 1 - sense
     end
   end
   let frequency = 1 / period
-
-  * Duty and supply current over the same period
-  let edge_second = 0
-  let rise_first = 0
-  let charge = 0
-  meas tran edge_second when v(clk)=$&half cross=2 td=$&start
-  meas tran rise_first when v(clk)=$&half rise=1 td=$&start
-  meas tran charge integ i(vvdd) from=$&edge_first to=$&edge_third
-  let duty = 100 * (edge_third - edge_second) / period
-  if abs(rise_first - edge_first) < 1e-12
-    let duty = 100 * (edge_second - edge_first) / period
-  end
-  let current = -charge / period
   let pass = pass + 1
   echo "calibration reading $&pass: stage $&stage, $&temperature C, $&vsupply V, TCTRIM $&tcode, CTRIM $&ccode"
   print frequency
   print duty
   print current
+
+  * Cost of the reading, for benches/benchmark.sh
+  let simulated = time[length(time) - 1] - begin
+  echo "calibration cost: $&simulated s simulated"
+  rusage time tranpoints rejected
   if pass > pass_limit
     echo "calibration: more than $&pass_limit readings"
     quit 1

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is our table of the design review of the plan, and of the cases of a second review that came later. For each finding it gives the failing case, the fix, and the test or run that shows it. A step that is not built yet is named, and the finding stays open until that step runs its test.
+This is our table of the three rounds of the design review of the plan, and of the cases of a second review that came later. For each finding it gives the failing case, the fix, and the test or run that shows it. A step that is not built yet is named, and the finding stays open until that step runs its test.
 
 First review
 ------------
@@ -206,3 +206,43 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
      - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). The calibration's steps run on from the state before, yet a trim run now takes about 65 s and a drift run about 2 minutes, over the plan's 30 and 90 s, because each calibration starts from power-up three times. In the CI run of commit 53ec770 held to two cores of this machine, signoff's oscillator run took 35 minutes and the exhaustive sweep 10. The own checks run in two lanes after sign-off (make own-checks).
+
+Third round: the layout and the CI budget
+-----------------------------------------
+
+In a third round one reviewer took the changed plan, with its section on the layout and a CI budget from measured runs. Findings 21 to 24 are new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - 21
+     - formula_match misses after extraction
+     - high
+     - A switched-off group still loads the ramp node through its MIM in series with its floating bottom plate. After extraction that is about 1.0 fF a unit, and 1.7 fF with a VSS shield under the array. With 154 and 160 units off at ss_hh and ff_hh the formula reads -6.1% and -6.7%, and up to -11.8% with a shield, against ±5%. On the schematic the term is about 0.35 fF a unit, so the row holds there.
+     - The formula's C counts each switched-off group as its MIM in series with the capacitance of its bottom-plate net. The arrays have no shield, since a floating plate injects only about 6 pA into the string under it.
+     - A formula fixture with one group off, and formula_match after extraction at every corner. Open until the layouts of the capacitor cell and of the top cell run them.
+   * - 22
+     - PMOS dummies in the VG and VB wells forward-bias
+     - high
+     - A dummy at the end of a cascode row sits in a well at VG, and the plan tied its terminals to a supply. A pfet_01v8_lvt 40/16 dummy at VDD, one V_SG above its well, draws 1.95 nA at tt and 27 C, 9.2 nA at 85 C and 87 nA at sf and 27 C, and the copies lose that current. Two dummies leave -5.8% at both temperature ends after the best card-view trim. LVS drops a dummy whose drain, gate and source share a net, so it cannot see this.
+     - A dummy's drain, gate and source are tied to its own well's net. The geometry check fails a p+ dummy whose diffusion net is not its well's net.
+     - The geometry check on the cascode rows, with a deliberate test patch that ties one cascode-row dummy to VDD. Open until the matched-row primitives are built.
+   * - 23
+     - The NMOS groups and the converter fault do not fit a generator of one unit count
+     - high
+     - Four devices of one 2/4 unit each cannot share a centroid, so MN1, MN3, MN4 and MNC need two units or more each. The fault's 5.55 times MN1 is then 11.1 units of 1/4, neither a whole nor an even count. The patched build then stops, which signoff counts as no catch, or widens MN1 with MN3. MN7 and MN8 are single units at the minimum width, so a group of MN7, MN8, MNI1 and MNI2 has no common centroid.
+     - The group generator takes an even unit count per device or one unit at the centre. MN1, MN3, MN4 and MNC are four 0.5/4 units each, and MN7 with MNI1 and MN8 with MNI2 form two groups of the form I I 7 I I. The fault widens MN3 and MN4 to 24 units, and the analysis rechecks the drift and the CTRIM range there.
+     - The group's sweep points, the geometry check on them, and the converter_widened fault in signoff at 24 units of 0.5/4, 6.0 times MN1. Open until the matched groups and the oscillator's faults are built.
+   * - 24
+     - The CI table counts the fault line as if both cores were busy
+     - medium
+     - The faults run last in signoff and share the cores. On two cores converter_widened has one core for its rebuild, extraction and seven drift runs, about 9 minutes, while the other is idle after cap_bits_swapped. The table also left out the card-view check of the fault, and with it the total is 89 CPU minutes and about 52 minutes of wall time.
+     - The fault line counts as wall time on one core, and the card-view check of the fault runs at tt only. The table then totals 83 CPU minutes, about 52 minutes on two cores.
+     - doc/benchmarks.md gives the CI table by stage in CPU minutes, with the converter_widened line as wall time on one core and the card-view check of the converter fault at tt only. benches/benchmark.sh writes it, and the timed two-core run of .ci/run is in the same file. The table is written, and the fault line stays a projection until the oscillator's faults are built.

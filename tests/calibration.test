@@ -93,13 +93,13 @@ test calibration-trimmed-reading "the trimmed part reads f(100) = 1.0008 f" -bod
         [format %.2f [dict get $trimmed duty]] [format %.3f [expr {[dict get $trimmed current] * 1e6}]]
 } -result {100 0.080 50.00 1.800}
 
-test calibration-continues "each search step runs on from the last one, only three runs start from power-up" -body {
+test calibration-continues "each search step runs on from the last one, only the four TC readings and the trim start afresh" -body {
     stepped_run continues {f * (1 + 0.004 * (100.2 - c))}
     set channel [open [file join [tcltest::temporaryDirectory] calibration continues cal.log]]
     set text [read $channel]
     close $channel
     regexp -all -line {^Initial Transient Solution} $text
-} -result 3
+} -result 5
 
 # A step of 2 LSB back up at code 96: f(95) +0.12 %, f(96) +0.42 %,
 # f(97) +0.02 %, f(98) -0.38 %. The search reads 128, 64, 96, 112, 104,
@@ -138,7 +138,7 @@ test calibration-tc-both-signs "a zero TC at code 20 is found whichever way the 
 test calibration-tc-low-end "a zero TC at -0.4 rounds to 0 and one at -0.6 is clamped to 0 with a note" -body {
     list [stepped_summary [stepped_run tc_low_inside $crossing {} {-2e-6 -5e-6 0}]] \
         [stepped_summary [stepped_run tc_low_past $crossing {} {-3e-6 -5e-6 0}]]
-} -match glob -result {{0 100 13 {}} {0 100 13 {{TC code clamped to 0 from -0.5*}}}}
+} -match glob -result {{0 100 13 {}} {0 100 13 {{TC code clamped to 0 from -0.6*}}}}
 
 test calibration-tc-high-end "a zero TC at 63.4 rounds to 63 and one at 63.6 is clamped to 63 with a note" -body {
     list [stepped_summary [stepped_run tc_high_inside $crossing {} {3.17e-4 -5e-6 0}]] \
@@ -158,7 +158,7 @@ test calibration-bow "the bow tilts a calibration at 27 and 85 C to code 23, one
 # 3.77e-5 = -1.56e-5 /K, and -40 C runs exp(67 x 1.56e-5) - 1 = 0.1046 %
 # fast. The supply moves only CLK's swing. The readings of the table's
 # block are good to about 5e-5.
-test calibration-points "points after the trim step the supply at 27 C and start afresh at -40 C" -body {
+test calibration-points "each point after the trim starts afresh at its own supply and temperature" -body {
     set result [stepped_run points $crossing {points {27 1.62 -40 1.8}} {1.04e-3 -3.77e-5 0}]
     set reference [dict get [lindex [rosc_bench::readings $result 6] 0] frequency]
     lmap reading [rosc_bench::readings $result 8] expected {0.0 0.1046} {
@@ -168,9 +168,11 @@ test calibration-points "points after the trim step the supply at 27 C and start
     }
 } -result {{27 1.62 28 100 1} {-40 1.8 28 100 1}}
 
-test calibration-point-supply "a point at another temperature and supply stops the run" -body {
-    stepped_run point_supply {f} {points {-40 1.62}}
-} -returnCodes error -match glob -result {rosc_bench: the calibration of cal failed: calibration: a point at another temperature must be at the nominal supply, see *}
+test calibration-point-supply "a point at another temperature and supply is read at both" -body {
+    set result [stepped_run point_supply $crossing {points {-40 1.62}} {1.04e-3 -3.77e-5 0}]
+    set reading [lindex [rosc_bench::readings $result 8] 0]
+    list [dict get $reading temperature] [dict get $reading supply] [dict get $reading tctrim]
+} -result {-40 1.62 28}
 
 test calibration-sweep "the sweep reads every code and names the best, 100, beside the calibration's" -body {
     set result [stepped_run sweep $crossing {sweep 1}]
@@ -207,6 +209,35 @@ test calibration-deck-no-codes "parameters.tcl without the calibration's TC code
     rosc_bench::calibration_deck trim {capacitor {bits 8} resistor {pairs 6}} {supply 1.8 temperatures {-40 85} sweep 0 points {}}
 } -returnCodes error -result {rosc_bench: parameters.tcl has no calibration_codes}
 
+# START STATE
+test calibration-state-whole "the start state is every node of the block at the last point" -body {
+    rosc_bench::read_state [file join $cases state.txt]
+} -result {xdut.x 5.438000000000000e-01 xdut.xr.n1 5.431000000000000e-01}
+
+test calibration-state-cut "a raw file cut inside its last point stops the bench" -body {
+    rosc_bench::read_state [file join $cases state_cut.txt]
+} -returnCodes error -match glob -result {rosc_bench: */state_cut.txt holds no whole point}
+
+test calibration-state-garbled "a value that is no number stops the bench" -body {
+    rosc_bench::read_state [file join $cases state_garbled.txt]
+} -returnCodes error -match glob -result {rosc_bench: */state_garbled.txt line 21 cannot be read: '*5.43x8e-01'}
+
+test calibration-state-no-block "a raw file without a node of the block stops the bench" -body {
+    rosc_bench::read_state [file join $cases state_no_block.txt]
+} -returnCodes error -match glob -result {rosc_bench: */state_no_block.txt holds no node of the block}
+
+test calibration-state-missing "a missing raw file stops the bench" -body {
+    rosc_bench::read_state [file join $cases no_state.txt]
+} -returnCodes error -match glob -result {rosc_bench: */no_state.txt is missing}
+
+test calibration-state-node-sets "the calibration deck sets each node of the start state and holds the ramps and Q" -body {
+    set text [with_settings {SIGNOFF_HEADER /run/header.spice SIGNOFF_NETLIST /run/cells.spice} {
+        rosc_bench::calibration_deck trim $stepped_rosc {supply 1.8 temperatures {-40 85} sweep 0 points {}} \
+            {xdut.x 0.5438 xdut.xr.n1 0.5431}
+    }]
+    lsearch -all -inline -regexp [split $text \n] {^\.(ic|nodeset) }
+} -result {{.ic v(xdut.int1)=0 v(xdut.int2)=0 v(xdut.q)=0} {.nodeset v(xdut.x)=0.5438} {.nodeset v(xdut.xr.n1)=0.5431}}
+
 # LOG
 set reading_lines {calibration reading 1: stage 0, -40 C, 1.8 V, TCTRIM 16, CTRIM 128
 frequency = 3.2768000000e+04
@@ -217,9 +248,8 @@ ctrim_code = 1.0000000000e+02
 calibration_runs = 1.3000000000e+01
 tc_exact = 2.0000000000e+01}
 
-test calibration-log-whole "a whole log gives its reading and codes, the expected measure errors pass" -body {
-    set text "$reading_lines\nError: measure  edge_third  when(WHEN) : out of interval\n$result_lines"
-    set result [rosc_bench::read_calibration $text cal.log]
+test calibration-log-whole "a whole log gives its reading and codes" -body {
+    set result [rosc_bench::read_calibration "$reading_lines\n$result_lines" cal.log]
     list [dict get $result tctrim] [dict get $result ctrim] [dict get $result runs] \
         [dict get [lindex [dict get $result readings] 0] frequency]
 } -result {20 100 13 3.2768000000e+04}
@@ -237,7 +267,11 @@ test calibration-log-no-code "a log without the CTRIM code stops the reader" -bo
     rosc_bench::read_calibration "$reading_lines\n[string map {"\nctrim_code" "\nskipped_code"} $result_lines]" cal.log
 } -returnCodes error -result {rosc_bench: cal.log gives no ctrim_code}
 
-test calibration-log-other-error "an error other than an edge measure stops the reader" -body {
+test calibration-log-measure-error "a failed edge measure stops the reader" -body {
+    rosc_bench::read_calibration "$reading_lines\nError: measure  edge_rise  when(WHEN) : out of interval\n$result_lines" cal.log
+} -returnCodes error -result {rosc_bench: ngspice stopped short in cal.log line 5: 'Error: measure  edge_rise  when(WHEN) : out of interval'}
+
+test calibration-log-other-error "any other error stops the reader" -body {
     rosc_bench::read_calibration "$reading_lines\nError: no such vector vtcode\n$result_lines" cal.log
 } -returnCodes error -result {rosc_bench: ngspice stopped short in cal.log line 5: 'Error: no such vector vtcode'}
 

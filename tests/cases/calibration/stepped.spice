@@ -1,7 +1,7 @@
-* Stepped-table oscillator for the calibration's tests. CLK runs at the
-* frequency that @frequencies@ gives the CTRIM code, as pairs of code and Hz,
-* times exp((T - 27) (@slope@ + @step@ TCTRIM) + @bow@ (T - 27)^2), and
-* wanders by @wander@ of itself with a period of 37 us.
+* Stepped-table oscillator for the calibration's tests. CLK starts low and
+* runs at the frequency that @frequencies@ gives the CTRIM code, as pairs of
+* code and Hz, times exp((T - 27) (@slope@ + @step@ TCTRIM) + @bow@ (T - 27)^2),
+* and drifts by @wander@ of itself every 37 us.
 .subckt gt_rosc vdd vss clk c7 c6 c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0
 
 * CODES
@@ -12,14 +12,22 @@ btc tc vss v = 32 * u(v(t5) - v(vdd) / 2) + 16 * u(v(t4) - v(vdd) / 2) + 8 * u(v
 + + 4 * u(v(t2) - v(vdd) / 2) + 2 * u(v(t1) - v(vdd) / 2) + u(v(t0) - v(vdd) / 2)
 
 * FREQUENCY AND PHASE
-* The phase in cycles integrates the frequency once the supply is up. The
-* resistor only gives the phase node a DC path for the operating point.
+* The phase in cycles integrates the frequency once the supply is up and the
+* transient has begun. The resistor only gives the phase node a DC path for
+* the operating point, where no current may flow into it.
 bfrequency frequency vss v = pwl(v(code), @frequencies@)
 + * exp((temper - 27) * (@slope@ + @step@ * v(tc)) + (@bow@) * (temper - 27) * (temper - 27))
-+ * (1 + (@wander@) * sin(6.283185307179586 * time / 37e-6))
-bphase vss phase i = v(frequency) * u(v(vdd) - 1)
++ * (1 + (@wander@) * time / 37e-6)
+bphase vss phase i = v(frequency) * u(v(vdd) - 1) * u(time - 1e-12)
 cphase phase vss 1
 rphase phase vss 1e12
-bclk clk vss v = v(vdd) * (0.5 + 0.5 * sin(6.283185307179586 * v(phase)))
+* CLK switches within about a hundredth of a period, so the solver steps
+* finely at its edges as it does on the block
+bclk clk vss v = v(vdd) * (0.5 - 0.5 * tanh(20 * cos(6.283185307179586 * v(phase))))
 rload vdd vss 1e6
+
+* Nets that the calibration holds for its operating point
+rint1 int1 vss 1e6
+rint2 int2 vss 1e6
+rq q vss 1e6
 .ends

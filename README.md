@@ -69,11 +69,11 @@ The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_ro
 
 `signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder and prints the figures.
 
-The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V bit by bit for the code closest to 32.768 kHz. doc/rosc_calibration.md describes it.
+The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V bit by bit for the code closest to 32.768 kHz. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it.
 
 | Bench | Prints |
 |---|---|
-| trim | `tctrim_code`, `ctrim_code` and `calibration_runs`, the calibration's readings, `freq_err_pct`, `idd_ua` and `duty_pct` of the trimmed part, `freq_untrimmed_khz` at mid-scale CTRIM, and the formula comparison's `formula_err_pct`. With `--at form=1` also every CTRIM code at the calibrated TC code, `sweep_best_code` and `calibration_distance_lsb` |
+| trim | `tctrim_code`, `ctrim_code` and `calibration_runs`, the calibration's readings, `freq_err_pct`, `idd_ua` and `duty_pct` of the trimmed part, `freq_untrimmed_khz` at mid-scale CTRIM, and the formula comparison's `formula_err_pct`. With `--at form=1` also every CTRIM code at the calibrated TC code, `sweep_best_code` and `calibration_distance_lsb`. With `--at form=2` also `reference_err_pct` of the first reading at 85 C and of the trimmed part against a plain transient of the same codes from a supply ramp |
 | drift | the calibration's codes and `formula_err_pct`, then `temp_drift_pct` at -40, 0, 55 and 85 C and `vdd_drift_pct` at 1.62 and 1.98 V against the trimmed part at 27 C and 1.8 V, each beside the analysis's prediction moved to the calibrated TC code, and `analysis_gap`, the largest difference in units of the error that the analysis states. `--calibration 27,85` calibrates at another pair of temperatures |
 | startup | `settle_us`, the end of the first period within 2 % of the final one after a 10 us ramp, at the analysis's codes. With `--at form=1` also `slow_settle_ms` after a 10 ms ramp and `dip_settle_us` after a dip to 0.3 V, at -40 and 85 C and 1.62 V |
 
@@ -85,9 +85,16 @@ A run in which CLK stops or never settles stops the bench. `make own-checks` run
 |---|---|
 | `make gap` | every corner's `analysis_gap` is at most 1, in signoff's runs and in the card view's rerun |
 | `make formula-card` | `formula_err_pct` of every card-view drift run lies within the formula_match row |
-| `make pairs` | reruns the drift bench in the card view at tt and ss_hh with the calibration at 27 and 85 C, and sets its drift beside that of the calibration at -40 and 85 C (finding 2) |
 | `make startup-long` | the startup bench's long form settles at sf_hl and ff_ll |
 | `make trim-long` | the trim bench's long form at tt, where the calibration's CTRIM code must lie within one code of the sweep's best |
+| `make accuracy` | the trim bench's form 2 at tt, ss_ll and ff_hh, where each reading must lie within 0.02 % of its reference (`tools/reading_accuracy.tcl`) |
+| `make cold-start` | the first 14 samples of the draw with seed 60611, whose sample 14 the old calibration voided, must all trim |
+
+`make characterise` runs the studies that show a finding once and gate no row. Their figures are in doc/rosc_calibration.md with the run that made them.
+
+| Target | Study |
+|---|---|
+| `make pairs` | reruns the drift bench in the card view at tt and ss_hh with the calibration at 27 and 85 C, and sets its drift beside that of the calibration at -40 and 85 C (finding 2) |
 
 ## Geometry check
 
@@ -163,7 +170,8 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | `make analysis` | runs the oscillator's hand analysis and rewrites its parameters and report |
 | `tclsh blocks/gt_rosc/netlist.tcl` | rewrites the oscillator's schematic from its core and parameters |
 | `make own-checks` | runs the oscillator's own checks after sign-off, two at a time (table above) |
-| `benches/benchmark.sh` | times the extraction of three large arrays and one run of each oscillator bench into doc/benchmarks.md |
+| `make characterise` | runs the studies outside CI (table above) |
+| `benches/benchmark.sh [--ci]` | writes doc/benchmarks.md: the extraction of three large arrays, one run of each oscillator bench on one core with the profile of the trim and drift runs, and the CPU time of each stage of make check. `--ci` also times .ci/run on a clean clone held to two cores |
 | `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
@@ -174,12 +182,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
-| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader, the oscillator's own checks on the drift runs |
+| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader, the oscillator's own checks on the drift and trim runs |
 | `analysis` | the resistor model reader, which also writes the model adjunct, and the oscillator's hand analysis |
 | `blocks/gt_rosc` | the oscillator's hand-written core, its netlist generator, and the generated parameters and schematic |
 | `signoff` | configurations, copies of the locked limits, pending list |
 | `tests` | tcltest suites and their runner, cases we write in `tests/cases`, fault patches in `tests/faults` |
 | `doc` | design notes and the design review table |
-| `benches` | ngspice decks and control code, their generators, the oscillator's bench command and formula comparison, and in `benches/review` the operating points behind the review table, run by `make review` |
+| `benches` | ngspice decks and control code, their generators, the oscillator's bench command and formula comparison, the benchmark script and its profile reader, and in `benches/review` the operating points behind the review table, run by `make review` |
 
 The placement patterns, shapes and subcircuits are plain Tcl and run in tclsh, so the tests need no Magic. Painting needs Magic, started with the kit's `sky130A.magicrc`.
