@@ -7,8 +7,8 @@ if [ "$cores" -lt 2 ]; then
     exit 1
 fi
 
-# The single-core runs take the last core. With --ci a clean clone runs .ci/run on cores 0 and 1 meanwhile,
-# which needs four cores so that the other runs keep two to themselves.
+# The single-core runs take the last core of an idle machine. With --ci a clean clone then runs .ci/run on
+# cores 0 and 1 while the stages of make check are measured on the others, which needs four cores.
 with_ci=0
 if [ "${1:-}" = "--ci" ]; then
     with_ci=1
@@ -44,25 +44,9 @@ cpu_minutes() {
     rm -f "$report"
 }
 
-# TWO-CORE CI
-# A clean clone of HEAD with the shared folder beside it, as CI sees the project
-if [ "$with_ci" -eq 1 ]; then
-    clone=$(mktemp -d)
-    git clone -q . "$clone/main"
-    rsync -a ../shared/ "$clone/shared/"
-    (
-        cd "$clone/main"
-        start=$(date +%s)
-        status=0
-        env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" CI=true taskset -c 0-1 bash .ci/run > "$clone/ci.log" 2>&1 || status=$?
-        echo "$status $(( $(date +%s) - start ))" > "$clone/ci.result"
-    ) &
-    ci_job=$!
-fi
-
 # EXTRACTION
 cells=(gt_cap_b7_base16_u4 gt_cap_b7_base68_u315 gt_cap_b8_base10_u27)
-taskset -c "$others" make cells > /dev/null
+make cells > /dev/null
 extraction=""
 for cell in "${cells[@]}"; do
     seconds=$(elapsed taskset -c "$single" signoff extract signoff/prims.toml "$cell")
@@ -82,6 +66,22 @@ for bench in trim drift startup; do
 done
 trim_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.trim/spec/trim/tt/trim.log "${seconds[trim]}")
 drift_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.drift/spec/drift/tt/drift.log "${seconds[drift]}")
+
+# TWO-CORE CI
+# A clean clone of HEAD with the shared folder beside it, as CI sees the project
+if [ "$with_ci" -eq 1 ]; then
+    clone=$(mktemp -d)
+    git clone -q . "$clone/main"
+    rsync -a ../shared/ "$clone/shared/"
+    (
+        cd "$clone/main"
+        start=$(date +%s)
+        status=0
+        env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" CI=true taskset -c 0-1 bash .ci/run > "$clone/ci.log" 2>&1 || status=$?
+        echo "$status $(( $(date +%s) - start ))" > "$clone/ci.result"
+    ) &
+    ci_job=$!
+fi
 
 # CI STAGES
 # Each stage as make check runs it, on the cores that the CI clone leaves
