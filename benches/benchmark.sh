@@ -134,7 +134,7 @@ ${extraction%$'\n'}
 
 ## Oscillator benches
 
-One run of \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0 -j 1\` for each bench, held to one core. The limits leave a quarter for the extracted block within the plan's 30, 60 and 20 s.
+One run of \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0 -j 1\` for each bench, held to one core while nothing else runs. The limits leave a quarter for the extracted block within the plan's 30, 60 and 20 s.
 
 | Bench | Wall time, s | Limit, s | |
 |---|---|---|---|
