@@ -205,7 +205,7 @@ A second round of the plan's review took the change of R_P to res_high_po and th
      - medium
      - The card-view drift runs add about 12.5 CPU minutes, which takes the table to about 118 CPU minutes and 59 minutes on two cores.
      - The table holds the own checks, the fault is judged in one view per run, calibration steps start from the previous state, and short forms shrink before a corner or a row does.
-     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). Each change of temperature, supply or TC code now starts from an operating point with the ramps discharged, and every reading stops on the edges of CLK (doc/rosc_calibration.md). On one core at tt a trim run took 24.9 s, a drift run 34.1 s and a startup run 10.8 s in the run of benches/benchmark.sh in doc/benchmarks.md, where a clean clone ran .ci/run on two cores in 32 min 49 s. The trim run misses its limit of 24 s by 0.9 s, and an earlier run of the same commit took 22.4 s. The second calibration pair runs outside CI (make characterise). The own checks run in two lanes after sign-off (make own-checks).
+     - benches/benchmark.sh times one trim, one drift and one startup run at tt on the schematic into doc/benchmarks.md, each within the plan's budget for a run. The xhigh_po halves take long units, which more than halved every run (doc/rosc_design.md). Each change of temperature, supply or TC code now starts from an operating point with the ramps discharged, and every reading stops on the edges of CLK (doc/rosc_calibration.md). On one core at tt a trim run took 24.9 s, a drift run 34.1 s and a startup run 10.8 s in the run of benches/benchmark.sh in doc/benchmarks.md, where a clean clone ran .ci/run on two cores in 32 min 49 s. The trim run misses its limit of 24 s by 0.9 s. A run of the tree before commit 0582c1e, whose start state was taken at 27 C, took 22.4 s. The second calibration pair runs outside CI (make characterise). The own checks run in two lanes after sign-off (make own-checks).
 
 Third round: the layout and the CI budget
 -----------------------------------------
