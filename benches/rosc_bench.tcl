@@ -93,14 +93,21 @@ proc rosc_bench::deck_text {name rosc codes supply temperature length} {
     return [join $lines \n]
 }
 
-# Run a deck in the run folder and read its CLK and supply current
-proc rosc_bench::simulate {name text} {
+# Write a deck into the run folder, clear what an earlier run of it left and
+# run ngspice on one thread. Returns 1 where ngspice failed.
+proc rosc_bench::run_deck {name text} {
     set folder [setting SIGNOFF_DIR]
     set channel [open [file join $folder $name.sp] w]
     puts $channel $text
     close $channel
-    file delete [file join $folder $name.data]
-    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]} {
+    file delete {*}[lmap suffix {log data raw} {file join $folder $name.$suffix}]
+    return [catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]
+}
+
+# Run a deck in the run folder and read its CLK and supply current
+proc rosc_bench::simulate {name text} {
+    set folder [setting SIGNOFF_DIR]
+    if {[run_deck $name $text]} {
         error "rosc_bench: ngspice failed on $name, see [file join $folder $name.log]"
     }
     return [read_waveform [file join $folder $name.data]]
@@ -232,6 +239,14 @@ proc rosc_bench::coded_block {name rosc tolerance supply} {
     return $lines
 }
 
+# The two TC codes of the calibration's readings, from the analysis
+proc rosc_bench::calibration_codes {rosc} {
+    if {![dict exists $rosc calibration_codes]} {
+        error "rosc_bench: parameters.tcl has no calibration_codes"
+    }
+    return [dict get $rosc calibration_codes]
+}
+
 # START STATE
 # A short power-up of the block on the coarse solver from 0 V, where every
 # node starts at zero and no operating point is solved. Its last node
@@ -243,7 +258,7 @@ proc rosc_bench::state_deck {name rosc supply temperature} {
     variable calibration
     variable coarse
     variable ramp
-    lassign [dict get $rosc calibration_codes] first
+    lassign [calibration_codes $rosc] first
     set bits [dict get $rosc capacitor bits]
     set length [dict get $calibration state_length]
     set lines [coded_block $name $rosc $coarse "pwl(0 0 $ramp $supply)"]
@@ -318,10 +333,7 @@ proc rosc_bench::calibration_deck {name rosc options {state {}}} {
     set supply [dict get $options supply]
     set bits [dict get $rosc capacitor bits]
     set pairs [dict get $rosc resistor pairs]
-    if {![dict exists $rosc calibration_codes]} {
-        error "rosc_bench: parameters.tcl has no calibration_codes"
-    }
-    lassign [dict get $rosc calibration_codes] first second
+    lassign [calibration_codes $rosc] first second
     lassign [dict get $options temperatures] low high
     set points [dict get $options points]
     if {[llength $points] % 2} {
@@ -368,19 +380,11 @@ proc rosc_bench::calibration_deck {name rosc options {state {}}} {
 proc rosc_bench::calibrate {name rosc options} {
     set folder [setting SIGNOFF_DIR]
     set state ${name}_state
-    set channel [open [file join $folder $state.sp] w]
-    puts $channel [state_deck $state $rosc [dict get $options supply] [lindex [dict get $options temperatures] 0]]
-    close $channel
-    file delete [file join $folder $state.raw]
-    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $state.sp > $state.log 2>&1"}]} {
+    if {[run_deck $state [state_deck $state $rosc [dict get $options supply] [lindex [dict get $options temperatures] 0]]]} {
         error "rosc_bench: ngspice failed on $state, see [file join $folder $state.log]"
     }
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel [calibration_deck $name $rosc $options [read_state [file join $folder $state.raw]]]
-    close $channel
+    set status [run_deck $name [calibration_deck $name $rosc $options [read_state [file join $folder $state.raw]]]]
     set log [file join $folder $name.log]
-    file delete $log
-    set status [catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]
     if {![file readable $log]} {
         error "rosc_bench: ngspice left no log for $name"
     }
@@ -474,21 +478,22 @@ proc rosc_bench::form {} {
     if {![info exists ::env(SIGNOFF_FORM)] || $::env(SIGNOFF_FORM) eq ""} {
         return 0
     }
-    if {![string is double -strict $::env(SIGNOFF_FORM)]} {
-        error "rosc_bench: form '$::env(SIGNOFF_FORM)' is no number"
+    set form $::env(SIGNOFF_FORM)
+    if {![string is double -strict $form] || $form != int($form)} {
+        error "rosc_bench: form '$form' is no whole number"
     }
-    return [expr {int($::env(SIGNOFF_FORM))}]
+    return [expr {int($form)}]
 }
 
 # Short form: the calibration and its trimmed part. Form 1 adds the sweep of
 # every CTRIM code, form 2 the readings against the reference.
 proc rosc_bench::trim {rosc view} {
     variable target
-    set supply [setting SIGNOFF_VDD]
     set form [form]
     if {$form ni {0 1 2}} {
         error "rosc_bench: the trim bench has no form $form"
     }
+    set supply [setting SIGNOFF_VDD]
     set long [expr {$form == 1}]
     set result [calibrate trim $rosc [dict create supply $supply temperatures {-40 85} sweep $long points {}]]
     report_codes $result
@@ -644,12 +649,16 @@ proc rosc_bench::drift {rosc view {temperatures {-40 85}}} {
 # also a 10 ms ramp and a dip to 0.3 V, at -40 and 85 C and 1.62 V.
 proc rosc_bench::startup {rosc view} {
     variable lengths
+    set form [form]
+    if {$form ni {0 1}} {
+        error "rosc_bench: the startup bench has no form $form"
+    }
     set supply [setting SIGNOFF_VDD]
     set codes [codes $rosc [setting SIGNOFF_CORNER] $view]
     set result [steady [simulate startup [deck_text startup $rosc $codes [ramp_shape $supply] [setting SIGNOFF_TEMP] \
         [dict get $lengths startup]]] $supply]
     puts "settle_us = [format %.2f [expr {[settle [dict get $result rises] 0.02] * 1e6}]]"
-    if {[form] == 0} {
+    if {$form == 0} {
         return
     }
 

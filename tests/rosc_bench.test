@@ -240,4 +240,46 @@ vtctrim1 tctrim1 0 0
 etctrim0 tctrim0 0 vdd 0 1
 xdut vdd 0 clk ctrim7 ctrim6 ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 tctrim5 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 gt_rosc}
 
+# FORM
+test rosc-bench-form-values "no form reads 0, and 2.0 reads 2" -setup {
+    set state [save_settings SIGNOFF_FORM]
+} -body {
+    unset -nocomplain env(SIGNOFF_FORM)
+    set none [rosc_bench::form]
+    set env(SIGNOFF_FORM) 2.0
+    list $none [rosc_bench::form]
+} -cleanup {
+    restore_settings $state
+} -result {0 2}
+
+test rosc-bench-form-fraction "a form of 1.5 stops the bench" -setup {
+    set state [save_settings SIGNOFF_FORM]
+    set env(SIGNOFF_FORM) 1.5
+} -body {
+    rosc_bench::form
+} -cleanup {
+    restore_settings $state
+} -returnCodes error -result {rosc_bench: form '1.5' is no whole number}
+
+test rosc-bench-form-garbled "a form that is no number stops the bench" -setup {
+    set state [save_settings SIGNOFF_FORM]
+    set env(SIGNOFF_FORM) long
+} -body {
+    rosc_bench::form
+} -cleanup {
+    restore_settings $state
+} -returnCodes error -result {rosc_bench: form 'long' is no whole number}
+
+test rosc-bench-form-unknown "the trim bench has no form 3 and the startup bench no form 2" -setup {
+    set state [save_settings SIGNOFF_FORM]
+} -body {
+    set env(SIGNOFF_FORM) 3
+    catch {rosc_bench::trim $rosc ngspice} trim
+    set env(SIGNOFF_FORM) 2
+    catch {rosc_bench::startup $rosc ngspice} startup
+    list $trim $startup
+} -cleanup {
+    restore_settings $state
+} -result {{rosc_bench: the trim bench has no form 3} {rosc_bench: the startup bench has no form 2}}
+
 cleanupTests
