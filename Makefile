@@ -139,9 +139,12 @@ accuracy:
 	set -o pipefail; tclsh tools/reading_accuracy.tcl build/signoff/rosc.accuracy/spec/trim $(addsuffix _form_2.0,$(ACCURACY)) \
 	    | tee -a build/verdicts/accuracy.txt
 
-# The draw in which a res_xhigh_po body overflowed at a TC code change and voided sample 14. Every one of the 14
-# samples must trim.
+# The draws in which a res_xhigh_po body overflowed and voided a sample: seed 60611 sample 14 at a TC code change,
+# and seed 81437 sample 38 after a start state that the coarse power-up left false. Every one of the first 14
+# samples of the first draw must trim. Sample 38 of the second runs alone from the nominal tt run's folder, whose
+# header takes the sample's seed, which gives ngspice the same mismatch draw as signoff's run of that sample.
 COLD_START := build/signoff/rosc.cold-start
+COLD_SAMPLE := 814370038
 
 cold-start:
 	@mkdir -p build/verdicts
@@ -155,6 +158,10 @@ cold-start:
 	grep -qE '^row mc_trimmed, met on the schematic: .*; 14 values' build/verdicts/cold-start.txt || \
 	    { echo "cold-start: mc_trimmed does not hold in all 14 samples" | tee -a build/verdicts/cold-start.txt; exit 1; }; \
 	echo "cold-start: all 14 samples trim, sample 14 at $$(grep '^freq_err_pct' $$log)" | tee -a build/verdicts/cold-start.txt
+	set -o pipefail; tclsh tools/sample_rerun.tcl signoff/rosc.toml trim tt $(COLD_SAMPLE) $(COLD_START)-$(COLD_SAMPLE) \
+	    | tee -a build/verdicts/cold-start.txt || \
+	    { echo "cold-start: sample $(COLD_SAMPLE) did not trim, see $(COLD_START)-$(COLD_SAMPLE)" | tee -a build/verdicts/cold-start.txt; exit 1; }
+	@echo "cold-start: all 14 samples of seed 60611 and sample $(COLD_SAMPLE) trim" | tee -a build/verdicts/cold-start.txt
 
 # Each lane runs one simulation at a time, so two lanes fill a two-core machine. The longest come first, and -k
 # runs every check even after one fails.

@@ -21,7 +21,7 @@ namespace eval rosc {
         startup_leak {model pfet_01v8 w 0.55 l 20}
         widenings {1 2 3 4 5 6 7 8 10 12}
         hpo_width 0.35 xpo_width 0.69 pairs 6 share_low 0.15 share_high 0.95
-        hpo_base_length 60 xpo_base_length 30 xpo_group 4
+        hpo_base_length 60 xpo_base_length 90 xpo_group 8
         calibration_codes {16 48}
         cap_bits {6 7 8} cap_units {2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0}
         code_margin 12 lsb_limit 0.01 fixed_uncertainty 50e-15 drift_error 0.3
@@ -250,9 +250,11 @@ proc rosc::unit_length {model kind w target} {
 
 # Segments of R from X to VSS: the high_po base, six pair halves of high_po,
 # the same six of xhigh_po, the xhigh_po base. Pair i holds 2^i units of
-# resistance a half. An xhigh_po half of xpo_group units or more takes long
-# units of xpo_group units each, since every xhigh_po instance is a
-# behavioural resistor in ngspice and 66 of them took two thirds of a run.
+# resistance a half. An xhigh_po half takes long units of xpo_group units
+# each, or one unit of its whole resistance where it holds fewer, because
+# every xhigh_po instance is a behavioural resistor in ngspice. 66 of them
+# took two thirds of a run, and 21 still took half of the solver's
+# instructions in a transient of the block.
 proc rosc::resistor_design {model total} {
     variable settings
     dict with settings {}
@@ -272,13 +274,10 @@ proc rosc::resistor_design {model total} {
     for {set bit [expr {$pairs - 1}]} {$bit >= 0} {incr bit -1} {
         lappend segments [list hpo [expr {1 << $bit}] $hpo_width $hpo_length]
     }
-    set group_length [unit_length $model xpo $xpo_width [expr {$xpo_group * $pair_unit}]]
     for {set bit 0} {$bit < $pairs} {incr bit} {
-        if {(1 << $bit) >= $xpo_group} {
-            lappend segments [list xpo [expr {(1 << $bit) / $xpo_group}] $xpo_width $group_length]
-        } else {
-            lappend segments [list xpo [expr {1 << $bit}] $xpo_width $xpo_length]
-        }
+        set units [expr {min(1 << $bit, $xpo_group)}]
+        set length [unit_length $model xpo $xpo_width [expr {$units * $pair_unit}]]
+        lappend segments [list xpo [expr {(1 << $bit) / $units}] $xpo_width $length]
     }
     lappend segments [list xpo {*}[dict get $bases xpo]]
     return $segments

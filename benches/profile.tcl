@@ -64,7 +64,7 @@ proc profile::read_log {path} {
 }
 
 # The phase of a reading: a fresh start for a TC reading, the start at the
-# trim temperature, a CTRIM reading, the trimmed part, the sweep or a point
+# trim temperature, a CTRIM reading, the sweep or a point
 proc profile::phase {reading first_search} {
     set stage [dict get $reading stage]
     if {$stage < 4} {
@@ -73,7 +73,10 @@ proc profile::phase {reading first_search} {
     if {$stage == 4 && $first_search} {
         return "start at the trim temperature"
     }
-    return [dict get {4 "CTRIM reading" 5 "CTRIM reading" 6 "trimmed part" 7 "sweep reading" 8 "drift point"} $stage]
+    if {![dict exists {4 {} 7 {} 8 {}} $stage]} {
+        error "profile: a reading of stage $stage belongs to no phase"
+    }
+    return [dict get {4 "CTRIM reading" 7 "sweep reading" 8 "drift point"} $stage]
 }
 
 # Table rows of each phase: readings, periods, analysis time and its share of

@@ -12,14 +12,18 @@ namespace eval rosc_bench {
     variable ramp 10e-6
     variable fine {reltol=1e-5 step 1e-6}
     variable load 50e-15
-    variable lengths {startup 300e-6 reference 400e-6}
+    variable lengths {startup 1e-3 reference 400e-6}
+
+    # The short start-up form runs until three periods agree, within the
+    # startup length and this count of rises
+    variable settling {tolerance 1e-3 rise_limit 30}
 
     # The calibration's start, its settled readings and its bounds. Two
     # periods that agree to 1e-4 hold the TC code to a quarter of a code in
     # the ngspice view and to a twentieth in the card view.
     variable calibration {
-        trim_temperature 27 tolerance 1e-4 reading_limit 8 chunk_limit 40 stop 40e-3 state_length 60e-6
-        change_delay 200e-9
+        trim_temperature 27 tolerance 1e-4 reading_limit 8 chunk_limit 40 search_limit 16 stop 40e-3
+        state_length 60e-6 state_margin 0.1 change_delay 200e-9
     }
 
     # The start state's power-up needs only a guess of each node
@@ -65,7 +69,7 @@ proc rosc_bench::codes {rosc corner view} {
 # ngspice's default reltol the period wanders by 0.2 % from cycle to cycle,
 # and at reltol 3e-5 a step once flipped the latch for one nanosecond and
 # discharged a ramp. Gear and a reltol of 1e-5 hold the period within 0.01 %.
-proc rosc_bench::deck_text {name rosc codes supply temperature length} {
+proc rosc_bench::deck_text {name rosc codes supply temperature length {settled_supply {}}} {
     variable fine
     variable load
     lassign $fine tolerance - step
@@ -88,9 +92,55 @@ proc rosc_bench::deck_text {name rosc codes supply temperature length} {
         lappend lines [expr {($tctrim >> $bit) & 1 ? "etctrim$bit tctrim$bit 0 vdd 0 1" : "vtctrim$bit tctrim$bit 0 0"}]
     }
     lappend lines "xdut vdd 0 clk [join $ports] gt_rosc" "cload clk 0 $load"
-    lappend lines ".control" "set num_threads=1" "option temp=$temperature" "tran 1u $length 0 $step" \
-        "wrdata $name.data v(clk) i(vvdd)" ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "option temp=$temperature"
+    if {$settled_supply ne ""} {
+        lappend lines {*}[settled_run $settled_supply $length $step]
+    } else {
+        lappend lines "tran 1u $length 0 $step"
+    }
+    lappend lines "wrdata $name.data v(clk) i(vvdd)" ".endc" ".end"
     return [join $lines \n]
+}
+
+# A transient that ends once three periods of CLK in a row agree within the
+# settling tolerance and five rises are in, each rise found by a stop on the
+# level of CLK. The run pauses after its first step so that the loop can set
+# the first stop. The length bounds the run, as does a count of rises, and a
+# run that reaches either is an error.
+proc rosc_bench::settled_run {supply length step} {
+    variable settling
+    dict with settling {}
+    set half [expr {$supply / 2.0}]
+    return [list "let half = $half" "let rises = 0" "let sense = 1" "let after = 0" "let start = 0" \
+        "let period = 0" "let previous = 0" "let agreed = 0" "let edge_time = 0" \
+        "stop after 2" "tran 1u $length 0 $step" \
+        "dowhile (agreed < 2) | (rises < 5)" \
+        "  delete all" \
+        "  if sense = 1" "    stop when v(clk) > $half" "  else" "    stop when v(clk) < $half" "  end" \
+        "  resume" \
+        "  if time\[length(time) - 1\] >= $length" \
+        "    echo \"startup: CLK did not settle in [format %g $length] s\"" "    quit 1" "  end" \
+        "  if sense = 1" \
+        "    meas tran edge_time when v(clk)=$half rise=1 td=\$&after" \
+        "    let rises = rises + 1" \
+        "    if rises > 1" \
+        "      let period = edge_time - start" \
+        "      if previous > 0" \
+        "        if abs(period / previous - 1) < $tolerance" \
+        "          let agreed = agreed + 1" \
+        "        else" \
+        "          let agreed = 0" \
+        "        end" \
+        "      end" \
+        "      let previous = period" \
+        "    end" \
+        "    let start = edge_time" \
+        "    if rises >= $rise_limit" \
+        "      echo \"startup: CLK did not settle in $rise_limit rises\"" "      quit 1" "    end" \
+        "  end" \
+        "  let after = time\[length(time) - 1\]" \
+        "  let sense = 1 - sense" \
+        "end"]
 }
 
 # Write a deck into the run folder, clear what an earlier run of it left and
@@ -248,28 +298,36 @@ proc rosc_bench::calibration_codes {rosc} {
 }
 
 # START STATE
-# A short power-up of the block on the coarse solver from 0 V, where every
-# node starts at zero and no operating point is solved. Its last node
-# voltages become the calibration's node sets. It runs at the calibration's
-# low temperature, where the operating point is hardest. From a zero guess
-# that operating point needs gmin stepping, and during that a res_xhigh_po
-# body once overflowed.
+# A short power-up of the block from 0 V, where every node starts at zero and
+# no operating point is solved, with the nets of start_state held by sources
+# as the calibration's operating points hold them. The block then only
+# settles its bias and never turns its latch, so the coarse solver cannot
+# step into a false state. Its last node voltages become the calibration's
+# node sets. It runs at the calibration's low temperature, where the
+# operating point is hardest.
 proc rosc_bench::state_deck {name rosc supply temperature} {
     variable calibration
     variable coarse
     variable ramp
+    variable start_state
     lassign [calibration_codes $rosc] first
     set bits [dict get $rosc capacitor bits]
     set length [dict get $calibration state_length]
     set lines [coded_block $name $rosc $coarse "pwl(0 0 $ramp $supply)"]
+    foreach {net level} $start_state {
+        lappend lines "vhold_$net xdut.$net 0 dc $level"
+    }
     lappend lines ".control" "set num_threads=1" "set filetype=ascii" "alter vtcode dc = $first" \
         "alter vccode dc = [expr {1 << ($bits - 1)}]" "option temp = $temperature" \
         "tran 1e-6 $length [format %g [expr {$length - 1e-6}]] 1e-6 uic" "write $name.raw" ".endc" ".end"
     return [join $lines \n]
 }
 
-# Node voltages of the block at the last point of an ASCII raw file
-proc rosc_bench::read_state {path} {
+# Node voltages of the block at the last point of an ASCII raw file. A node
+# outside the supply by more than the margin means a false state, such as the
+# one in which a res_xhigh_po body sits at megavolts.
+proc rosc_bench::read_state {path supply} {
+    variable calibration
     variable number
     if {![file readable $path]} {
         error "rosc_bench: $path is missing"
@@ -308,9 +366,13 @@ proc rosc_bench::read_state {path} {
     if {![llength $names] || [llength $values] != [llength $names]} {
         error "rosc_bench: $path holds no whole point"
     }
+    set margin [dict get $calibration state_margin]
     set state {}
     foreach name $names value $values {
         if {[regexp {^v\((xdut\.[^)]+)\)$} $name -> node]} {
+            if {$value < -$margin || $value > $supply + $margin} {
+                error "rosc_bench: $path holds $node at $value V, outside 0 to $supply V by more than $margin V"
+            }
             lappend state $node $value
         }
     }
@@ -353,6 +415,7 @@ proc rosc_bench::calibration_deck {name rosc options {state {}}} {
             tc_top [expr {(1 << $pairs) - 1}] ctrim_top [expr {(1 << $bits) - 1}] ctrim_start [expr {1 << ($bits - 1)}] \
             tolerance [dict get $calibration tolerance] change_delay [dict get $calibration change_delay] \
             reading_limit [dict get $calibration reading_limit] chunk_limit [dict get $calibration chunk_limit] \
+            search_limit [dict get $calibration search_limit] ctrim_offset [dict get $rosc capacitor base] \
             tstep [lindex $fine 2] tstop [dict get $calibration stop] sweep [dict get $options sweep] point_count $count] {
         lappend lines "let $key = $value"
     }
@@ -383,7 +446,8 @@ proc rosc_bench::calibrate {name rosc options} {
     if {[run_deck $state [state_deck $state $rosc [dict get $options supply] [lindex [dict get $options temperatures] 0]]]} {
         error "rosc_bench: ngspice failed on $state, see [file join $folder $state.log]"
     }
-    set status [run_deck $name [calibration_deck $name $rosc $options [read_state [file join $folder $state.raw]]]]
+    set status [run_deck $name [calibration_deck $name $rosc $options \
+        [read_state [file join $folder $state.raw] [dict get $options supply]]]]
     set log [file join $folder $name.log]
     if {![file readable $log]} {
         error "rosc_bench: ngspice left no log for $name"
@@ -418,7 +482,7 @@ proc rosc_bench::read_calibration {text log} {
                 tctrim $tctrim ctrim $ctrim]
             continue
         }
-        if {[regexp {^(frequency|duty|current|tctrim_code|ctrim_code|calibration_runs|tc_exact|tc_clamped)\s*=\s*(\S+)$} \
+        if {[regexp {^(frequency|duty|current|tctrim_code|ctrim_code|trimmed_reading|calibration_runs|tc_exact|tc_clamped)\s*=\s*(\S+)$} \
                 $line -> key value]} {
             if {![regexp $number $value]} {
                 error "rosc_bench: $log line $index gives $key no number: '$line'"
@@ -443,8 +507,13 @@ proc rosc_bench::read_calibration {text log} {
         if {[regexp {^Error\M} $line]} {
             error "rosc_bench: ngspice stopped short in $log line $index: '$line'"
         }
+
+        # A stop without its breakpoint no longer bounds the run that it was set for
+        if {[regexp {^Warning: command 'stop' would set breakpoint in the past} $line]} {
+            error "rosc_bench: ngspice dropped a stop in $log line $index: '$line'"
+        }
     }
-    foreach key {tctrim_code ctrim_code calibration_runs tc_exact} {
+    foreach key {tctrim_code ctrim_code trimmed_reading calibration_runs tc_exact} {
         if {![dict exists $results $key]} {
             error "rosc_bench: $log gives no $key"
         }
@@ -452,9 +521,20 @@ proc rosc_bench::read_calibration {text log} {
     if {![llength $readings] || [dict size [lindex $readings end]] != 9} {
         error "rosc_bench: $log holds no whole reading"
     }
-    return [dict create tctrim [expr {int([dict get $results tctrim_code])}] \
+    set result [dict create tctrim [expr {int([dict get $results tctrim_code])}] \
         ctrim [expr {int([dict get $results ctrim_code])}] runs [expr {int([dict get $results calibration_runs])}] \
         exact [dict get $results tc_exact] notes $notes readings $readings]
+
+    # The trimmed part is the search's reading of the chosen codes
+    set pass [dict get $results trimmed_reading]
+    set found [lmap reading $readings {expr {[dict get $reading pass] == $pass ? $reading : [continue]}}]
+    if {[llength $found] != 1 || [dict get [lindex $found 0] stage] != 4 \
+            || [dict get [lindex $found 0] tctrim] != [dict get $result tctrim] \
+            || [dict get [lindex $found 0] ctrim] != [dict get $result ctrim]} {
+        error "rosc_bench: $log names reading $pass as the trimmed part, which is no search reading of the chosen codes"
+    }
+    dict set result trimmed [lindex $found 0]
+    return $result
 }
 
 # The readings of one stage of a calibration, in order. A stage that the
@@ -497,7 +577,7 @@ proc rosc_bench::trim {rosc view} {
     set long [expr {$form == 1}]
     set result [calibrate trim $rosc [dict create supply $supply temperatures {-40 85} sweep $long points {}]]
     report_codes $result
-    set trimmed [lindex [readings $result 6] 0]
+    set trimmed [dict get $result trimmed]
     puts "freq_err_pct = [format %.4f [expr {100.0 * ([dict get $trimmed frequency] / $target - 1)}]]"
     puts "idd_ua = [format %.4f [expr {[dict get $trimmed current] * 1e6}]]"
     puts "duty_pct = [format %.3f [dict get $trimmed duty]]"
@@ -525,11 +605,10 @@ proc rosc_bench::report_reference {rosc result} {
     variable ramp
     variable target
     set supply [setting SIGNOFF_VDD]
-    foreach stage {2 6} {
-        set reading [lindex [readings $result $stage] 0]
+    foreach {part reading} [list high [lindex [readings $result 2] 0] trimmed [dict get $result trimmed]] {
         set temperature [dict get $reading temperature]
         set codes [list [dict get $reading tctrim] [dict get $reading ctrim]]
-        set name reference_stage$stage
+        set name reference_$part
         set text [deck_text $name $rosc $codes [ramp_shape $supply] $temperature [dict get $lengths reference]]
         set reference [dict get [steady [simulate $name $text] $supply] frequency]
         set error [expr {100.0 * ([dict get $reading frequency] / $reference - 1)}]
@@ -544,7 +623,7 @@ proc rosc_bench::report_reference {rosc result} {
 # runs it as its last step.
 proc rosc_bench::report_formula {result view} {
     variable here
-    set trimmed [lindex [readings $result 6] 0]
+    set trimmed [dict get $result trimmed]
     set script [file join $here rosc_formula.tcl]
     if {[catch {exec tclsh $script --view $view --tctrim [dict get $result tctrim] --ctrim [dict get $result ctrim] \
             --frequency [dict get $trimmed frequency] [setting SIGNOFF_NETLIST] 2>@1} output]} {
@@ -618,7 +697,7 @@ proc rosc_bench::drift {rosc view {temperatures {-40 85}}} {
     set result [calibrate drift $rosc [dict create supply $supply temperatures $temperatures sweep 0 points $points]]
     report_codes $result
     report_formula $result $view
-    set reference [dict get [lindex [readings $result 6] 0] frequency]
+    set reference [dict get $result trimmed frequency]
     set shift [expr {[dict get $result tctrim] - [dict get $rosc codes $corner $view tctrim]}]
     set compared [expr {$temperatures eq {-40 85}}]
 
@@ -656,7 +735,7 @@ proc rosc_bench::startup {rosc view} {
     set supply [setting SIGNOFF_VDD]
     set codes [codes $rosc [setting SIGNOFF_CORNER] $view]
     set result [steady [simulate startup [deck_text startup $rosc $codes [ramp_shape $supply] [setting SIGNOFF_TEMP] \
-        [dict get $lengths startup]]] $supply]
+        [dict get $lengths startup] $supply]] $supply]
     puts "settle_us = [format %.2f [expr {[settle [dict get $result rises] 0.02] * 1e6}]]"
     if {$form == 0} {
         return

@@ -4,7 +4,7 @@
 * plot and is lost with it, so the readings' own vectors are made afresh in
 * each run's plot instead.
 let pass = 0
-let pass_limit = 16 + point_count + sweep * (ctrim_top + 1)
+let pass_limit = 4 + search_limit + point_count + sweep * (ctrim_top + 1)
 let stage = 0
 let temperature = low_temperature
 let vsupply = supply
@@ -39,14 +39,20 @@ let tilt_first = 0
 let tilt_second = 0
 let tc_exact = 0
 let tc_clamped = 0
-let bit = (ctrim_top + 1) / 2
-let base_code = 0
+let lower = -1
+let upper = ctrim_top + 1
+let lower_pass = 0
+let upper_pass = 0
+let lower_frequency = 0
+let upper_frequency = 0
 let searched = 0
-let searched_code = vector(16) * 0
-let searched_frequency = vector(16) * 0
-let choose = 0
+let last_code = 0
+let last_frequency = 0
+let estimate = 0
+let clamps = 0
+let bisect = 0
 let best = 0
-let best_error = 0
+let best_pass = 0
 let calibration_runs = 0
 let index = 0
 let half = supply / 2
@@ -54,8 +60,7 @@ let half = supply / 2
 * PASSES
 * Stages 0 to 3 read the TC, the first code then the second at the low
 * temperature and the same at the high one. Stage 4 is the CTRIM search at
-* the trim temperature, 5 reads code 0 where the search ends there unread,
-* 6 reads the chosen code. Then 7 sweeps every CTRIM code if asked, 8 reads
+* the trim temperature. Then 7 sweeps every CTRIM code if asked, 8 reads
 * the bench's points at the chosen codes, and 9 ends.
 dowhile stage < 9
 
@@ -78,18 +83,13 @@ dowhile stage < 9
     let settle = 1
   end
   if stage = 4
-    let ccode = base_code + bit
+    let ccode = estimate
     if searched = 0
+      let ccode = ctrim_start
       let temperature = trim_temperature
       let fresh = 1
       let settle = 1
     end
-  end
-  if stage = 5
-    let ccode = 0
-  end
-  if stage = 6
-    let ccode = best
   end
   if stage = 7
     let ccode = index
@@ -133,9 +133,17 @@ dowhile stage < 9
     let sense = 1
     let after = 0
     let guard = period
+
+    * ngspice drops the breakpoint of a time stop that lies before the time
+    * of the paused run before, so the new run pauses after its first step
+    * and takes its stops there. A pause at its first point would solve the
+    * operating point again on resume.
+    stop after 2
+    tran $&tstep $&tstop 0 $&tstep
+    delete all
     stop when v(clk) > $&half
     stop when time ge $&guard
-    tran $&tstep $&tstop 0 $&tstep
+    resume
     let begin = 0
   else
     let after = time[length(time) - 1]
@@ -309,70 +317,103 @@ dowhile stage < 9
     continue
   end
 
-  * TRIMMED PART
-  if stage = 6
-    let calibration_runs = pass
-    let index = 0
-    let stage = 8
-    if sweep = 1
-      let stage = 7
+  * CTRIM SEARCH
+  * More capacitance lowers the frequency. The search keeps the closest code
+  * above the target in lower and the closest below it in upper, where -1
+  * and ctrim_top + 1 stand for the ends before they are read, and ends when
+  * the two are neighbours. The next code is where the line through the last
+  * two readings of the period against the code meets the target period,
+  * since the period grows in step with the capacitance. The first step has
+  * one reading and takes the period in proportion to the units connected,
+  * the base included. An estimate past an end that has been read, two
+  * equal readings or two steps in a row that were rounded onto an end make
+  * the step bisect the interval instead.
+  let searched = searched + 1
+  if frequency > target
+    let lower = ccode
+    let lower_pass = pass
+    let lower_frequency = frequency
+  else
+    let upper = ccode
+    let upper_pass = pass
+    let upper_frequency = frequency
+  end
+  if (upper - lower) > 1
+    if searched >= search_limit
+      echo "calibration: the CTRIM search did not end in $&search_limit readings"
+      quit 1
     end
-    if stage = 8
-      if point_count = 0
-        let stage = 9
+    let bisect = 0
+    if searched = 1
+      let estimate = (ctrim_offset + ccode) * frequency / target - ctrim_offset
+    else
+      if last_frequency = frequency
+        let bisect = 1
+      else
+        let estimate = last_code + (1 / target - 1 / last_frequency) * (ccode - last_code) / (1 / frequency - 1 / last_frequency)
       end
     end
+    if (estimate <= lower) & (lower >= 0)
+      let bisect = 1
+    end
+    if (estimate >= upper) & (upper <= ctrim_top)
+      let bisect = 1
+    end
+    if clamps >= 2
+      let bisect = 1
+    end
+    if bisect = 1
+      let estimate = (lower + upper) / 2
+    end
+    let estimate = floor(estimate + 0.5)
+    let clamps = clamps + 1
+    if estimate <= lower
+      let estimate = lower + 1
+    else
+      if estimate >= upper
+        let estimate = upper - 1
+      else
+        let clamps = 0
+      end
+    end
+    let last_code = ccode
+    let last_frequency = frequency
     continue
   end
 
-  * CTRIM SEARCH
-  * More capacitance lowers the frequency, so a bit stays set while the
-  * frequency is still above the target
-  let choose = 0
-  let searched_code[searched] = ccode
-  let searched_frequency[searched] = frequency
-  let searched = searched + 1
-  if stage = 5
-    let choose = 1
-  end
-  if stage = 4
-    if frequency > target
-      let base_code = ccode
-    end
-    let bit = floor(bit / 2)
-    if bit < 1
-      let stage = 5
-      let index = 0
-      dowhile index < searched
-        if searched_code[index] = base_code
-          let choose = 1
-        end
-        let index = index + 1
+  * The read neighbour closer to the target is the trimmed part
+  let best = upper
+  let best_pass = upper_pass
+  if lower >= 0
+    let best = lower
+    let best_pass = lower_pass
+    if upper <= ctrim_top
+      if abs(upper_frequency / target - 1) < abs(lower_frequency / target - 1)
+        let best = upper
+        let best_pass = upper_pass
       end
     end
   end
-
-  * The code of every reading closest to the target
-  if choose = 1
-    let best = searched_code[0]
-    let best_error = abs(searched_frequency[0] / target - 1)
-    let index = 1
-    dowhile index < searched
-      if abs(searched_frequency[index] / target - 1) < best_error
-        let best = searched_code[index]
-        let best_error = abs(searched_frequency[index] / target - 1)
-      end
-      let index = index + 1
+  let calibration_runs = pass
+  let index = 0
+  let stage = 8
+  if sweep = 1
+    let stage = 7
+  end
+  if stage = 8
+    if point_count = 0
+      let stage = 9
     end
-    let stage = 6
   end
 end
 
 * RESULT
 let tctrim_code = tcode
 let ctrim_code = best
+let trimmed_reading = best_pass
 print tctrim_code
 print ctrim_code
+print trimmed_reading
 print calibration_runs
 print tc_exact
 print tc_clamped

@@ -17,6 +17,16 @@ test profile-short-wall "a wall time below the analyses' time stops the profile"
     profile::rows [profile::read_log [file join $cases calibration.txt]] 5
 } -returnCodes error -result {profile: a wall time of 5 s is less than the analyses' 5.5 s}
 
+test profile-unknown-stage "a reading of a stage that the calibration no longer has stops the profile" -body {
+    set channel [open [file join $cases calibration.txt]]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string map {"reading 3: stage 4" "reading 3: stage 6"} $text] profile_stage6.txt]
+    profile::rows [profile::read_log $path] 10
+} -cleanup {
+    removeFile profile_stage6.txt
+} -returnCodes error -result {profile: a reading of stage 6 belongs to no phase}
+
 # INPUT
 test profile-garbled "a count that is no number stops the profile" -body {
     profile::read_log [file join $cases garbled.txt]

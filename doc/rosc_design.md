@@ -72,7 +72,11 @@ Four pfet_01v8 0.55/20 in series pull SU towards VDD, with their gates on X, and
 
 From X the string runs through the hpo base, the hpo halves of the six TC pairs with the largest first, the xpo halves with the smallest first, and the xpo base. Bit i of TCTRIM keeps the hpo half of pair i in the path and bypasses its xpo half, and clearing it does the reverse. Pair i holds 2^i units of resistance in each half, and the halves are equal at 27 C and tt on the cards.
 
-An xpo half of four units or more is drawn in long units of four, each sized by the model to four units' resistance. ngspice makes every res_xhigh_po instance a behavioural resistor, and the 66 that equal units took 14 of the 22 s of one transient. With 21 instances a trim run takes 12 s.
+An xpo half of eight units or more is drawn in long units of eight, each sized by the model to eight units' resistance, 175.9 um at 0.69 um. A smaller half is one unit of its whole resistance, and the xpo base is one unit too, so the string holds 11 xpo instances. ngspice makes every res_xhigh_po instance a behavioural resistor, whose body it evaluates at every iteration.
+
+- With 66 equal units they took 14 of the 22 s of one transient.
+- With 21 instances, in long units of four, they still took half of the solver's work. A 20 us transient of the block at tt under valgrind's callgrind took 3.78e9 instructions past the model load, and 1.73e9 with plain resistors in their place.
+- Going from 21 to 11 instances took the trim bench at tt from 25.0 to 17.9 s on one idle core, with the same codes and a trimmed frequency within 0.001 % (`signoff sim signoff/rosc.toml trim --corner tt --schematic --samples 0 -j 1`, calibration of commit 65cfdae).
 
 The pairs move hpo's share of R from 0.15 at code 0 to 0.95 at code 63, where the plan had 0.30 to 0.90. With the first draft's latch load, which tripped early, the card view's best code on the narrower range was 60 of 63 and the ngspice view's below 0. The wider range puts the card view at codes 54 to 56 and the ngspice view at code 0, clamped from 2 to 8 codes below, at every corner, for a TC step of 37.7 ppm/K a code in the card view.
 
