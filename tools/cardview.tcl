@@ -191,6 +191,16 @@ proc cardview::configuration {root config} {
     return [dict create name $name rows $rows corners $corners benches $benches]
 }
 
+# The entry of a list of tables whose name is given, or an empty string
+proc cardview::named {entries name} {
+    foreach entry $entries {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    return ""
+}
+
 # SIGNOFF_* settings of a corner, with the run folder's files
 proc cardview::corner_variables {corner files} {
     set variables {}
@@ -287,12 +297,7 @@ proc cardview::main {root config bench_name adjunct} {
     }
     set setup [configuration $root $config]
     set name [dict get $setup name]
-    set bench ""
-    foreach candidate [dict get $setup benches] {
-        if {[dict get $candidate name] eq $bench_name} {
-            set bench $candidate
-        }
-    }
+    set bench [named [dict get $setup benches] $bench_name]
     if {$bench eq ""} {
         error "cardview: $config has no bench $bench_name"
     }

@@ -53,12 +53,7 @@ proc sample_rerun::rerun {root config bench_name corner_name seed out} {
     # Bench and corner of the configuration
     set setup [cardview::configuration $root $config]
     set name [dict get $setup name]
-    set bench ""
-    foreach candidate [dict get $setup benches] {
-        if {[dict get $candidate name] eq $bench_name} {
-            set bench $candidate
-        }
-    }
+    set bench [cardview::named [dict get $setup benches] $bench_name]
     if {$bench eq ""} {
         error "sample_rerun: $config has no bench $bench_name"
     }
@@ -68,12 +63,7 @@ proc sample_rerun::rerun {root config bench_name corner_name seed out} {
     if {![dict exists $bench command]} {
         error "sample_rerun: bench $bench_name of $config gives no command"
     }
-    set corner ""
-    foreach candidate [dict get $setup corners] {
-        if {[dict get $candidate name] eq $corner_name} {
-            set corner $candidate
-        }
-    }
+    set corner [cardview::named [dict get $setup corners] $corner_name]
     if {$corner eq ""} {
         error "sample_rerun: $config has no corner $corner_name"
     }

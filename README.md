@@ -69,13 +69,13 @@ The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_ro
 
 `signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder and prints the figures.
 
-The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V bit by bit for the code closest to 32.768 kHz. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it.
+The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V for the code closest to 32.768 kHz. The search steps to where a line through its last two readings of the period meets the target period, inside the interval that its readings have closed so far, and ends when that interval holds two neighbouring codes. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, whose first guess comes from a short power-up with the ramps and Q held, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it.
 
 | Bench | Prints |
 |---|---|
 | trim | `tctrim_code`, `ctrim_code` and `calibration_runs`, the calibration's readings, `freq_err_pct`, `idd_ua` and `duty_pct` of the trimmed part, `freq_untrimmed_khz` at mid-scale CTRIM, and the formula comparison's `formula_err_pct`. With `--at form=1` also every CTRIM code at the calibrated TC code, `sweep_best_code` and `calibration_distance_lsb`. With `--at form=2` also `reference_err_pct` of the first reading at 85 C and of the trimmed part against a plain transient of the same codes from a supply ramp |
 | drift | the calibration's codes and `formula_err_pct`, then `temp_drift_pct` at -40, 0, 55 and 85 C and `vdd_drift_pct` at 1.62 and 1.98 V against the trimmed part at 27 C and 1.8 V, each beside the analysis's prediction moved to the calibrated TC code, and `analysis_gap`, the largest difference in units of the error that the analysis states. `--calibration 27,85` calibrates at another pair of temperatures |
-| startup | `settle_us`, the end of the first period within 2 % of the final one after a 10 us ramp, at the analysis's codes. With `--at form=1` also `slow_settle_ms` after a 10 ms ramp and `dip_settle_us` after a dip to 0.3 V, at -40 and 85 C and 1.62 V |
+| startup | `settle_us`, the end of the first period within 2 % of the final one after a 10 us ramp, at the analysis's codes. The run ends once three periods in a row agree within 0.1 %, and fails when that takes more than 1 ms or 30 rises of CLK. With `--at form=1` also `slow_settle_ms` after a 10 ms ramp and `dip_settle_us` after a dip to 0.3 V, at -40 and 85 C and 1.62 V |
 
 The formula comparison, `benches/rosc_formula.tcl`, runs at the end of the trim and drift benches, since signoff takes a post script only beside a deck. It sums R over the path that the TC code selects, from `analysis/resmodel.tcl` in the run's view, and C from the MIM units that the CTRIM code connects, any wiring on the ramp node and the converter, reset switch and mirror drain from a short ngspice run of their sizes.
 
@@ -88,7 +88,7 @@ A run in which CLK stops or never settles stops the bench. `make own-checks` run
 | `make startup-long` | the startup bench's long form settles at sf_hl and ff_ll |
 | `make trim-long` | the trim bench's long form at tt, where the calibration's CTRIM code must lie within one code of the sweep's best |
 | `make accuracy` | the trim bench's form 2 at tt, ss_ll and ff_hh, where each reading must lie within 0.02 % of its reference (`tools/reading_accuracy.tcl`) |
-| `make cold-start` | the first 14 samples of the draw with seed 60611, whose sample 14 the old calibration voided, must all trim |
+| `make cold-start` | the first 14 samples of the draw with seed 60611, whose sample 14 an earlier calibration voided, must all trim, and so must sample 38 of the draw with seed 81437, which `tools/sample_rerun.tcl` reruns alone |
 
 `make characterise` runs the studies that show a finding once and gate no row. Their figures are in doc/rosc_calibration.md with the run that made them.
 
@@ -171,7 +171,8 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | `tclsh blocks/gt_rosc/netlist.tcl` | rewrites the oscillator's schematic from its core and parameters |
 | `make own-checks` | runs the oscillator's own checks after sign-off, two at a time (table above) |
 | `make characterise` | runs the studies outside CI (table above) |
-| `benches/benchmark.sh [--ci]` | writes doc/benchmarks.md: the extraction of three large arrays, one run of each oscillator bench on one core with the profile of the trim and drift runs, and the CPU time of each stage of make check. `--ci` also times .ci/run on a clean clone held to two cores |
+| `benches/benchmark.sh [--ci]` | writes doc/benchmarks.md: the reference load t_ref of `benches/reference.sp`, the extraction of three large arrays, one run of each oscillator bench on one core with the profile of the trim and drift runs, and the CPU time of each stage of make check, each in seconds and in t_ref. `--ci` also times .ci/run on a clean clone held to two cores |
+| `tclsh tools/sample_rerun.tcl CONFIG BENCH CORNER SEED OUT` | reruns one mismatch sample of a command bench from signoff's nominal run folder, with the sample's seed in its header, and judges the rows that every sample must meet |
 | `tclsh benches/cap_wiring.tcl NETLIST UNIT_FF` | prints each group's wiring capacitance to TOP, to VSS and to the other groups, from an array's extracted netlist, against one unit |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not met or not built yet, and `make` accepts it while work goes on.
@@ -182,7 +183,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `tcl/glacialtick` | the Tcl package: rule values, placement patterns, shapes, painting, SPICE writer, primitives |
 | `cells` | sweep table and the Magic build script of the primitive cells |
-| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader, the oscillator's own checks on the drift and trim runs |
+| `tools` | geometry check and its Magic extraction script, the card-view check and its TOML reader, the rerun of one mismatch sample, the oscillator's own checks on the drift and trim runs |
 | `analysis` | the resistor model reader, which also writes the model adjunct, and the oscillator's hand analysis |
 | `blocks/gt_rosc` | the oscillator's hand-written core, its netlist generator, and the generated parameters and schematic |
 | `signoff` | configurations, copies of the locked limits, pending list |
