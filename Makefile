@@ -34,7 +34,8 @@ geometry: cells
 	set -o pipefail; tclsh tools/geometry.tcl build/geometry | tee build/verdicts/geometry.txt
 
 # TESTS AND SIGN-OFF
-test:
+# The array tests read the built cells
+test: cells
 	@mkdir -p build/verdicts
 	set -o pipefail; tclsh tests/all.tcl | tee build/verdicts/test.txt
 
@@ -96,8 +97,8 @@ formula-card: cardview
 
 # Finding 2: the drift after a calibration at 27 and 85 C against one at -40 and 85 C, in the card view
 pairs: cardview
-	@mkdir -p build/verdicts
-	set -o pipefail; tclsh tools/calibration_pairs.tcl | tee build/verdicts/pairs.txt
+	@mkdir -p build/studies
+	set -o pipefail; tclsh tools/calibration_pairs.tcl | tee build/studies/pairs.txt
 
 # Case S2: the startup bench's long form at the corners that start slowest and fastest, one target each so that
 # the two lanes of own-checks can share them. Each has a folder of its own, since signoff empties its folder first.

@@ -457,19 +457,60 @@ proc rosc::code_inside {code bits margin} {
 }
 
 # DESIGN
-# Corners of the oscillator's locked limits, a missing resistor or capacitor
-# corner read as nominal
-proc rosc::locked_corners {root} {
-    set limits [toml::read_file [file join $root signoff rosc.limits.toml]]
+# Corners of the oscillator's locked limits by name, checked before any run.
+# A missing res or cap reads as nominal, as the tt corner gives neither.
+proc rosc::locked_corners {path} {
+    variable settings
+    variable number
+    set limits [toml::read_file $path]
     if {![dict exists $limits corner]} {
-        error "rosc: signoff/rosc.limits.toml has no corners"
+        error "rosc: $path has no corners"
     }
     set names {typ nom typical nom high high low low}
-    return [lmap corner [dict get $limits corner] {
-        dict create name [dict get $corner name] process [dict get $corner process] \
-            res [dict get $names [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]] \
-            cap [dict get $names [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]]
-    }]
+    set processes [dict get $settings mos_corners]
+    set corners [dict create]
+    set index 0
+    foreach corner [dict get $limits corner] {
+        incr index
+        if {![dict exists $corner name]} {
+            error "rosc: $path corner $index has no name"
+        }
+        set name [dict get $corner name]
+        if {![regexp {^\w+$} $name]} {
+            error "rosc: $path corner $index name '$name' is no word"
+        }
+        if {[dict exists $corners $name]} {
+            error "rosc: $path names corner $name twice"
+        }
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "rosc: $path corner $name has no $key"
+            }
+        }
+        set process [dict get $corner process]
+        if {$process ni $processes} {
+            error "rosc: $path corner $name process '$process' is none of [join [lrange $processes 0 end-1] {, }] and [lindex $processes end]"
+        }
+        foreach key {vdd temp} {
+            if {![regexp $number [dict get $corner $key]]} {
+                error "rosc: $path corner $name $key '[dict get $corner $key]' is no number"
+            }
+        }
+        set entry [dict create name $name process $process]
+        foreach key {res cap} {
+            set value [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
+            if {![dict exists $names $value]} {
+                set known [dict keys $names]
+                error "rosc: $path corner $name $key '$value' is none of [join [lrange $known 0 end-1] {, }] and [lindex $known end]"
+            }
+            dict set entry $key [dict get $names $value]
+        }
+        dict set corners $name $entry
+    }
+    if {![dict exists $corners tt]} {
+        error "rosc: $path has no corner tt, at which the analysis sizes the converter fault and the budget"
+    }
+    return $corners
 }
 
 # Ramp capacitance that puts a corner on the target at 27 C, the delay's own
@@ -763,7 +804,7 @@ proc rosc::supply_current {design} {
 }
 
 # ANALYSIS
-proc rosc::analyse {root pdk_root folder} {
+proc rosc::analyse {corners pdk_root folder} {
     variable settings
     set model [resmodel::load $pdk_root]
     set cards [cap_cards $pdk_root]
@@ -796,10 +837,6 @@ proc rosc::analyse {root pdk_root folder} {
                 dict set runs $corner $temp $key $value
             }
         }
-    }
-    set corners [dict create]
-    foreach corner [locked_corners $root] {
-        dict set corners [dict get $corner name] $corner
     }
     set design [dict create model $model segments $segments runs $runs corners $corners total $total \
         nominal_capacitance $nominal_capacitance]
@@ -879,6 +916,33 @@ proc rosc::share {model segments code} {
 }
 
 # OUTPUT
+# The files that the analysis writes under a folder. Their folders are made
+# before any run, so that a folder that cannot take them stops the analysis
+# at once.
+proc rosc::output_paths {folder} {
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "rosc: the output $folder is no folder"
+    }
+    set paths [list [file join $folder blocks gt_rosc parameters.tcl] [file join $folder doc rosc_analysis.md]]
+    foreach path $paths {
+        set parent [file dirname $path]
+        if {[catch {file mkdir $parent}] || ![file writable $parent] || [file isdirectory $path]} {
+            error "rosc: cannot write $path"
+        }
+    }
+    return $paths
+}
+
+# Each path and its text, and the line that names what was written
+proc rosc::write_files {files} {
+    dict for {path text} $files {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return "rosc: wrote [join [dict keys $files] { and }]"
+}
+
 proc rosc::number {value {digits 4}} {
     return [format %.${digits}g $value]
 }
@@ -1087,19 +1151,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     if {[catch {
-        set result [rosc::analyse $root $env(PDK_ROOT) [file join $root build analysis rosc]]
+        set corners [rosc::locked_corners [file join $root signoff rosc.limits.toml]]
+        lassign [rosc::output_paths $output] parameters report
+        set result [rosc::analyse $corners $env(PDK_ROOT) [file join $root build analysis rosc]]
         dict set result model [resmodel::load $env(PDK_ROOT)]
-        file mkdir [file join $output blocks gt_rosc] [file join $output doc]
-        foreach {path text} [list \
-            [file join $output blocks gt_rosc parameters.tcl] [rosc::parameters_text $result] \
-            [file join $output doc rosc_analysis.md] [rosc::report_text $result "tclsh analysis/rosc.tcl"]] {
-            set channel [open $path w]
-            puts -nonewline $channel $text
-            close $channel
-        }
+        set written [rosc::write_files [list $parameters [rosc::parameters_text $result] \
+            $report [rosc::report_text $result "tclsh analysis/rosc.tcl"]]]
     } message]} {
         puts stderr $message
         exit 1
     }
-    puts "rosc: wrote blocks/gt_rosc/parameters.tcl and doc/rosc_analysis.md"
+    puts $written
 }

@@ -49,7 +49,17 @@ proc rosc_bench::parameters {root} {
     if {![file readable $path]} {
         error "rosc_bench: $path is missing"
     }
-    namespace eval ::rosc_bench::loaded [list source $path]
+
+    # Clear what an earlier file left, so that a file that sets nothing is not read as that one
+    if {[namespace exists ::rosc_bench::loaded]} {
+        namespace delete ::rosc_bench::loaded
+    }
+    if {[catch {namespace eval ::rosc_bench::loaded [list source $path]} message]} {
+        error "rosc_bench: $path cannot be read: $message"
+    }
+    if {![info exists ::rosc_bench::loaded::gt_rosc]} {
+        error "rosc_bench: $path sets no gt_rosc"
+    }
     return $::rosc_bench::loaded::gt_rosc
 }
 
@@ -484,8 +494,11 @@ proc rosc_bench::read_calibration {text log} {
         }
         if {[regexp {^(frequency|duty|current|tctrim_code|ctrim_code|trimmed_reading|calibration_runs|tc_exact|tc_clamped)\s*=\s*(\S+)$} \
                 $line -> key value]} {
-            if {![regexp $number $value]} {
-                error "rosc_bench: $log line $index gives $key no number: '$line'"
+            if {![regexp $number $value] || abs(double($value)) == Inf} {
+                error "rosc_bench: $log line $index gives $key no finite number: '$line'"
+            }
+            if {$key eq "frequency" && $value <= 0} {
+                error "rosc_bench: $log line $index gives a frequency of $value Hz: '$line'"
             }
             if {$key in {frequency duty current}} {
                 if {$reading eq "" || [dict exists $reading $key]} {
@@ -779,11 +792,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 2
         }
     }
-    set arguments [list [rosc_bench::parameters $root] $view]
-    if {$bench eq "drift"} {
-        lappend arguments $temperatures
-    }
-    if {[catch {rosc_bench::$bench {*}$arguments} message]} {
+    if {[catch {
+        set arguments [list [rosc_bench::parameters $root] $view]
+        if {$bench eq "drift"} {
+            lappend arguments $temperatures
+        }
+        rosc_bench::$bench {*}$arguments
+    } message]} {
         puts stderr $message
         exit 1
     }

@@ -14,6 +14,13 @@ namespace eval rosc_formula {
     variable corner_names {typ nom typical nom nom nom low low high high}
 }
 
+# A number that a double holds, neither infinite nor NaN. Tcl reads 1e400
+# as Inf, so a pattern alone is not enough.
+proc rosc_formula::finite {value} {
+    variable number
+    return [expr {[regexp $number $value] && abs($value) < Inf}]
+}
+
 # ENVIRONMENT
 proc rosc_formula::setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -48,7 +55,7 @@ proc rosc_formula::bias_current {} {
         error "rosc_formula: $path gives no bias_current"
     }
     set current [dict get $::rosc_formula::loaded::gt_rosc bias_current]
-    if {![string is double -strict $current] || $current <= 0} {
+    if {![finite $current] || $current <= 0} {
         error "rosc_formula: $path gives a bias_current of '$current'"
     }
     return $current
@@ -159,13 +166,12 @@ proc rosc_formula::instance {netlist cell entry} {
 
 # Length or width in um
 proc rosc_formula::size {instance cell key} {
-    variable number
     set name [dict get $instance name]
     if {![dict exists $instance parameters $key]} {
         error "rosc_formula: [dict get $instance where]: $name of $cell has no $key"
     }
     set value [dict get $instance parameters $key]
-    if {![regexp $number $value] || $value <= 0} {
+    if {![finite $value] || $value <= 0} {
         error "rosc_formula: [dict get $instance where]: $name of $cell has $key '$value', not a length in um"
     }
     return $value
@@ -462,7 +468,11 @@ proc rosc_formula::spice_value {text} {
     if {$suffix ne ""} {
         set scale [dict get $scales [string tolower $suffix]]
     }
-    return [expr {$value * $scale}]
+    set result [expr {$value * $scale}]
+    if {![finite $result]} {
+        return ""
+    }
+    return $result
 }
 
 # RAMP NODE
@@ -608,7 +618,6 @@ proc rosc_formula::device_capacitance {folder text temperature} {
 # Average capacitance from the log. Stop on any error line, since the deck
 # expects none.
 proc rosc_formula::read_devices_log {log temperature} {
-    variable number
     if {![file readable $log]} {
         error "rosc_formula: ngspice left no log $log"
     }
@@ -627,8 +636,8 @@ proc rosc_formula::read_devices_log {log temperature} {
             error "rosc_formula: ngspice stopped short in $log line $index: '$line'"
         }
         if {[regexp {^formula (\w+) (\S+)$} $line -> name value]} {
-            if {![regexp $number $value]} {
-                error "rosc_formula: $log line $index gives $name no number: '$line'"
+            if {![finite $value]} {
+                error "rosc_formula: $log line $index gives $name no finite number: '$line'"
             }
             dict set values $name $value
         }
@@ -654,7 +663,7 @@ proc rosc_formula::read_devices_log {log temperature} {
         error "rosc_formula: $log gives V_GS $vgs V"
     }
     set capacitance [expr {($charge_up - $charge_down) / 2.0 / $vgs}]
-    if {$capacitance <= 0} {
+    if {![finite $capacitance] || $capacitance <= 0} {
         error "rosc_formula: $log gives the ramp devices $capacitance F"
     }
     return $capacitance
@@ -672,7 +681,7 @@ proc rosc_formula::compare {view tctrim ctrim frequency temperature path} {
     set res [corner SIGNOFF_RES]
     set cap [corner SIGNOFF_CAP]
     set supply [setting SIGNOFF_VDD]
-    if {![string is double -strict $supply] || $supply <= 0} {
+    if {![finite $supply] || $supply <= 0} {
         error "rosc_formula: SIGNOFF_VDD '$supply' is no supply"
     }
     set pdk_root [setting PDK_ROOT]
@@ -690,6 +699,7 @@ proc rosc_formula::compare {view tctrim ctrim frequency temperature path} {
 
     # R
     set resistance [resistance $model [resistor_path $netlist $tctrim] $mos $res $temperature $view]
+    check_positive R $resistance
 
     # C
     lassign [ramp_units $netlist $ctrim] ramp units
@@ -715,15 +725,31 @@ proc rosc_formula::compare {view tctrim ctrim frequency temperature path} {
 
     # f and its error
     set capacitance [expr {$mim + $wiring + $intrinsic}]
+    check_positive C $capacitance
     set formula [expr {1.0 / (2.0 * $resistance * $capacitance)}]
-    return [list \
-        "formula_r_mohm = [format %.6f [expr {$resistance / 1e6}]]" \
-        "formula_c_pf = [format %.6f [expr {$capacitance * 1e12}]]" \
-        "formula_mim_pf = [format %.6f [expr {$mim * 1e12}]]" \
-        "formula_wiring_pf = [format %.6f [expr {$wiring * 1e12}]]" \
-        "formula_devices_pf = [format %.6f [expr {$intrinsic * 1e12}]]" \
-        "formula_khz = [format %.5f [expr {$formula / 1e3}]]" \
-        "formula_err_pct = [format %.4f [expr {100.0 * ($frequency / $formula - 1.0)}]]"]
+    check_positive "the formula's frequency" $formula
+    set lines {}
+    foreach {name form value} [list \
+            formula_r_mohm %.6f [expr {$resistance / 1e6}] \
+            formula_c_pf %.6f [expr {$capacitance * 1e12}] \
+            formula_mim_pf %.6f [expr {$mim * 1e12}] \
+            formula_wiring_pf %.6f [expr {$wiring * 1e12}] \
+            formula_devices_pf %.6f [expr {$intrinsic * 1e12}] \
+            formula_khz %.5f [expr {$formula / 1e3}] \
+            formula_err_pct %.4f [expr {100.0 * ($frequency / $formula - 1.0)}]] {
+        if {![finite $value]} {
+            error "rosc_formula: $name comes out as $value"
+        }
+        lappend lines "$name = [format $form $value]"
+    }
+    return $lines
+}
+
+# A quantity of the formula, finite and above 0
+proc rosc_formula::check_positive {name value} {
+    if {![finite $value] || $value <= 0} {
+        error "rosc_formula: $name comes out as $value"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -738,11 +764,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set good [switch -- $option {
             --view {expr {$value in {ngspice card}}}
             --tctrim - --ctrim {regexp {^(0|[1-9]\d{0,4})$} $value}
-            --frequency {expr {[string is double -strict $value] && $value > 0}}
-            --temperature {string is double -strict $value}
+            --frequency {expr {[rosc_formula::finite $value] && $value > 0}}
+            --temperature {rosc_formula::finite $value}
             default {expr 0}
         }]
         if {!$good} {
+            puts stderr "rosc_formula: $option takes no '$value'"
             puts stderr $usage
             exit 2
         }

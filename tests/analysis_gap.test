@@ -32,6 +32,18 @@ test analysis-gap-past "a gap of 1.01 fails" -body {
     removeDirectory analysis_gap_runs
 } -output "FAIL ss_hh: 1.010 of the analysis's error\n" -result 1
 
+test analysis-gap-just-past "a gap of 1.001 fails" -body {
+    analysis_gap::check [drift_runs analysis_gap_runs [list ss_hh [drift_log ss_hh 114 1.001]]] {ss_hh}
+} -cleanup {
+    removeDirectory analysis_gap_runs
+} -output "FAIL ss_hh: 1.001 of the analysis's error\n" -result 1
+
+test analysis-gap-zero "gaps of 0 and -0 pass" -body {
+    analysis_gap::check [drift_runs analysis_gap_runs [list tt [drift_log tt 159 0] ff_ll [drift_log ff_ll 227 -0]]] {tt ff_ll}
+} -cleanup {
+    removeDirectory analysis_gap_runs
+} -output "PASS tt: 0 of the analysis's error\nPASS ff_ll: -0 of the analysis's error\n" -result 0
+
 test analysis-gap-orders "one corner of two fails in either order" -setup {
     set folder [drift_runs analysis_gap_runs [list tt [drift_log tt 159 0.412] ff_ll [drift_log ff_ll 227 1.604]]]
 } -body {
@@ -57,6 +69,32 @@ FAIL ss_hh: 1.250 of the analysis's error
 " -result {2 2}
 
 # BAD LOGS
+test analysis-gap-negative "a gap of -7.5 stops the check" -body {
+    analysis_gap::check [drift_runs analysis_gap_runs [list tt [drift_log tt 159 -7.5]]] {tt}
+} -cleanup {
+    removeDirectory analysis_gap_runs
+} -returnCodes error -match glob \
+    -result {analysis_gap: */tt/command.log gives analysis_gap -7.5, and a distance is never below 0}
+
+test analysis-gap-negative-orders "a gap of -0.001 stops the check before or after a pass" -setup {
+    set folder [drift_runs analysis_gap_runs [list tt [drift_log tt 159 0.412] ss_ll [drift_log ss_ll 140 -0.001]]]
+} -body {
+    list [catch {analysis_gap::check $folder {tt ss_ll}} first] [string match *ss_ll/command.log* $first] \
+        [catch {analysis_gap::check $folder {ss_ll tt}} second] [string match *ss_ll/command.log* $second]
+} -cleanup {
+    removeDirectory analysis_gap_runs
+} -output "PASS tt: 0.412 of the analysis's error\n" -result {1 1 1 1}
+
+test analysis-gap-negative-run "a negative gap is an error of the run, exit 1" -setup {
+    set folder [drift_runs analysis_gap_runs [list tt [drift_log tt 159 0.412] ss_ll [drift_log ss_ll 140 -7.5]]]
+} -body {
+    set status [catch {exec tclsh [file join $root tools analysis_gap.tcl] $folder tt ss_ll} output options]
+    list $status [lindex [dict get $options -errorcode] end] [string match "*\nanalysis_gap: ERROR\n*" $output] \
+        [string match "*gives analysis_gap -7.5, and a distance is never below 0" $output]
+} -cleanup {
+    removeDirectory analysis_gap_runs
+} -result {1 1 1 1}
+
 test analysis-gap-no-log "a corner without command.log stops the check" -setup {
     set folder [drift_runs analysis_gap_runs [list tt [drift_log tt 159 1.000]]]
     makeDirectory ff_ll $folder

@@ -376,9 +376,24 @@ test calibration-log-dropped-stop "a stop whose breakpoint ngspice dropped stops
         cal.log
 } -returnCodes error -result {rosc_bench: ngspice dropped a stop in cal.log line 1: 'Warning: command 'stop' would set breakpoint in the past, ignored!'}
 
+test calibration-log-overflow "a frequency past the range of a double stops the reader" -body {
+    rosc_bench::read_calibration [string map {3.2768000000e+04 1e400} "$reading_lines\n$result_lines"] cal.log
+} -returnCodes error -result {rosc_bench: cal.log line 2 gives frequency no finite number: 'frequency = 1e400'}
+
+test calibration-log-zero-frequency "a frequency of 0 or below stops the reader" -body {
+    list [catch {rosc_bench::read_calibration [string map {3.2768000000e+04 0} "$reading_lines\n$result_lines"] cal.log} zero] \
+        $zero [catch {rosc_bench::read_calibration [string map {3.2768000000e+04 -32768} "$reading_lines\n$result_lines"] \
+        cal.log} negative] $negative
+} -result {1 {rosc_bench: cal.log line 2 gives a frequency of 0 Hz: 'frequency = 0'} 1 {rosc_bench: cal.log line 2 gives a frequency of -32768 Hz: 'frequency = -32768'}}
+
+test calibration-log-small-frequency "the smallest positive frequency is taken" -body {
+    dict get [lindex [dict get [rosc_bench::read_calibration [string map {3.2768000000e+04 1e-300} \
+        "$reading_lines\n$result_lines"] cal.log] readings] 0] frequency
+} -result 1e-300
+
 test calibration-log-garbled "a reading whose frequency is no number stops the reader" -body {
     rosc_bench::read_calibration [string map {3.2768000000e+04 3.27x8e+04} "$reading_lines\n$result_lines"] cal.log
-} -returnCodes error -result {rosc_bench: cal.log line 2 gives frequency no number: 'frequency = 3.27x8e+04'}
+} -returnCodes error -result {rosc_bench: cal.log line 2 gives frequency no finite number: 'frequency = 3.27x8e+04'}
 
 test calibration-log-cut "a reading cut short before the next one stops the reader" -body {
     set text "[join [lrange [split $reading_lines \n] 0 2] \n]\n$reading_lines\n$result_lines"

@@ -43,25 +43,48 @@ test pairs-read-missing "a missing run stops the reader" -body {
 } -returnCodes error -match glob -result {cardview: */absent.log is missing}
 
 # COMPARISON
-test pairs-compare-further "the second pair's -1.96 % is further than the first's -0.92 %" -body {
-    lindex [calibration_pairs::compare tt [dict create code 55 drift {-40 -0.92 85 -0.90}] \
-        [dict create code 51 drift {-40 -1.96 85 0.10}] {first second}] 1
-} -result 1
+foreach {name drift worst} {
+    negative-first  {-40 -1.96 85 0.10}   -1.96
+    negative-last   {85 0.10 -40 -1.96}   -1.96
+    close-first     {-40 0.590 85 -0.591} -0.591
+    close-last      {85 -0.591 -40 0.590} -0.591
+} {
+    test pairs-worst-$name "the worst of $drift is $worst" -body {
+        calibration_pairs::worst $drift
+    } -result $worst
+}
 
-test pairs-compare-nearer "the same two runs the other way round" -body {
-    lindex [calibration_pairs::compare tt [dict create code 51 drift {-40 -1.96 85 0.10}] \
-        [dict create code 55 drift {-40 -0.92 85 -0.90}] {first second}] 1
-} -result 0
-
-test pairs-compare-lines "each pair gets a line with its code, drifts and worst" -body {
-    join [lindex [calibration_pairs::compare ss_hh [dict create code 56 drift {85 -0.59 -40 -0.45}] \
-        [dict create code 52 drift {-40 -1.80 85 0.20}] {(-40,85) (27,85)}] 0] \n
+test pairs-compare-lines "each pair gets a line with its code, drifts and worst, and no verdict" -body {
+    join [calibration_pairs::compare ss_hh [dict create code 56 drift {85 -0.59 -40 -0.45}] \
+        [dict create code 52 drift {-40 -1.80 85 0.20}] {(-40,85) (27,85)}] \n
 } -result {ss_hh  (-40,85)       TCTRIM 56: -40 C -0.450, 85 C -0.590, worst -0.590 %
 ss_hh  (27,85)        TCTRIM 52: -40 C -1.800, 85 C +0.200, worst -1.800 %}
+
+test pairs-compare-nearer "a second pair that drifts less prints its figures the same way" -body {
+    join [calibration_pairs::compare tt [dict create code 51 drift {-40 -1.96 85 0.10}] \
+        [dict create code 55 drift {-40 -0.92 85 -0.90}] {(-40,85) (27,85)}] \n
+} -result {tt     (-40,85)       TCTRIM 51: -40 C -1.960, 85 C +0.100, worst -1.960 %
+tt     (27,85)        TCTRIM 55: -40 C -0.920, 85 C -0.900, worst -0.920 %}
 
 test pairs-compare-temperatures "runs over different temperatures stop the comparison" -body {
     calibration_pairs::compare tt [dict create code 55 drift {-40 -0.92 85 -0.90}] \
         [dict create code 51 drift {-40 -1.96 55 0.10}] {first second}
 } -returnCodes error -result {calibration_pairs: the two runs at tt cover different temperatures}
+
+# STUDY
+test pairs-no-adjunct "a study without the model adjunct stops before any run" -body {
+    calibration_pairs::main $root [file join [temporaryDirectory] absent_adjunct.spice]
+} -returnCodes error -match glob \
+    -result {calibration_pairs: the model adjunct */absent_adjunct.spice is missing, run make first}
+
+foreach {name arguments} {
+    option   {--corner tt}
+    word     {tt}
+} {
+    test pairs-usage-$name "an argument of '$arguments' is a usage error, exit 2" -body {
+        set status [catch {exec tclsh [file join $root tools calibration_pairs.tcl] {*}$arguments} output options]
+        list $status [lindex [dict get $options -errorcode] end] $output
+    } -result {1 2 {usage: tclsh tools/calibration_pairs.tcl}}
+}
 
 cleanupTests

@@ -104,10 +104,40 @@ test geometry-mirror-off "a 1:2 mirror with its input two units off the centre f
     failures [run_case mirror_1to2_off mirror {type nfet_01v8 m 1 n 2}]
 } -result {{mirror_1to2_off: mirror off centroid, centroid of IN at 0.460 0.100 um against the centre 0.450 0.100 um, offset 10.0 0.0 nm}}
 
-test geometry-mirror-odd "a 1:1 mirror has no common centroid and passes with a note" -body {
+# Hand calculation: units at 10, 50, 90 and 130 are 40 apart, so the centre
+# pair at 50 and 90 sits 20 units or 100 nm either side of 70
+test geometry-mirror-odd "a 1:1 mirror passes with each device half a pitch off the centre" -body {
     set results [run_case mirror_1to1 mirror {type nfet_01v8 m 1 n 1}]
-    list [statuses $results] [string match "*allowed because m and n are both odd" [lindex $results 0 1]]
+    list [statuses $results] [lindex $results 0 1] [lindex $results 1 1]
+} -result {pass {mirror_1to1: centroid of IN at 0.250 0.100 um against the centre 0.350 0.100 um, offset -100.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm} {mirror_1to1: centroid of OUT at 0.450 0.100 um against the centre 0.350 0.100 um, offset 100.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm}}
+
+# Hand calculation: the output at the span's right end moved by d units
+# moves the span's centre by d / 2, so each device sits d / 2 units past its
+# half pitch
+test geometry-mirror-odd-half-unit "a 1:1 mirror half a database unit past its half pitch passes" -body {
+    set results [run_case mirror_1to1_half_unit mirror {type nfet_01v8 m 1 n 1}]
+    list [statuses $results] [string match "*offset 102.5 0.0 nm*" [lindex $results 1 1]]
 } -result {pass 1}
+
+test geometry-mirror-odd-one-unit "a 1:1 mirror one database unit past its half pitch fails" -body {
+    failures [run_case mirror_1to1_one_unit mirror {type nfet_01v8 m 1 n 1}]
+} -result {{mirror_1to1_one_unit: mirror off centroid, centroid of IN at 0.250 0.100 um against the centre 0.355 0.100 um, offset -105.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm} {mirror_1to1_one_unit: mirror off centroid, centroid of OUT at 0.460 0.100 um against the centre 0.355 0.100 um, offset 105.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm}}
+
+test geometry-mirror-odd-off "a 1:1 mirror with its output unit moved by 20 nm fails" -body {
+    failures [run_case mirror_1to1_off mirror {type nfet_01v8 m 1 n 1}]
+} -result {{mirror_1to1_off: mirror off centroid, centroid of IN at 0.250 0.100 um against the centre 0.360 0.100 um, offset -110.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm} {mirror_1to1_off: mirror off centroid, centroid of OUT at 0.470 0.100 um against the centre 0.360 0.100 um, offset 110.0 0.0 nm, the centre pair of odd m and n allows 100.0 nm}}
+
+# Hand calculation: the outputs at 50, 130 and 170 have their centroid 6.7
+# units or 33.3 nm right of 110, a sixth of the pitch, and moving the middle
+# one 6 units moves it 2 units further while the span stays
+test geometry-mirror-odd-three "a 1:3 mirror allows its outputs a third of the input's offset" -body {
+    set results [run_case mirror_1to3 mirror {type nfet_01v8 m 1 n 3}]
+    list [statuses $results] [lindex $results 1 1]
+} -result {pass {mirror_1to3: centroid of OUT at 0.583 0.100 um against the centre 0.550 0.100 um, offset 33.3 0.0 nm, the centre pair of odd m and n allows 33.3 nm}}
+
+test geometry-mirror-odd-three-off "a 1:3 mirror with an output 30 nm off fails on its output alone" -body {
+    failures [run_case mirror_1to3_off mirror {type nfet_01v8 m 1 n 3}]
+} -result {{mirror_1to3_off: mirror off centroid, centroid of OUT at 0.593 0.100 um against the centre 0.550 0.100 um, offset 43.3 0.0 nm, the centre pair of odd m and n allows 33.3 nm}}
 
 test geometry-mirror-count "a mirror against other counts fails" -body {
     failures [run_case mirror_1to2 mirror {type nfet_01v8 m 2 n 1}]

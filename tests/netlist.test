@@ -364,7 +364,7 @@ test netlist-missing-device "parameters without a device that core.spice uses fa
     set output [file join $netlist_scratch no_converter.spice]
 } -body {
     list {*}[netlist_run $netlist_generator $parameters $output] [file exists $output]
-} -result {1 {netlist: parameters.tcl has no device 'converter' for @converter@} 0}
+} -match glob -result {1 {netlist: */no_converter.tcl has no device 'converter' for @converter@} 0}
 
 # The untouched template first, so that the failure is the template's and not the copy's
 test netlist-no-subckt "a template without a .subckt line fails" -setup {
@@ -382,11 +382,113 @@ test netlist-garbled-parameters "a parameters file that is not Tcl fails" -setup
     set output [file join $netlist_scratch garbled.spice]
 } -body {
     list {*}[netlist_run $netlist_generator $parameters $output] [file exists $output]
-} -match glob -result {1 *missing close-brace* 0}
+} -match glob -result {1 {netlist: */garbled.tcl cannot be read: missing close-brace} 0}
 
 test netlist-usage "one argument instead of two exits 2" -body {
     netlist_run $netlist_generator [file join $root blocks gt_rosc parameters.tcl]
 } -result {2 {usage: tclsh blocks/gt_rosc/netlist.tcl [PARAMETERS OUTPUT]}}
+
+test netlist-no-dict "a parameters file that sets no gt_rosc fails and names the file" -setup {
+    set parameters [netlist_write [file join $netlist_scratch unset.tcl] "set rosc {}"]
+    set output [file join $netlist_scratch unset.spice]
+} -body {
+    list {*}[netlist_run $netlist_generator $parameters $output] [file exists $output]
+} -match glob -result {1 {netlist: */unset.tcl sets no gt_rosc} 0}
+
+# SIZES AND COUNTS
+# The committed parameters with one change, run through the generator.
+# Returns the exit status, the message and whether a schematic was written.
+proc netlist_variant {name change} {
+    set rosc [apply [list rosc "$change\nreturn \$rosc"] $::netlist_parameters]
+    set parameters [netlist_write [file join $::netlist_scratch $name.tcl] [list set gt_rosc $rosc]]
+    set output [file join $::netlist_scratch $name.spice]
+    return [list {*}[netlist_run $::netlist_generator $parameters $output] [file exists $output]]
+}
+
+# One field of segment INDEX, from 0 at X
+proc netlist_segment {rosc index field value} {
+    set segments [dict get $rosc resistor segments]
+    lset segments $index [lsearch -exact {kind count w l} $field] $value
+    dict set rosc resistor segments $segments
+    return $rosc
+}
+
+# Each value just past its limit, a missing key and a garbled value
+foreach {name change message} {
+    device-w-zero       {dict set rosc devices converter w 0}        {device converter w '0' is no positive size}
+    device-w-negative   {dict set rosc devices converter w -2}       {device converter w '-2' is no positive size}
+    device-w-garbled    {dict set rosc devices converter w wide}     {device converter w 'wide' is no positive size}
+    device-w-missing    {dict unset rosc devices converter w}        {device converter has no w}
+    device-l-zero       {dict set rosc devices reset l 0}            {device reset l '0' is no positive size}
+    device-l-negative   {dict set rosc devices reset l -0.15}        {device reset l '-0.15' is no positive size}
+    device-model-missing {dict unset rosc devices mirror model}      {device mirror has no model}
+    device-model-garbled {dict set rosc devices mirror model {pfet 01v8}} {device mirror model 'pfet 01v8' is no kit device name}
+    tc-switch-missing   {dict unset rosc devices tc_switch}          {devices has no tc_switch}
+    cap-switch-missing  {dict unset rosc devices cap_switch}         {devices has no cap_switch}
+    pairs-zero          {dict set rosc resistor pairs 0}             {resistor pairs '0' is no whole number of 1 or more}
+    pairs-negative      {dict set rosc resistor pairs -6}            {resistor pairs '-6' is no whole number of 1 or more}
+    pairs-fraction      {dict set rosc resistor pairs 5.5}           {resistor pairs '5.5' is no whole number of 1 or more}
+    pairs-core          {dict set rosc resistor pairs 5}             {resistor pairs '5' differs from the 6 TCTRIM bits of core.spice}
+    segments-missing    {dict unset rosc resistor segments}          {resistor has no segments}
+    segments-short      {dict set rosc resistor segments [lrange [dict get $rosc resistor segments] 0 end-1]}
+                        {resistor segments number 13, not the 14 of a base, 6 pairs of halves and a base}
+    segment-fields      {dict set rosc resistor segments [lreplace [dict get $rosc resistor segments] 1 1 {hpo 32 0.35}]}
+                        {resistor segment 2 'hpo 32 0.35' is not {kind count w l}}
+    count-zero          {set rosc [netlist_segment $rosc 1 count 0]}     {resistor segment 2 count '0' is no whole number of 1 or more}
+    count-negative      {set rosc [netlist_segment $rosc 1 count -32]}   {resistor segment 2 count '-32' is no whole number of 1 or more}
+    count-fraction      {set rosc [netlist_segment $rosc 1 count 31.5]}  {resistor segment 2 count '31.5' is no whole number of 1 or more}
+    count-octal         {set rosc [netlist_segment $rosc 1 count 032]}   {resistor segment 2 count '032' is no whole number of 1 or more}
+    w-zero              {set rosc [netlist_segment $rosc 1 w 0]}         {resistor segment 2 w '0' is no positive size}
+    w-negative          {set rosc [netlist_segment $rosc 1 w -2]}        {resistor segment 2 w '-2' is no positive size}
+    w-garbled           {set rosc [netlist_segment $rosc 1 w wide]}      {resistor segment 2 w 'wide' is no positive size}
+    w-unnamed           {set rosc [netlist_segment $rosc 1 w 0.34]}
+                        {resistor segment 2 w '0.34' is none of the hpo widths that the kit names, 0.35, 0.69, 1.41, 2.85 and 5.73 um}
+    w-xpo-narrow        {set rosc [netlist_segment $rosc 7 w 0.35]}
+                        {resistor segment 8 w '0.35' is none of the xpo widths that the kit names, 0.69, 1.41, 2.85 and 5.73 um}
+    l-zero              {set rosc [netlist_segment $rosc 13 l 0]}        {resistor segment 14 l '0' is no positive size}
+    l-negative          {set rosc [netlist_segment $rosc 13 l -86.58]}   {resistor segment 14 l '-86.58' is no positive size}
+    kind-unknown        {set rosc [netlist_segment $rosc 2 kind zpo]}    {resistor segment 3 kind 'zpo' is neither hpo nor xpo}
+    kind-misplaced      {set rosc [netlist_segment $rosc 6 kind xpo]}    {resistor segment 7 kind 'xpo' stands where the string needs hpo}
+    bits-zero           {dict set rosc capacitor bits 0}             {capacitor bits '0' is no whole number of 1 or more}
+    bits-negative       {dict set rosc capacitor bits -8}            {capacitor bits '-8' is no whole number of 1 or more}
+    bits-fraction       {dict set rosc capacitor bits 7.5}           {capacitor bits '7.5' is no whole number of 1 or more}
+    base-negative       {dict set rosc capacitor base -1}            {capacitor base '-1' is no whole number of 0 or more}
+    base-far            {dict set rosc capacitor base -10}           {capacitor base '-10' is no whole number of 0 or more}
+    base-fraction       {dict set rosc capacitor base 9.5}           {capacitor base '9.5' is no whole number of 0 or more}
+    unit-zero           {dict set rosc capacitor unit 0}             {capacitor unit '0' is no positive size}
+    unit-negative       {dict set rosc capacitor unit -2.7}          {capacitor unit '-2.7' is no positive size}
+    unit-garbled        {dict set rosc capacitor unit wide}          {capacitor unit 'wide' is no positive size}
+    unit-missing        {dict unset rosc capacitor unit}             {capacitor has no unit}
+    capacitor-missing   {dict unset rosc capacitor}                  {gt_rosc has no capacitor}
+    capacitor-garbled   {dict set rosc capacitor {bits 8 base}}      {capacitor is no list of keys and values}
+} {
+    test netlist-bad-$name "parameters with the change $name fail with the file, the part and the key, and write nothing" -body {
+        netlist_variant bad_$name $change
+    } -match glob -result [list 1 "netlist: */bad_$name.tcl: $message" 0]
+}
+
+# Each value just inside its limit
+foreach {name change} {
+    device-w-small  {dict set rosc devices converter w 0.01}
+    count-one       {set rosc [netlist_segment $rosc 1 count 1]}
+    w-other         {set rosc [netlist_segment $rosc 1 w 0.69]}
+    l-small         {set rosc [netlist_segment $rosc 13 l 0.01]}
+    bits-one        {dict set rosc capacitor bits 1}
+    base-zero       {dict set rosc capacitor base 0}
+    unit-small      {dict set rosc capacitor unit 0.01}
+} {
+    test netlist-inside-$name "parameters with the change $name write a schematic" -body {
+        netlist_variant inside_$name $change
+    } -result {0 {} 1}
+}
+
+test netlist-inside-width "an hpo half of 0.69 um takes the kit's 0p69 model" -body {
+    netlist_variant inside_width {set rosc [netlist_segment $rosc 1 w 0.69]}
+    set deck [netlist_subcircuits [netlist_read [file join $netlist_scratch inside_width.spice]]]
+    lsort -unique [lmap element [dict get $deck gt_rosc_resistor elements] {
+        expr {[string match *_0p69 [dict get $element model]] ? [dict get $element model] : [continue]}
+    }]
+} -result {sky130_fd_pr__res_high_po_0p69 sky130_fd_pr__res_xhigh_po_0p69}
 
 # HAND CHECK
 # Path resistance at one code

@@ -322,4 +322,130 @@ test rosc-read-values "a clean log reads by temperature" -body {
     rosc::read_values [write_log clean.log "Circuit: replicas\nR -40 vgs1 5.96e-01\nR 27 vgs1 0.5435\n"]
 } -result {-40 {vgs1 5.96e-01} 27 {vgs1 0.5435}}
 
+# LIMITS
+set rosc_cases [file join $root tests cases rosc]
+
+test rosc-limits-committed "the committed limits give every locked corner" -body {
+    set corners [rosc::locked_corners [file join $root signoff rosc.limits.toml]]
+    list [dict keys $corners] [dict get $corners tt] [dict get $corners sf_hl]
+} -result {{tt ss_hh ff_ll ff_hh ss_ll sf_hl fs_lh} {name tt process tt res nom cap nom} {name sf_hl process sf res high cap low}}
+
+test rosc-limits-small "typical, typ and a corner at -40 C and 1.62 V are read" -body {
+    rosc::locked_corners [file join $rosc_cases small.toml]
+} -result {tt {name tt process tt res nom cap nom} ss_hh {name ss_hh process ss res nom cap high} ff_ll {name ff_ll process ff res low cap nom}}
+
+foreach {name message} {
+    no_corners      {has no corners}
+    no_process      {corner ss_hh has no process}
+    process_unknown {corner ss_hh process 'mm' is none of tt, ss, ff, sf and fs}
+    res_medium      {corner ss_hh res 'medium' is none of typ, typical, high and low}
+    cap_nom         {corner ss_hh cap 'nom' is none of typ, typical, high and low}
+    vdd_word        {corner tt vdd 'high' is no number}
+    no_temp         {corner tt has no temp}
+    no_name         {corner 2 has no name}
+    name_spaced     {corner 2 name 'ss hh' is no word}
+    twice           {names corner tt twice}
+    no_tt           {has no corner tt, at which the analysis sizes the converter fault and the budget}
+} {
+    test rosc-limits-[string map {_ -} $name] "limits with the fault $name stop the analysis and name the file" -body {
+        rosc::locked_corners [file join $rosc_cases $name.toml]
+    } -returnCodes error -match glob -result "rosc: */tests/cases/rosc/$name.toml $message"
+}
+
+test rosc-limits-garbled "a limits line that is no TOML stops the reader with the file and line" -body {
+    rosc::locked_corners [file join $rosc_cases garbled.toml]
+} -returnCodes error -match glob -result {toml: */tests/cases/rosc/garbled.toml line 6: *}
+
+test rosc-limits-missing "a missing limits file stops the reader" -body {
+    rosc::locked_corners [file join $rosc_cases absent.toml]
+} -returnCodes error -match glob -result {toml: cannot read */tests/cases/rosc/absent.toml}
+
+# OUTPUT
+# Folders named outright under build, because tcltest's default temporary
+# directory is the working directory when the file runs alone
+set rosc_scratch [file join $root build tests rosc]
+file delete -force $rosc_scratch
+file mkdir $rosc_scratch
+
+test rosc-output-fresh "a fresh output folder gets both folders and gives both paths" -body {
+    set folder [file join $rosc_scratch fresh]
+    set paths [rosc::output_paths $folder]
+    list [expr {$paths eq [list [file join $folder blocks gt_rosc parameters.tcl] [file join $folder doc rosc_analysis.md]]}] \
+        [file isdirectory [file join $folder blocks gt_rosc]] [file isdirectory [file join $folder doc]]
+} -result {1 1 1}
+
+test rosc-output-file "an output that is a file stops the analysis" -setup {
+    set folder [file join $rosc_scratch plain]
+    close [open $folder w]
+} -body {
+    rosc::output_paths $folder
+} -returnCodes error -match glob -result {rosc: the output */plain is no folder}
+
+test rosc-output-blocked "an output whose blocks is a file stops the analysis" -setup {
+    set folder [file join $rosc_scratch blocked]
+    file mkdir $folder
+    close [open [file join $folder blocks] w]
+} -body {
+    rosc::output_paths $folder
+} -returnCodes error -match glob -result {rosc: cannot write */blocked/blocks/gt_rosc/parameters.tcl}
+
+test rosc-output-report-folder "a folder where the report goes stops the analysis" -setup {
+    set folder [file join $rosc_scratch report_folder]
+    file mkdir [file join $folder doc rosc_analysis.md]
+} -body {
+    rosc::output_paths $folder
+} -returnCodes error -match glob -result {rosc: cannot write */report_folder/doc/rosc_analysis.md}
+
+test rosc-output-written "the closing line names the files written, not the committed ones" -body {
+    set folder [file join $rosc_scratch written]
+    lassign [rosc::output_paths $folder] parameters report
+    set line [rosc::write_files [list $parameters "set gt_rosc {}\n" $report "# report\n"]]
+    list [expr {$line eq "rosc: wrote $parameters and $report"}] [string match "$folder/*" $parameters] \
+        [string match "$folder/*" $report] [file size $parameters] [file size $report]
+} -result {1 1 1 15 9}
+
+# COMMAND
+# A root that holds copies of the analysis, links to the tools and the
+# package, and the given limits. Its PDK_ROOT is an empty folder, so that a
+# check that let the analysis through would stop at the model cards.
+proc rosc_root {name limits} {
+    set folder [file join $::rosc_scratch $name]
+    file mkdir [file join $folder analysis] [file join $folder signoff] [file join $folder pdk]
+    foreach file {rosc.tcl resmodel.tcl} {
+        file copy [file join $::root analysis $file] [file join $folder analysis]
+    }
+    foreach link {tools tcl} {
+        file link -symbolic [file join $folder $link] [file join $::root $link]
+    }
+    file copy $limits [file join $folder signoff rosc.limits.toml]
+    return $folder
+}
+
+# Exit status, stderr and whether a run folder was made
+proc rosc_command {folder args} {
+    set command [list env PDK_ROOT=[file join $folder pdk] tclsh [file join $folder analysis rosc.tcl] {*}$args]
+    if {[catch {exec {*}$command} message options]} {
+        set result [list [lindex [dict get $options -errorcode] end] $message]
+    } else {
+        set result [list 0 $message]
+    }
+    return [list {*}$result [file exists [file join $folder build analysis rosc]]]
+}
+
+test rosc-command-limits "a corner with res medium stops the command before any run" -body {
+    rosc_command [rosc_root command_limits [file join $rosc_cases res_medium.toml]]
+} -match glob -result {1 {rosc: */command_limits/signoff/rosc.limits.toml corner ss_hh res 'medium' is none of typ, typical, high and low} 0}
+
+test rosc-command-process "a corner without a process stops the command before any run" -body {
+    rosc_command [rosc_root command_process [file join $rosc_cases no_process.toml]]
+} -match glob -result {1 {rosc: */command_process/signoff/rosc.limits.toml corner ss_hh has no process} 0}
+
+test rosc-command-output "an output that is a file stops the command before any run" -setup {
+    set folder [rosc_root command_output [file join $root signoff rosc.limits.toml]]
+    close [open [file join $folder taken] w]
+} -body {
+    rosc_command $folder --output [file join $folder taken]
+} -match glob -result {1 {rosc: the output */command_output/taken is no folder} 0}
+
+file delete -force $rosc_scratch
 cleanupTests

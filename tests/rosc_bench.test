@@ -211,6 +211,63 @@ test rosc-bench-setting-empty "an empty SIGNOFF variable stops the bench" -setup
     restore_settings $state
 } -returnCodes error -result {rosc_bench: SIGNOFF_CORNER is not set, the bench runs under signoff}
 
+# PARAMETERS FILE
+# Roots named outright under build, because tcltest's default temporary
+# directory is the working directory when the file runs alone
+set bench_scratch [file join $root build tests rosc_bench]
+file delete -force $bench_scratch
+
+# A root whose parameters.tcl holds the first LENGTH characters of the
+# committed one, none where LENGTH is empty, and a copy of the bench
+proc bench_root {name length} {
+    set folder [file join $::bench_scratch $name]
+    file mkdir [file join $folder blocks gt_rosc] [file join $folder benches]
+    file copy [file join $::root benches rosc_bench.tcl] [file join $folder benches]
+    if {$length ne ""} {
+        set channel [open [file join $::root blocks gt_rosc parameters.tcl]]
+        set text [read $channel $length]
+        close $channel
+        set channel [open [file join $folder blocks gt_rosc parameters.tcl] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+# Exit status and stderr of the bench command in a root
+proc bench_command {folder args} {
+    if {[catch {exec tclsh [file join $folder benches rosc_bench.tcl] {*}$args} message options]} {
+        return [list [lindex [dict get $options -errorcode] end] $message]
+    }
+    return [list 0 $message]
+}
+
+test rosc-bench-parameters-committed "the committed parameters give every corner's codes" -body {
+    dict keys [dict get [rosc_bench::parameters $root] codes]
+} -result {tt ss_hh ff_ll ff_hh ss_ll sf_hl fs_lh}
+
+test rosc-bench-parameters-missing "a missing parameters file stops the reader and names it" -body {
+    rosc_bench::parameters [bench_root missing {}]
+} -returnCodes error -match glob -result {rosc_bench: */missing/blocks/gt_rosc/parameters.tcl is missing}
+
+test rosc-bench-parameters-cut "a parameters file cut inside its dict stops the reader and names it" -body {
+    rosc_bench::parameters [bench_root cut 1500]
+} -returnCodes error -match glob -result {rosc_bench: */cut/blocks/gt_rosc/parameters.tcl cannot be read: missing close-brace}
+
+# After a whole file, so that the earlier file's dict must not be taken
+test rosc-bench-parameters-header "a parameters file cut before its dict stops the reader" -body {
+    rosc_bench::parameters $root
+    rosc_bench::parameters [bench_root header 100]
+} -returnCodes error -match glob -result {rosc_bench: */header/blocks/gt_rosc/parameters.tcl sets no gt_rosc}
+
+test rosc-bench-command-missing "the bench without parameters prints one line and exits 1" -body {
+    bench_command [bench_root command_missing {}] trim
+} -match glob -result {1 {rosc_bench: */command_missing/blocks/gt_rosc/parameters.tcl is missing}}
+
+test rosc-bench-command-cut "the bench with cut parameters prints one line and exits 1" -body {
+    bench_command [bench_root command_cut 1500] drift
+} -match glob -result {1 {rosc_bench: */command_cut/blocks/gt_rosc/parameters.tcl cannot be read: missing close-brace}}
+
 # DECK
 test rosc-bench-deck-codes "CTRIM 159 and TCTRIM 41 tie their bits to VDD or 0 V, highest first" -setup {
     set state [save_settings {SIGNOFF_HEADER SIGNOFF_NETLIST}]
@@ -252,6 +309,25 @@ test rosc-bench-form-values "no form reads 0, and 2.0 reads 2" -setup {
     restore_settings $state
 } -result {0 2}
 
+# signoff passes --at form=0 as 0.0
+test rosc-bench-form-zero "a form of 0.0 reads as the short form 0" -setup {
+    set state [save_settings SIGNOFF_FORM]
+    set env(SIGNOFF_FORM) 0.0
+} -body {
+    rosc_bench::form
+} -cleanup {
+    restore_settings $state
+} -result 0
+
+test rosc-bench-form-one "a form of 1.0 reads as the long form 1" -setup {
+    set state [save_settings SIGNOFF_FORM]
+    set env(SIGNOFF_FORM) 1.0
+} -body {
+    rosc_bench::form
+} -cleanup {
+    restore_settings $state
+} -result 1
+
 test rosc-bench-form-fraction "a form of 1.5 stops the bench" -setup {
     set state [save_settings SIGNOFF_FORM]
     set env(SIGNOFF_FORM) 1.5
@@ -282,4 +358,5 @@ test rosc-bench-form-unknown "the trim bench has no form 3 and the startup bench
     restore_settings $state
 } -result {{rosc_bench: the trim bench has no form 3} {rosc_bench: the startup bench has no form 2}}
 
+file delete -force $bench_scratch
 cleanupTests

@@ -248,7 +248,13 @@ foreach {name replacements message} {
     measure    {"formula charge_up 1.59389E-14" "Error: measure  charge_up  : out of interval"}
         {rosc_formula: ngspice stopped short in */measure.log line 39: 'Error: measure  charge_up  : out of interval'}
     garbled    {"formula vgs 0.546305" "formula vgs 0.54.6305"}
-        {rosc_formula: */garbled.log line 38 gives vgs no number: 'formula vgs 0.54.6305'}
+        {rosc_formula: */garbled.log line 38 gives vgs no finite number: 'formula vgs 0.54.6305'}
+    overflow   {"formula charge_up 1.59389E-14" "formula charge_up 1e400"}
+        {rosc_formula: */overflow.log line 39 gives charge_up no finite number: 'formula charge_up 1e400'}
+    not-number {"formula charge_down -1.79954E-14" "formula charge_down nan"}
+        {rosc_formula: */not-number.log line 40 gives charge_down no finite number: 'formula charge_down nan'}
+    overflow-c {"formula vgs 0.546305" "formula vgs 1e-300" "formula charge_up 1.59389E-14" "formula charge_up 1e300"}
+        {rosc_formula: */overflow-c.log gives the ramp devices Inf F}
 } {
     test formula-log-$name "a device log with $name stops the script" -body {
         rosc_formula::read_devices_log [formula_test::variant $name.log $replacements devices_run.txt] 27
@@ -295,6 +301,51 @@ foreach {name netlist environment message} [list \
         list $status [string match "*formula_* = *" $output] [string match $message $output]
     } -result {1 0 1}
 }
+
+# FINITE FIGURES
+# A frequency or temperature that is no finite number, or a frequency of 0
+# or below, is a usage error. Tcl reads 1e400 as Inf.
+foreach {name option value} {
+    inf-frequency       --frequency   inf
+    nan-frequency       --frequency   nan
+    overflow-frequency  --frequency   1e400
+    zero-frequency      --frequency   0
+    negative-frequency  --frequency   -32768
+    inf-temperature     --temperature inf
+    nan-temperature     --temperature nan
+} {
+    test formula-usage-$name "a run with $option $value is a usage error, and prints no figure" -body {
+        lassign [formula_test::run [file join $formula_test::cases cells.spice] \
+            [dict merge $formula_arguments [list $option $value]]] status output
+        list $status [string match "*formula_* = *" $output] \
+            [string match "rosc_formula: $option takes no '$value'\nusage: tclsh benches/rosc_formula.tcl *" $output]
+    } -result {1 0 1}
+}
+
+# Values in the netlist that overflow a double stop the script before any figure
+foreach {name replacements message} {
+    overflow-wiring {"CW1 INT1 VSS 25f" "CW1 INT1 VSS 1e400f"}
+        {rosc_formula: */overflow_wiring.spice line 77: capacitor CW1 cannot be read}
+    overflow-length {"XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=100" "XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=1e400"}
+        {rosc_formula: */overflow_length.spice line 9: XR1 of gt_rosc_resistor has l '1e400', not a length in um}
+    infinite-r {"XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=100" "XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=1e306"}
+        {rosc_formula: R comes out as Inf}
+} {
+    test formula-stop-$name "a run with $name stops, and prints no figure" -body {
+        lassign [formula_test::run [formula_test::variant [string map {- _} $name].spice $replacements] \
+            $formula_arguments] status output
+        list $status [string match "*formula_* = *" $output] [string match $message $output]
+    } -result {1 0 1}
+}
+
+# R of 995 ohm per um over 1e304 um is finite, and so is the formula's
+# frequency, but 1e308 Hz against it is not
+test formula-stop-infinite-error "a figure that overflows stops the script, and prints no figure" -body {
+    lassign [formula_test::run [formula_test::variant huge_r.spice \
+        {"XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=100" "XR1 X N1 VSS sky130_fd_pr__res_high_po_0p35 l=1e304"}] \
+        {--view ngspice --tctrim 0 --ctrim 5 --frequency 1e308}] status output
+    list $status [string match "*formula_* = *" $output] $output
+} -result {1 0 {rosc_formula: formula_err_pct comes out as Inf}}
 
 test formula-stop-code "a CTRIM beyond the array's bits stops the script" -body {
     formula_test::run [file join $formula_test::cases cells.spice] {--view ngspice --tctrim 0 --ctrim 8 --frequency 340000}

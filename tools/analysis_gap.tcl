@@ -2,11 +2,12 @@ namespace eval analysis_gap {
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
-# A figure that one run printed, exactly once
-proc analysis_gap::read_figure {log name} {
+# A figure that one run printed, exactly once. The caller's prefix leads
+# every error.
+proc analysis_gap::read_figure {log name {prefix analysis_gap}} {
     variable number
     if {![file readable $log]} {
-        error "analysis_gap: $log is missing"
+        error "$prefix: $log is missing"
     }
     set channel [open $log]
     set text [read $channel]
@@ -15,24 +16,29 @@ proc analysis_gap::read_figure {log name} {
     foreach line [split $text \n] {
         if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
             if {![regexp $number $value]} {
-                error "analysis_gap: $log gives $name no number: '$line'"
+                error "$prefix: $log gives $name no number: '$line'"
             }
             lappend values $value
         }
     }
     if {[llength $values] != 1} {
-        error "analysis_gap: $log prints $name [llength $values] times, not once"
+        error "$prefix: $log prints $name [llength $values] times, not once"
     }
     return [lindex $values 0]
 }
 
 # The drift bench prints analysis_gap, its largest distance from the hand
 # analysis's prediction in units of the error that the analysis states. Each
-# corner's run must print it once, at most 1.
+# corner's run must print it once, at most 1. A distance below 0 is a broken
+# run, never a pass.
 proc analysis_gap::check {folder corners} {
     set failed 0
     foreach corner $corners {
-        set gap [read_figure [file join $folder $corner command.log] analysis_gap]
+        set log [file join $folder $corner command.log]
+        set gap [read_figure $log analysis_gap]
+        if {$gap < 0} {
+            error "analysis_gap: $log gives analysis_gap $gap, and a distance is never below 0"
+        }
         set verdict [expr {$gap <= 1.0 ? "PASS" : "FAIL"}]
         if {$verdict eq "FAIL"} {
             incr failed

@@ -50,8 +50,8 @@ proc calibration_pairs::worst {drift} {
 }
 
 # COMPARISON
-# One line for each pair at a corner, and whether the second pair drifts
-# further than the first. Both runs must cover the same temperatures.
+# One line for each pair at a corner, with its code, drifts and worst. Both
+# runs must cover the same temperatures.
 proc calibration_pairs::compare {corner first second labels} {
     if {[lsort -real [dict keys [dict get $first drift]]] ne [lsort -real [dict keys [dict get $second drift]]]} {
         error "calibration_pairs: the two runs at $corner cover different temperatures"
@@ -64,10 +64,12 @@ proc calibration_pairs::compare {corner first second labels} {
         lappend lines [format "%-6s %-14s TCTRIM %2d: %s, worst %+.3f %%" $corner $label [dict get $run code] \
             [join $values ", "] [worst [dict get $run drift]]]
     }
-    set further [expr {abs([worst [dict get $second drift]]) > abs([worst [dict get $first drift]])}]
-    return [list $lines $further]
+    return $lines
 }
 
+# STUDY
+# The figures of both pairs at each corner, with no verdict, since the
+# study shows finding 2 once and gates no row
 proc calibration_pairs::main {root adjunct} {
     variable corners
     variable second
@@ -86,7 +88,6 @@ proc calibration_pairs::main {root adjunct} {
     }
     set spiceinit [file join $root build signoff rosc spice]
     set label "([join $second {, }])"
-    set against {}
     set found {}
     foreach corner [dict get $setup corners] {
         set name [dict get $corner name]
@@ -101,32 +102,24 @@ proc calibration_pairs::main {root adjunct} {
         set target [file join $root build cardview rosc drift_[join $second _] $name]
         cardview::rerun_command $root $source $target $bench $corner $adjunct $spiceinit \
             [list --calibration [join $second ,]]
-        lassign [compare $name $first [read_run [file join $target command.log]] [list "(-40, 85)" $label]] \
-            lines further
-        foreach line $lines {
+        foreach line [compare $name $first [read_run [file join $target command.log]] [list "(-40, 85)" $label]] {
             puts $line
-        }
-        if {!$further} {
-            lappend against $name
         }
     }
     if {[lsort $found] ne [lsort $corners]} {
         error "calibration_pairs: signoff/rosc.limits.toml lacks a corner of [join $corners {, }]"
     }
-    return $against
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set adjunct [file join $root build models card_adjunct.spice]
-    if {[catch {calibration_pairs::main $root $adjunct} against]} {
-        puts stderr $against
-        puts "calibration_pairs: ERROR, the second form could not run"
-        exit 1
+    if {[llength $argv]} {
+        puts stderr "usage: tclsh tools/calibration_pairs.tcl"
+        exit 2
     }
-    set pair "([join $calibration_pairs::second {, }])"
-    if {[llength $against]} {
-        puts "calibration_pairs: a calibration at $pair drifts no further than one at (-40, 85) at [join $against { and }], against finding 2"
-    } else {
-        puts "calibration_pairs: a calibration at $pair drifts further than one at (-40, 85) at [join $calibration_pairs::corners { and }], as finding 2 says"
+    set adjunct [file join $root build models card_adjunct.spice]
+    if {[catch {calibration_pairs::main $root $adjunct} message]} {
+        puts stderr $message
+        puts "calibration_pairs: ERROR, the second pair could not run"
+        exit 1
     }
 }

@@ -4,17 +4,32 @@ source [file join $root tools analysis_gap.tcl]
 
 namespace eval formula_card {}
 
-# Bounds of the formula_match row in the oscillator's locked limits
+# Bounds of the formula_match row in the oscillator's locked limits. A
+# bound that is no number, or a pair that is inverted, is an error of the
+# limits, never a miss of the runs.
 proc formula_card::bounds {path} {
     set limits [toml::read_file $path]
     set rows [expr {[dict exists $limits spec] ? [dict get $limits spec] : {}}]
     foreach row $rows {
-        if {[dict get $row name] eq "formula_match"} {
-            if {![dict exists $row min] || ![dict exists $row max]} {
-                error "formula_card: the formula_match row of $path lacks a bound"
-            }
-            return [list [dict get $row min] [dict get $row max]]
+        if {![dict exists $row name] || [dict get $row name] ne "formula_match"} {
+            continue
         }
+        set bounds {}
+        foreach key {min max} {
+            if {![dict exists $row $key]} {
+                error "formula_card: the formula_match row of $path lacks its $key"
+            }
+            set value [dict get $row $key]
+            if {![regexp $analysis_gap::number $value] || abs($value) == Inf} {
+                error "formula_card: the formula_match row of $path gives $key '$value', no number"
+            }
+            lappend bounds $value
+        }
+        lassign $bounds min max
+        if {$min > $max} {
+            error "formula_card: the formula_match row of $path gives min $min above max $max"
+        }
+        return $bounds
     }
     error "formula_card: $path has no formula_match row"
 }
@@ -25,12 +40,12 @@ proc formula_card::check {folder corners bounds} {
     lassign $bounds min max
     set failed 0
     foreach corner $corners {
-        set value [analysis_gap::read_figure [file join $folder $corner command.log] formula_err_pct]
+        set value [analysis_gap::read_figure [file join $folder $corner command.log] formula_err_pct formula_card]
         set verdict [expr {$value >= $min && $value <= $max ? "PASS" : "FAIL"}]
         if {$verdict eq "FAIL"} {
             incr failed
         }
-        puts [format "%-4s %s: formula_err_pct %s, within %s to %s" $verdict $corner $value $min $max]
+        puts [format "%-4s %s: formula_err_pct %s, limits %s to %s" $verdict $corner $value $min $max]
     }
     return $failed
 }

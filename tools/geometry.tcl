@@ -464,8 +464,11 @@ proc geometry::check_pair {cell parameters units} {
 
 # MIRROR
 # The input is the device whose drain is its gate. Each device's centroid must
-# lie at the centre of the units' span, unless m and n are both odd.
+# lie at the centre of the units' span. For m and n both odd an input and an
+# output unit stand side by side at the centre, half a pitch off it, so a
+# device of k units may sit off by half the pitch over k and no more.
 proc geometry::check_mirror {cell parameters units} {
+    variable unit_nm
     set groups [classify $cell $units]
     set gate_nets [lsort -unique [concat {*}[lmap unit $units {expr {[dict get $unit dummy] ? [continue] : [dict get $unit gate]}}]]]
     if {[llength $gate_nets] != 1 || [lindex $gate_nets 0] ni [dict keys $groups]} {
@@ -483,14 +486,18 @@ proc geometry::check_mirror {cell parameters units} {
     set centre_y [expr {($y1 + $y2) / 2.0}]
     set exact [expr {!([dict get $parameters m] % 2 && [dict get $parameters n] % 2)}]
     foreach net [list $input $output] {
-        lassign [centroid [dict get $groups $net]] x y
+        set members [dict get $groups $net]
+        lassign [centroid $members] x y
         set dx [expr {$x - $centre_x}]
         set dy [expr {$y - $centre_y}]
         set where "centroid of $net at [um $x] [um $y] um against the centre [um $centre_x] [um $centre_y] um, [offset_text $dx $dy]"
-        if {abs($dx) < 1 && abs($dy) < 1} {
+        set allowed 0.0
+        if {!$exact} {
+            set allowed [expr {[row_pitch $units] / 2.0 / [llength $members]}]
+            append where [format ", the centre pair of odd m and n allows %.1f nm" [expr {$allowed * $unit_nm}]]
+        }
+        if {abs($dx) - $allowed < 1 && abs($dy) < 1} {
             lappend results [list pass "$cell: $where"]
-        } elseif {!$exact} {
-            lappend results [list pass "$cell: $where, allowed because m and n are both odd"]
         } else {
             lappend results [list fail "$cell: mirror off centroid, $where"]
         }
@@ -498,6 +505,15 @@ proc geometry::check_mirror {cell parameters units} {
     set dummies [lmap unit $units {expr {[dict get $unit dummy] ? $unit : [continue]}}]
     lappend results {*}[check_dummies $cell 1 $units $dummies]
     return $results
+}
+
+# Mean distance between neighbouring units of a row, dummies included
+proc geometry::row_pitch {units} {
+    if {[llength $units] < 2} {
+        error "a row of [llength $units] units has no pitch"
+    }
+    set xs [lsort -real [lmap unit $units {lindex [dict get $unit centre] 0}]]
+    return [expr {([lindex $xs end] - [lindex $xs 0]) / ([llength $xs] - 1.0)}]
 }
 
 # Dummies at both ends of every row, and the centre of a 3 by 3 grid

@@ -13,6 +13,17 @@ if {[catch {
     file mkdir $directory
     drc off
     foreach {cell primitive parameters} $sweep {
+        # Stale outputs removed first
+        # Magic only prints when a load, save or extraction fails, so each
+        # file is looked for after the step that writes it.
+        set layout [file join $source_directory $cell.mag]
+        set flat [file join $directory ${cell}_flat.mag]
+        set extraction [file join $directory ${cell}_flat.ext]
+        file delete $flat $extraction
+        if {![file isfile $layout]} {
+            error "the layout $layout of $cell is missing"
+        }
+
         load [file join $source_directory $cell] -silent
         flatten ${cell}_flat
         load ${cell}_flat
@@ -21,6 +32,12 @@ if {[catch {
         extract no all
         extract all
         cd $root
+
+        foreach path [list $flat $extraction] {
+            if {![file isfile $path]} {
+                error "Magic wrote no $path for $cell"
+            }
+        }
     }
 } message]} {
     puts stderr "tools/geometry_extract.tcl: $message"

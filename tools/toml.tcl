@@ -18,6 +18,8 @@ proc toml::read_file {path} {
 proc toml::parse {text where} {
     set result [dict create]
     set target {}
+    set scope {}
+    set defined [dict create]
     set pending ""
     set start 0
     set number 0
@@ -35,19 +37,22 @@ proc toml::parse {text where} {
         set statement $pending
         set pending ""
         if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]$} $statement -> name]} {
+            set defined [define $defined {} $name array $where $start]
             set list [expr {[dict exists $result $name] ? [dict get $result $name] : {}}]
             lappend list [dict create]
             dict set result $name $list
             set target [list array $name]
+            set scope [list $name [llength $list]]
         } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]$} $statement -> name]} {
-            if {![dict exists $result $name]} {
-                dict set result $name [dict create]
-            }
+            set defined [define $defined {} $name table $where $start]
+            dict set result $name [dict create]
             set target [list table $name]
+            set scope [list $name]
         } elseif {[regexp {^([A-Za-z0-9_-]+)\s*=\s*(.+)$} $statement -> key raw]} {
             if {[catch {value $raw} parsed]} {
                 error "toml: $where line $start: $parsed"
             }
+            set defined [define $defined $scope $key key $where $start]
             lassign $target kind name
             switch -- $kind {
                 array {
@@ -72,6 +77,27 @@ proc toml::parse {text where} {
         error "toml: $where line $start is not closed: '$pending'"
     }
     return $result
+}
+
+# A name's first use in its scope. Only an array of tables may be given
+# again, each time as a new table.
+proc toml::define {defined scope name kind where line} {
+    set entry [list $scope $name]
+    if {![dict exists $defined $entry]} {
+        return [dict set defined $entry [list $kind $line]]
+    }
+    lassign [dict get $defined $entry] first_kind first_line
+    set phrases {key "a key" table "a table" array "an array of tables"}
+    if {$kind ne $first_kind} {
+        error "toml: $where line $line gives $name as [dict get $phrases $kind], which line $first_line gives as [dict get $phrases $first_kind]"
+    }
+    if {$kind eq "key"} {
+        error "toml: $where line $line defines the key $name again, first on line $first_line"
+    }
+    if {$kind eq "table"} {
+        error "toml: $where line $line gives the table \[$name\] again, first on line $first_line"
+    }
+    return $defined
 }
 
 # Where a text's comment starts, or its length, and how many brackets and
@@ -152,6 +178,9 @@ proc toml::scan_value {text index} {
             if {$table} {
                 if {![regexp -start $index {\A([A-Za-z0-9_-]+)\s*=} $text match key]} {
                     error "an inline table key cannot be read: '$text'"
+                }
+                if {[dict exists $items $key]} {
+                    error "an inline table gives the key $key twice: '$text'"
                 }
                 incr index [string length $match]
                 lassign [scan_value $text $index] item index

@@ -13,11 +13,6 @@ if {[llength $argv] == 2} {
 
 # A kit device of a part, as the core's @PART@ stands for it
 proc device_text {part} {
-    foreach key {model w l} {
-        if {![dict exists $part $key]} {
-            error "netlist: part '$part' has no $key"
-        }
-    }
     return "sky130_fd_pr__[dict get $part model] w=[dict get $part w] l=[dict get $part l]"
 }
 
@@ -30,6 +25,96 @@ proc bus {name bits} {
     return $ports
 }
 
+# CHECKS
+# Each stop names the part and the key, and the caller adds the file
+proc parameter {part label key} {
+    if {[catch {dict size $part}]} {
+        error "$label is no list of keys and values"
+    }
+    if {![dict exists $part $key]} {
+        error "$label has no $key"
+    }
+    return [dict get $part $key]
+}
+
+proc size {part label key} {
+    set value [parameter $part $label $key]
+    if {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $value] || $value <= 0} {
+        error "$label $key '$value' is no positive size"
+    }
+    return $value
+}
+
+# Written out in decimal digits, because Tcl 8.6 reads a leading zero as octal
+proc whole {part label key least} {
+    set value [parameter $part $label $key]
+    if {![regexp {^(?:0|[1-9]\d*)$} $value] || $value < $least} {
+        error "$label $key '$value' is no whole number of $least or more"
+    }
+    return $value
+}
+
+# Every device, the string against the core's TC bits, and the array
+proc check_parameters {rosc tc_bits} {
+    set devices [parameter $rosc gt_rosc devices]
+    foreach part {tc_switch cap_switch} {
+        parameter $devices devices $part
+    }
+    foreach part [dict keys $devices] {
+        set device [dict get $devices $part]
+        set model [parameter $device "device $part" model]
+        if {![regexp {^\w+$} $model]} {
+            error "device $part model '$model' is no kit device name"
+        }
+        size $device "device $part" w
+        size $device "device $part" l
+    }
+
+    # From X the high_po base and halves, then the xhigh_po halves and base
+    set resistor [parameter $rosc gt_rosc resistor]
+    set pairs [whole $resistor resistor pairs 1]
+    if {$pairs != $tc_bits} {
+        error "resistor pairs '$pairs' differs from the $tc_bits TCTRIM bits of core.spice"
+    }
+    set segments [parameter $resistor resistor segments]
+    if {![string is list $segments]} {
+        error "resistor segments is no list"
+    }
+    if {[llength $segments] != 2 * $pairs + 2} {
+        error "resistor segments number [llength $segments], not the [expr {2 * $pairs + 2}] of a base, $pairs pairs of halves and a base"
+    }
+    set position 0
+    foreach segment $segments {
+        set label "resistor segment [incr position]"
+        if {![string is list $segment] || [llength $segment] != 4} {
+            error "$label '$segment' is not {kind count w l}"
+        }
+        lassign $segment kind count w l
+        set fields [dict create kind $kind count $count w $w l $l]
+        set wanted [expr {$position <= $pairs + 1 ? "hpo" : "xpo"}]
+        if {$kind ni {hpo xpo}} {
+            error "$label kind '$kind' is neither hpo nor xpo"
+        }
+        if {$kind ne $wanted} {
+            error "$label kind '$kind' stands where the string needs $wanted"
+        }
+        whole $fields $label count 1
+        size $fields $label w
+        size $fields $label l
+        set widths [dict get $glacialtick::poly_widths $kind]
+        set nm [expr {round($w * 1000.0)}]
+        if {![dict exists $widths $nm] || abs($w * 1000.0 - $nm) > 1e-6} {
+            set names [lmap {width suffix} $widths {expr {$width / 1000.0}}]
+            error "$label w '$w' is none of the $kind widths that the kit names, [join [lrange $names 0 end-1] {, }] and [lindex $names end] um"
+        }
+    }
+
+    set capacitor [parameter $rosc gt_rosc capacitor]
+    whole $capacitor capacitor bits 1
+    whole $capacitor capacitor base 0
+    size $capacitor capacitor unit
+}
+
 # RESISTOR
 # From X to VSS: the high_po base, the high_po halves of the pairs from the
 # largest, their xhigh_po halves from the smallest, the xhigh_po base. A
@@ -38,14 +123,13 @@ proc resistor_subckt {rosc} {
     set segments [dict get $rosc resistor segments]
     set pairs [dict get $rosc resistor pairs]
     set switch [dict get $rosc devices tc_switch]
-    set models {hpo res_high_po xpo res_xhigh_po}
     set instances {}
     set node X
     set count 0
     foreach segment $segments index [lsearch -all $segments *] {
         lassign $segment kind units w l
-        set width [string map {. p} [format %.2f $w]]
-        set model sky130_fd_pr__[dict get $models $kind]_$width
+        set width [dict get $glacialtick::poly_widths $kind [expr {round($w * 1000.0)}]]
+        set model [dict get $glacialtick::poly_models $kind]_$width
         set start $node
         for {set unit 0} {$unit < $units} {incr unit} {
             incr count
@@ -92,8 +176,8 @@ proc capacitor_subckt {rosc} {
 }
 
 # CORE
-# The hand-written core from its .subckt line on, every @PART@ filled in
-proc core_text {rosc path} {
+# The hand-written core from its .subckt line on
+proc core_read {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -101,12 +185,22 @@ proc core_text {rosc path} {
     if {$start < 0} {
         error "netlist: $path holds no .subckt line"
     }
-    set text [string range $text $start end]
-    set text [string map [list @ctrim_bus@ [join [bus CTRIM [dict get $rosc capacitor bits]]]] $text]
+    return [string range $text $start end]
+}
+
+# TCTRIM bits among the ports, on the .subckt line and its continuations
+proc core_tc_bits {core} {
+    regexp {^[^\n]*(?:\n\+[^\n]*)*} $core header
+    return [llength [lsort -unique [regexp -all -inline {TCTRIM\[\d+\]} $header]]]
+}
+
+# Every @PART@ filled in
+proc core_text {rosc core parameters} {
+    set text [string map [list @ctrim_bus@ [join [bus CTRIM [dict get $rosc capacitor bits]]]] $core]
     foreach token [lsort -unique [regexp -all -inline {@[a-z_]+@} $text]] {
         set part [string trim $token @]
         if {![dict exists $rosc devices $part]} {
-            error "netlist: parameters.tcl has no device '$part' for $token"
+            error "netlist: $parameters has no device '$part' for $token"
         }
         set text [string map [list $token [device_text [dict get $rosc devices $part]]] $text]
     }
@@ -114,10 +208,19 @@ proc core_text {rosc path} {
 }
 
 if {[catch {
-    source $parameters
+    if {[catch {source $parameters} problem]} {
+        error "netlist: $parameters cannot be read: $problem"
+    }
+    if {![info exists gt_rosc]} {
+        error "netlist: $parameters sets no gt_rosc"
+    }
+    set core [core_read [file join $folder core.spice]]
+    if {[catch {check_parameters $gt_rosc [core_tc_bits $core]} problem]} {
+        error "netlist: $parameters: $problem"
+    }
     set text [join [list \
         "* gt_rosc, generated by blocks/gt_rosc/netlist.tcl from blocks/gt_rosc/core.spice and parameters.tcl, not hand-written" \
-        [resistor_subckt $gt_rosc] [capacitor_subckt $gt_rosc] [core_text $gt_rosc [file join $folder core.spice]]] \n\n]
+        [resistor_subckt $gt_rosc] [capacitor_subckt $gt_rosc] [core_text $gt_rosc $core $parameters]] \n\n]
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel

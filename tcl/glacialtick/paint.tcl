@@ -47,9 +47,15 @@ proc glacialtick::paint_cell {name layout directory} {
         dict lappend known $layer $shape
     }
 
+    # Earlier drawing of the name
+    # Magic keeps a cell placed in another cell, so the check after the delete names that case
     if {$name in [cellname list allcells]} {
-        error "paint_cell: cell $name is already loaded"
+        cellname delete $name
+        if {$name in [cellname list allcells]} {
+            error "paint_cell: cell $name is placed in another loaded cell and cannot be redrawn"
+        }
     }
+
     # A fresh cell, so that a .mag of the same name on Magic's path is never read into it
     cellname create $name
     load $name -silent
@@ -70,5 +76,24 @@ proc glacialtick::paint_cell {name layout directory} {
         port make [incr index]
     }
     select clear
-    save [file join $directory $name.mag]
+    save_cell $name $directory
+}
+
+# SAVING
+# Magic's "save PATH" renames the cell to PATH and only prints when the
+# rename or the write fails, so the cell keeps its name and the file is
+# removed first and looked for after.
+proc glacialtick::save_cell {name directory} {
+    set directory [file normalize $directory]
+    set path [file join $directory $name.mag]
+    if {[catch {file delete $path} message]} {
+        error "paint_cell: cell $name is not saved, $path cannot be replaced: $message"
+    }
+
+    cellname filepath $name $directory
+    save
+
+    if {![file isfile $path]} {
+        error "paint_cell: cell $name is not saved, Magic wrote no $path"
+    }
 }

@@ -129,8 +129,24 @@ mirror_mag 0,0 40,0 80,0 120,0 160,0 > mirror_1to2.mag
 mirror_mag 0,0 40,0 82,0 120,0 160,0 > mirror_1to2_off.mag
 { echo "$ext_head"; device 0 0 B B B; device 40 0 IN S OUT; device 82 0 IN IN S
   device 120 0 IN OUT S; device 160 0 B B B; } > mirror_1to2_off.ext
-mirror_mag 0,0 40,0 80,0 120,0 > mirror_1to1.mag
-{ echo "$ext_head"; device 0 0 B B B; device 40 0 IN IN S; device 80 0 IN S OUT; device 120 0 B B B; } > mirror_1to1.ext
+# D I O D with the output unit at the x given, 80 on the pitch of 40
+mirror_1to1() {
+    mirror_mag 0,0 40,0 "$2",0 120,0 > "$1.mag"
+    { echo "$ext_head"; device 0 0 B B B; device 40 0 IN IN S; device "$2" 0 IN S OUT; device 120 0 B B B; } > "$1.ext"
+}
+mirror_1to1 mirror_1to1 80
+mirror_1to1 mirror_1to1_half_unit 81
+mirror_1to1 mirror_1to1_one_unit 82
+mirror_1to1 mirror_1to1_off 84
+
+# D O I O O D with the output unit right of the input at the x given, 120 on the pitch
+mirror_1to3() {
+    mirror_mag 0,0 40,0 80,0 "$2",0 160,0 200,0 > "$1.mag"
+    { echo "$ext_head"; device 0 0 B B B; device 40 0 IN S OUT; device 80 0 IN IN S
+      device "$2" 0 IN OUT S; device 160 0 IN S OUT; device 200 0 B B B; } > "$1.ext"
+}
+mirror_1to3 mirror_1to3 120
+mirror_1to3 mirror_1to3_off 126
 mirror_mag 0,0 40,0 80,0 120,0 160,0 > mirror_open_gate.mag
 { echo "$ext_head"; device 0 0 B B B; device 40 0 X S OUT; device 80 0 IN IN S
   device 120 0 IN OUT S; device 160 0 B B B; } > mirror_open_gate.ext

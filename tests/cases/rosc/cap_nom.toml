@@ -1,0 +1,13 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hh"
+process = "ss"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "nom"

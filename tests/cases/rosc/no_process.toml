@@ -1,0 +1,12 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hh"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"

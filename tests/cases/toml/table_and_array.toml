@@ -1,0 +1,8 @@
+kind = "analog"
+
+[[spec]]
+name = "duty"
+min = 45
+
+[spec]
+name = "freq"

@@ -67,9 +67,9 @@ The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_ro
 | CTRIM[b-1:0] | input | capacitor trim, b in parameters.tcl |
 | TCTRIM[5:0] | input | TC trim |
 
-`signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder and prints the figures.
+`signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder and prints the figures. One bench at one corner runs by hand as `signoff sim signoff/rosc.toml trim --corner tt --schematic`, with `--samples 0` to leave out the mismatch samples and `--at form=1` for a long form.
 
-The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V for the code closest to 32.768 kHz. The search steps to where a line through its last two readings of the period meets the target period, inside the interval that its readings have closed so far, and ends when that interval holds two neighbouring codes. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, whose first guess comes from a short power-up with the ramps and Q held, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it.
+The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V for the code closest to 32.768 kHz. The search steps to where a line through its last two readings of the period meets the target period, inside the interval that its readings have closed so far, and ends when that interval holds two neighbouring codes. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, whose first guess comes from a short power-up with the ramps and Q held, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it. In signoff's ngspice view the TC code clamps at 0, or rounds to it, at every corner, because ngspice drops the res_xhigh_po body TC (finding 14). The card view's rerun calibrates to codes 54 to 56.
 
 | Bench | Prints |
 |---|---|
@@ -79,11 +79,11 @@ The trim and drift benches first trim the part as a tester would, with the calib
 
 The formula comparison, `benches/rosc_formula.tcl`, runs at the end of the trim and drift benches, since signoff takes a post script only beside a deck. It sums R over the path that the TC code selects, from `analysis/resmodel.tcl` in the run's view, and C from the MIM units that the CTRIM code connects, any wiring on the ramp node and the converter, reset switch and mirror drain from a short ngspice run of their sizes.
 
-A run in which CLK stops or never settles stops the bench. `make own-checks` runs the oscillator's own checks in two lanes after sign-off.
+A run in which CLK stops or never settles stops the bench. `make own-checks` runs the oscillator's own checks after sign-off, one at a time. `make check` runs them in two lanes with `-j2 -k`, so that every check runs even after one fails.
 
 | Target | Checks |
 |---|---|
-| `make gap` | every corner's `analysis_gap` is at most 1, in signoff's runs and in the card view's rerun |
+| `make gap` | every corner's `analysis_gap` is at most 1, in signoff's runs and in the card view's rerun. A gap below 0 is an error of the run |
 | `make formula-card` | `formula_err_pct` of every card-view drift run lies within the formula_match row |
 | `make startup-long` | the startup bench's long form settles at sf_hl and ff_ll |
 | `make trim-long` | the trim bench's long form at tt, where the calibration's CTRIM code must lie within one code of the sweep's best |
@@ -102,12 +102,12 @@ A run in which CLK stops or never settles stops the bench. `make own-checks` run
 
 - A pair's units are classified by the unordered pair of their diffusion nets, because Magic's choice of drain is arbitrary. The source is the net common to all units, and A and B are named by the other net. A unit with every terminal on one net is a dummy.
 - The A and B centroids of the gate rectangles must agree within one database unit, Magic's 5 nm internal unit, in x and in y. Each device must hold the units its parameters call for, and every row must end in a dummy at both sides, with a centre dummy on the 3 by 3 grid.
-- A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, unless m and n are both odd, and both row ends must be dummies.
+- A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, and both row ends must be dummies. Where m and n are both odd, each device may sit off the centre by half the row's pitch over its unit count, which the side-by-side units at the centre give, within one database unit.
 - A string's groups must each read dummy, units, dummy from the left, with the unit count its segments call for.
 - An array's units must fill a grid whose outer ring is all dummies, with each group's unit count and its centroid at the centre of the active units within one database unit.
 - Each tap ring must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units. The local interconnect and the first metal on the ring must each be one shape that covers the whole tap and is closed the same way, so that a strap landing on a cut frame cannot close it.
 
-The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`.
+The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`. Four more, the `layout_*` patches, plant faults outside the check's claims, and doc/layout_faults.md says which of them DRC and LVS catch. Ring contacts left out along 10 um of one side pass every check.
 
 ## A cell of one's own
 
@@ -161,10 +161,10 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, then the card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs |
-| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls |
+| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls. On two cores `.ci/run` took 20 min 18 s (commit ea8c89d), and `make` takes about as long, less the half minute of the tests. doc/benchmarks.md gives each stage |
 | `make geometry` | builds the cells and runs the geometry check alone |
-| `make test` | runs the tests alone, ending with a line "N passed, N failed" |
-| `make cardview` | writes the model adjunct and reruns signoff's string runs in the card view |
+| `make test` | builds the cells that the tests read, then runs the tests, ending with a line "N passed, N failed" |
+| `make cardview` | writes the model adjunct and reruns signoff's string runs and the oscillator's drift runs in the card view |
 | `make cells` | builds the layouts and netlists alone |
 | `make review` | runs the operating points behind the design review table |
 | `make analysis` | runs the oscillator's hand analysis and rewrites its parameters and report |
