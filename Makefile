@@ -171,7 +171,9 @@ own-checks: cardview trim-long cold-start startup-long accuracy analysis-check g
 # Studies that show a finding once and gate no row. Their figures are in doc/rosc_calibration.md.
 characterise: pairs
 
-check: cells test geometry signoff
+# The tests and the geometry check share the cores with sign-off once the cells are built
+check: cells
+	$(MAKE) --no-print-directory -j2 test geometry signoff
 	$(MAKE) --no-print-directory -k -j2 own-checks
 
 clean:

@@ -8,23 +8,17 @@ if [ "$cores" -lt 2 ]; then
 fi
 
 # The single-core runs take the last core of an idle machine. With --ci a clean clone then runs .ci/run on
-# cores 0 and 1 while the stages of make check are measured on the others, which needs four cores.
+# cores 0 and 1 with the rest idle, so that the stages of make check, measured on every core after it, do not
+# slow it.
 with_ci=0
 if [ "${1:-}" = "--ci" ]; then
     with_ci=1
-    if [ "$cores" -lt 4 ]; then
-        echo "benchmark: --ci needs four cores or more"
-        exit 1
-    fi
 elif [ $# -gt 0 ]; then
     echo "usage: benches/benchmark.sh [--ci]"
     exit 2
 fi
 single=$((cores - 1))
-others="2-$((cores - 1))"
-if [ "$with_ci" -eq 0 ]; then
-    others="0-$((cores - 1))"
-fi
+others="0-$((cores - 1))"
 
 # Wall time of a command, in seconds
 elapsed() {
@@ -78,18 +72,25 @@ for cell in "${cells[@]}"; do
 done
 
 # OSCILLATOR BENCHES
-# One run each at tt on the schematic on one core, one ngspice thread a run, against its limit in reference loads
+# Three runs each at tt on the schematic on one core, one ngspice thread a run, the median against its limit in
+# reference loads. The machine's speed wanders by a tenth or more from run to run, so one run is no figure.
 declare -A limit=([trim]=5.5 [drift]=10 [startup]=3)
 declare -A seconds
+declare -A last
 benches=""
 for bench in trim drift startup; do
-    seconds[$bench]=$(elapsed taskset -c "$single" signoff sim signoff/rosc.toml "$bench" --corner tt --schematic --samples 0 -j 1)
+    runs=()
+    for run in 1 2 3; do
+        runs+=("$(elapsed taskset -c "$single" signoff sim signoff/rosc.toml "$bench" --corner tt --schematic --samples 0 -j 1)")
+    done
+    last[$bench]=${runs[2]}
+    seconds[$bench]=$(printf '%s\n' "${runs[@]}" | sort -n | sed -n 2p)
     bench_loads=$(in_loads "${seconds[$bench]}" 1)
     verdict=$(awk -v s="$bench_loads" -v l="${limit[$bench]}" 'BEGIN { print (s <= l ? "within" : "over") }')
-    benches+="| $bench | ${seconds[$bench]} | $bench_loads | ${limit[$bench]} | $verdict |"$'\n'
+    benches+="| $bench | $(printf '%s, ' "${runs[@]}" | sed 's/, $//') | ${seconds[$bench]} | $bench_loads | ${limit[$bench]} | $verdict |"$'\n'
 done
-trim_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.trim/spec/trim/tt/trim.log "${seconds[trim]}")
-drift_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.drift/spec/drift/tt/drift.log "${seconds[drift]}")
+trim_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.trim/spec/trim/tt/trim.log "${last[trim]}")
+drift_profile=$(tclsh benches/profile.tcl build/signoff/rosc.sim.drift/spec/drift/tt/drift.log "${last[drift]}")
 
 # TWO-CORE CI
 # A clean clone of HEAD with the shared folder beside it, as CI sees the project
@@ -103,12 +104,11 @@ if [ "$with_ci" -eq 1 ]; then
         status=0
         env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" CI=true taskset -c 0-1 bash .ci/run > "$clone/ci.log" 2>&1 || status=$?
         echo "$status $(( $(date +%s) - start ))" > "$clone/ci.result"
-    ) &
-    ci_job=$!
+    )
 fi
 
 # CI STAGES
-# Each stage as make check runs it, on the cores that the CI clone leaves
+# Each stage as make check runs it
 stage() {
     cpu_minutes taskset -c "$others" "$@"
 }
@@ -137,7 +137,6 @@ projected_wall=$(awk -v p="$projected" 'BEGIN { printf "%.0f", p / 2 + 9 }')
 
 ci_line="The two-core run of .ci/run was not made, since benches/benchmark.sh ran without --ci."
 if [ "$with_ci" -eq 1 ]; then
-    wait "$ci_job"
     read -r ci_status ci_seconds < "$clone/ci.result"
     ci_verdict=$(awk -v s="$(in_loads "$ci_seconds" 1)" 'BEGIN { print (s <= 450 ? "within" : "over") }')
     ci_line="A clean clone of $(git rev-parse --short HEAD) ran .ci/run held to cores 0 and 1 with taskset, with an empty HOME and CI=true, in $ci_seconds s ($((ci_seconds / 60)) min $((ci_seconds % 60)) s), which is $(in_loads "$ci_seconds" 1) t_ref, $ci_verdict the limit of 450 t_ref, and exited $ci_status."
@@ -161,13 +160,13 @@ ${extraction%$'\n'}
 
 ## Oscillator benches
 
-One run of \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0 -j 1\` for each bench, held to one core while nothing else runs.
+Three runs of \`signoff sim signoff/rosc.toml BENCH --corner tt --schematic --samples 0 -j 1\` for each bench, held to one core while nothing else runs, and their median.
 
-| Bench | Wall time, s | t_ref | Limit, t_ref | |
-|---|---|---|---|---|
+| Bench | Wall times, s | Median, s | t_ref | Limit, t_ref | |
+|---|---|---|---|---|---|
 ${benches%$'\n'}
 
-The profiles below come from the logs of the same trim and drift runs. Each reading prints its simulated time and ngspice's totals of analysis time, timepoints and rejected timepoints. A fresh start solves its operating point and reads from its first edge of CLK, and a CTRIM reading runs from the code change to the end of its period. Shares are of the run's wall time. The time outside the analyses holds the start state's power-up, the model loads, the formula comparison and signoff's own work.
+The profiles below come from the logs of the last trim and drift runs. Each reading prints its simulated time and ngspice's totals of analysis time, timepoints and rejected timepoints. A fresh start solves its operating point and reads from its first edge of CLK, and a CTRIM reading runs from the code change to the end of its period. Shares are of the run's wall time. The time outside the analyses holds the start state's power-up, the model loads, the formula comparison and signoff's own work.
 
 Trim run:
 
