@@ -165,15 +165,17 @@ cold-start:
 	@echo "cold-start: all 14 samples of seed 60611 and sample $(COLD_SAMPLE) trim" | tee -a build/verdicts/cold-start.txt
 
 # Each lane runs one simulation at a time, so two lanes fill a two-core machine. The longest come first, and -k
-# runs every check even after one fails.
-own-checks: cardview trim-long cold-start startup-long accuracy analysis-check gap formula-card
+# runs every check even after one fails. make starts a target whose prerequisite it still has to build only after
+# the targets behind it, so check builds the adjunct beforehand, or the card-view reruns would come last and run
+# alone.
+own-checks: trim-long startup-long cold-start cardview accuracy analysis-check gap formula-card
 
 # Studies that show a finding once and gate no row. Their figures are in doc/rosc_calibration.md.
 characterise: pairs
 
 # The tests and the geometry check share the cores with sign-off once the cells are built
 check: cells
-	$(MAKE) --no-print-directory -j2 test geometry signoff
+	$(MAKE) --no-print-directory -j2 test geometry signoff $(ADJUNCT)
 	$(MAKE) --no-print-directory -k -j2 own-checks
 
 clean:
