@@ -161,7 +161,7 @@ The project needs Magic 8.3, netgen, ngspice, KLayout, tclsh with tcllib, the sk
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/`, runs the geometry check, runs `signoff run` whole on every configuration, then the card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs |
-| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls. On two cores `.ci/run` took 20 min 18 s (commit ea8c89d), and `make` takes about as long, less the half minute of the tests. doc/benchmarks.md gives each stage |
+| `make check` | runs the tests, then the same build, geometry check, sign-off, card-view check, the oscillator's own checks and the comparison of the hand analysis's outputs with a fresh run. This is what `.ci/run` calls. On two cores `.ci/run` took 17 min 35 s (commit 3cc3aec), and `make` takes about as long, less the half minute of the tests. doc/benchmarks.md gives each stage |
 | `make geometry` | builds the cells and runs the geometry check alone |
 | `make test` | builds the cells that the tests read, then runs the tests, ending with a line "N passed, N failed" |
 | `make cardview` | writes the model adjunct and reruns signoff's string runs and the oscillator's drift runs in the card view |
