@@ -28,8 +28,8 @@ set expected [join {
     {.param MC_PR_SWITCH=0}
     {.param corner_factor=1}
     {.param mismatch_factor=1}
-    {.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice}
-    {.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice}
+    {.include models/continuous/parameters_fet_tt.spice}
+    {.include models/corners/tt.spice}
     {.option seed=814370038 }
     {.temp 27}
     {.param vdd=1.8}
