@@ -19,14 +19,14 @@ proc write_deck {lines} {
 }
 
 # Sweep points of one primitive, as cell and parameters
-proc sweep_points {primitive} {
+proc sweep_points {primitive {required 1}} {
     set points {}
     foreach {cell kind parameters} $::sweep {
         if {$kind eq $primitive} {
             lappend points $cell $parameters
         }
     }
-    if {![llength $points]} {
+    if {$required && ![llength $points]} {
         error "benches/$::generator: the sweep holds no $primitive point"
     }
     return $points

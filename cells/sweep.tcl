@@ -23,6 +23,14 @@ set sweep {
     gt_mirror_p_w4l4_2to3    mirror {type pfet_01v8 w 4 l 4 m 2 n 3}
     gt_mirror_lvt_w10l2_1to1 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 1}
     gt_mirror_lvt_w10l2_1to4 mirror {type pfet_01v8_lvt w 10 l 2 m 1 n 4}
+    gt_row_n_w1l1_2x3           row   {type nfet_01v8 w 1 l 1 units {2 2 2}}
+    gt_row_p_w2l1_odd           row   {type pfet_01v8 w 2 l 1 units {2 3 2} gates {1 2 1}}
+    gt_row_lvt_w20l16_copies    row   {type pfet_01v8_lvt w 20 l 16 units {2 2 2 2 2 2 2 2 2} gates {1 1 2 1 1 1 1 1 1}}
+    gt_row_lvt_w20l16_cascodes  row   {type pfet_01v8_lvt w 20 l 16 units {2 2 2 2} sources {1 2 3 4}}
+    gt_row_n_w042l4_clamp       row   {type nfet_01v8 w 0.42 l 4 units {1 4}}
+    gt_group_n_w1l1_3x3         group {type nfet_01v8 w 1 l 1 units {1 4 4} rows 3}
+    gt_group_p_w1l1_2x4         group {type pfet_01v8 w 1 l 1 units {2 2 2 2} rows 2 beside {2}}
+    gt_group_n_w05l4_converters group {type nfet_01v8 w 0.5 l 4 units {4 4 4 4} rows 2 beside {4 16} gates {1 2 3 1 4 1} sources {1 1 1 1 2 1}}
     gt_string_p_w1l5_3x2     resstring {segments {{pd 3 1 5} {pd 3 1 5}}}
     gt_string_x_w069l10_2x2  resstring {segments {{xpo 2 0.69 10} {xpo 2 0.69 10}}}
     gt_string_px_ratio197    resstring {segments {{pd 4 1 5} {xpo 1 0.69 0.635}}}

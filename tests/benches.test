@@ -57,6 +57,52 @@ test bench-mirror-none "a sweep without mirror points is an error" -setup {
     removeFile mirror_small.sp
 } -result 1
 
+test bench-mirror-row "a row's outputs are each measured against device 1 at their unit counts" -setup {
+    set sweep_file [makeFile {set sweep {
+        cell_a mirror {type nfet_01v8 w 2 l 2 m 1 n 1}
+        cell_r row {type nfet_01v8 w 0.42 l 4 units {1 4}}
+    }} mirror_sweep.tcl]
+    set output [makeFile {} mirror_small.sp]
+} -body {
+    exec tclsh [file join $root benches mirror.tcl] $sweep_file $output
+    set text [read_file $output]
+    list [regexp {iin2 vdd in2 1e-0?7\n} $text] [regexp {x2 in2 out2_2 in2 0 0 cell_r\n} $text] \
+        [regexp {i\(vsense2_2\) / 4e-0?7 - 1} $text] [regexp {echo "mirror cell_r D2, } $text]
+} -cleanup {
+    removeFile mirror_sweep.tcl
+    removeFile mirror_small.sp
+} -result {1 1 1 1}
+
+test bench-mirror-group-beside "a pfet group's beside device drains to VSS and is not measured" -setup {
+    set sweep_file [makeFile {set sweep {
+        cell_a mirror {type nfet_01v8 w 2 l 2 m 1 n 1}
+        cell_g group {type pfet_01v8 w 1 l 1 units {2 2} rows 2 beside {2} gates {1 1 2}}
+    }} mirror_sweep.tcl]
+    set output [makeFile {} mirror_small.sp]
+} -body {
+    exec tclsh [file join $root benches mirror.tcl] $sweep_file $output
+    set text [read_file $output]
+    list [regexp {iin2 in2 0 2e-0?7\n} $text] [regexp {x2 in2 out2_2 0 in2 in2 vdd vdd 0 cell_g\n} $text] \
+        [regexp {vsense2_2 out2_2 hold2_2 0} $text] [regexp {vsense2_3} $text]
+} -cleanup {
+    removeFile mirror_sweep.tcl
+    removeFile mirror_small.sp
+} -result {1 1 1 0}
+
+test bench-mirror-row-refused "a row point that the generator refuses is an error" -setup {
+    set sweep_file [makeFile {set sweep {
+        cell_a mirror {type nfet_01v8 w 2 l 2 m 1 n 1}
+        cell_r row {type nfet_01v8 w 1 l 1 units {1 3}}
+    }} mirror_sweep.tcl]
+    set output [makeFile {} mirror_small.sp]
+} -body {
+    catch {exec tclsh [file join $root benches mirror.tcl] $sweep_file $output} message
+    string match "*devices 1 and 2 have odd unit counts*" $message
+} -cleanup {
+    removeFile mirror_sweep.tcl
+    removeFile mirror_small.sp
+} -result 1
+
 test bench-mirror-garbled "a garbled sweep file is an error" -setup {
     set sweep_file [makeFile {set sweep {cell_a mirror} x} mirror_sweep.tcl]
     set output [makeFile {} mirror_small.sp]

@@ -93,6 +93,16 @@ test geometry-ring-count "a pfet pair without its n-well ring fails" -body {
     failures [run_case abba_shared pair {type pfet_01v8 units 2 rows 1}]
 } -result {{abba_shared: 0 ntap shapes, its parameters call for 1 rings}}
 
+# Magic cuts a tap around each contact into tiles, which must join into the
+# tap's area and no more
+test geometry-merged-tiles "the tiles of a contacted bar join into one rect" -body {
+    geometry::merged {{0 0 100 40} {0 40 40 60} {40 40 60 60} {60 40 100 60} {0 60 100 100}}
+} -result {{0 0 100 100}}
+
+test geometry-merged-apart "rects apart stay apart and an overlap joins" -body {
+    geometry::merged {{0 0 40 20} {30 10 60 20} {80 0 100 20}}
+} -result {{0 0 40 10} {80 0 100 10} {0 10 60 20} {80 10 100 20}}
+
 # MIRRORS
 test geometry-mirror-clean "a clean 1:2 mirror passes with both centroids at the centre" -body {
     set results [run_case mirror_1to2 mirror {type nfet_01v8 m 1 n 2}]
@@ -146,6 +156,156 @@ test geometry-mirror-count "a mirror against other counts fails" -body {
 test geometry-mirror-gate "an output unit whose gate is off the input fails" -body {
     failures [run_case mirror_open_gate mirror {type nfet_01v8 m 1 n 2}]
 } -result {{mirror_open_gate: the units' gates are on IN, X, not on the input device's drain}}
+
+# ROWS
+# The fixtures' gates are 0.1 um long and 0.2 um wide
+set clamp {type nfet_01v8 w 0.2 l 0.1 units {1 4}}
+
+test geometry-row-clean "a clean clamp row with its odd unit at the centre passes" -body {
+    set results [run_case row_clean row $clamp]
+    list [statuses $results] [lindex $results 0 1] [lindex $results 1 1] [lindex $results 2 1] [lindex $results 3 1]
+} -result {pass {row_clean: all 7 units are sky130_fd_pr__nfet_01v8 units of w 0.2 and l 0.1 um} {row_clean: 2 devices of 1, 4 units with their gates and sources on the numbered nets} {row_clean: centroids of 2 devices against the centre 0.650 um, the worst D1 offset 0.0 nm in x} {row_clean: the row of 7 units has a dummy at both ends}}
+
+# Hand calculation: D2's gates start at 40, 80, 160 and 200 units, so their
+# centres average 130, the centre of the span from 40 to 220. Moving the one
+# at 80 right by 2 units moves that mean by 2 / 4 units, 2.5 nm to the right.
+test geometry-row-half-unit "a row centroid half a database unit off passes" -body {
+    set results [run_case row_half_unit row $clamp]
+    list [statuses $results] [lindex $results 2 1]
+} -result {pass {row_half_unit: centroids of 2 devices against the centre 0.650 um, the worst D2 offset 2.5 nm in x}}
+
+test geometry-row-one-unit "a row centroid one database unit off fails" -body {
+    failures [run_case row_one_unit row $clamp]
+} -result {{row_one_unit: row off centroid, centroids of 2 devices against the centre 0.650 um, the worst D2 offset 5.0 nm in x, with D2 one database unit or more off}}
+
+# D1's centroid moves 1 unit right and D2's 2 units left, then D1's 2 right and D2's 1 left
+test geometry-row-worst-d2 "the worst of two offsets is named when it is the second device's and negative" -body {
+    failures [run_case row_worst_d2 row $clamp]
+} -result {{row_worst_d2: row off centroid, centroids of 2 devices against the centre 0.650 um, the worst D2 offset -10.0 nm in x, with D1, D2 one database unit or more off}}
+
+test geometry-row-worst-d1 "the worst of two offsets is named when it is the first device's" -body {
+    failures [run_case row_worst_d1 row $clamp]
+} -result {{row_worst_d1: row off centroid, centroids of 2 devices against the centre 0.650 um, the worst D1 offset 10.0 nm in x, with D1, D2 one database unit or more off}}
+
+test geometry-row-count "a row against other unit counts fails" -body {
+    failures [run_case row_clean row [dict replace $clamp units {2 4 2}]]
+} -result {{row_clean: device D1 has 1 units, its parameters call for 2} {row_clean: device D3 has 0 units, its parameters call for 2}}
+
+test geometry-row-extra-device "a device that the parameters leave out fails" -body {
+    lindex [failures [run_case row_clean row [dict replace $clamp units {1}]]] 0
+} -result {row_clean: 4 units drain into D2, a device that its parameters do not call for}
+
+test geometry-row-no-dummy "a row without its right end dummy fails" -body {
+    failures [run_case row_no_dummy row $clamp]
+} -result {{row_no_dummy: row at 0.000 um reads DMMMMM from the left, where M is a matched unit, N one beside and D a dummy, not a dummy, the matched units and a dummy}}
+
+test geometry-row-gate "a unit whose gate is on another net fails" -body {
+    failures [run_case row_gate row $clamp]
+} -result {{row_gate: device D2 has its gates on G1, G2, its parameters call for G1}}
+
+test geometry-row-gate-numbers "a row against other gate numbers fails" -body {
+    failures [run_case row_clean row [dict replace $clamp gates {1 2}]]
+} -result {{row_clean: device D2 has its gates on G1, its parameters call for G2}}
+
+test geometry-row-source "a unit whose source is on another net fails" -body {
+    failures [run_case row_source row $clamp]
+} -result {{row_source: device D1 has its sources on S2, its parameters call for S1}}
+
+test geometry-row-wide "a unit of another width fails" -body {
+    failures [run_case row_wide row $clamp]
+} -result {{row_wide: 1 of 7 units are not sky130_fd_pr__nfet_01v8 units of w 0.2 and l 0.1 um, the first at 0.850 0.100 um is sky130_fd_pr__nfet_01v8 of w 0.220 and l 0.100 um}}
+
+test geometry-row-type "a unit of another device type fails" -body {
+    failures [run_case row_type row $clamp]
+} -result {{row_type: 1 of 7 units are not sky130_fd_pr__nfet_01v8 units of w 0.2 and l 0.1 um, the first at 1.050 0.100 um is sky130_fd_pr__nfet_01v8_lvt of w 0.200 and l 0.100 um}}
+
+test geometry-row-size "a row against another unit length fails" -body {
+    failures [run_case row_clean row [dict replace $clamp l 0.15]]
+} -result {{row_clean: 7 of 7 units are not sky130_fd_pr__nfet_01v8 units of w 0.2 and l 0.15 um, the first at 0.050 0.100 um is sky130_fd_pr__nfet_01v8 of w 0.200 and l 0.100 um}}
+
+# GROUPS
+set group_parameters {type nfet_01v8 w 0.2 l 0.1 units {2 2} rows 2 beside {2 1} gates {1 2 1 3} sources {1 1 2 1}}
+set grid_parameters {type nfet_01v8 w 0.2 l 0.1 units {1 4 4} rows 3}
+
+test geometry-group-clean "a clean group with devices beside passes" -body {
+    set results [run_case group_clean group $group_parameters]
+    list [statuses $results] [lindex $results 1 1] [lindex $results 2 1] [lindex $results 3 1]
+} -result {pass {group_clean: 4 devices of 2, 2, 2, 1 units with their gates and sources on the numbered nets} {group_clean: centroids of 2 devices against the centre 0.350 0.350 um, the worst D1 offset 0.0 0.0 nm} {group_clean: 2 rows of 7 units, each with a dummy at both ends and between the matched units and those beside}}
+
+test geometry-group-grid "a clean 3 by 3 group with one device at the centre passes" -body {
+    set results [run_case group_grid group $grid_parameters]
+    list [statuses $results] [lindex $results 2 1]
+} -result {pass {group_grid: centroids of 3 devices against the centre 0.450 0.600 um, the worst D1 offset 0.0 0.0 nm}}
+
+# Hand calculation: D3's gates start at y 0, 100, 100 and 200 units, centres
+# 20, 120, 120 and 220, which average 120, the centre of the span from 0 to
+# 240. Moving the left one up by 2 units moves that mean by 2 / 4 units, 2.5 nm.
+test geometry-group-half-unit "a group centroid half a database unit off in y passes" -body {
+    set results [run_case group_grid_half_unit group $grid_parameters]
+    list [statuses $results] [lindex $results 2 1]
+} -result {pass {group_grid_half_unit: centroids of 3 devices against the centre 0.450 0.600 um, the worst D3 offset 0.0 2.5 nm}}
+
+test geometry-group-one-unit "a group centroid one database unit off in y fails" -body {
+    failures [run_case group_grid_one_unit group $grid_parameters]
+} -result {{group_grid_one_unit: group off centroid, centroids of 3 devices against the centre 0.450 0.600 um, the worst D3 offset 0.0 5.0 nm, with D3 one database unit or more off}}
+
+# D1's centroid moves 1 unit left and D3's 2 units up, then D1's 2 left and D3's 1 up
+test geometry-group-worst-d3 "the worst of an x and a y offset is named when it is the later device's" -body {
+    failures [run_case group_worst_d3 group $grid_parameters]
+} -result {{group_worst_d3: group off centroid, centroids of 3 devices against the centre 0.450 0.600 um, the worst D3 offset 0.0 10.0 nm, with D1, D3 one database unit or more off}}
+
+test geometry-group-worst-d1 "the worst of an x and a y offset is named when it is the first device's and negative" -body {
+    failures [run_case group_worst_d1 group $grid_parameters]
+} -result {{group_worst_d1: group off centroid, centroids of 3 devices against the centre 0.450 0.600 um, the worst D1 offset -10.0 0.0 nm, with D1, D3 one database unit or more off}}
+
+test geometry-group-no-separator "a group without the dummy between its matched units and those beside fails" -body {
+    failures [run_case group_no_separator group $group_parameters]
+} -result {{group_no_separator: row at 0.000 um reads DMMNND from the left, where M is a matched unit, N one beside and D a dummy, not a dummy, the matched units, a dummy, the units beside and a dummy} {group_no_separator: rows of 6, 7 units, not of one length}}
+
+test geometry-group-gate "a matched unit whose gate is on another net fails" -body {
+    failures [run_case group_gate group $group_parameters]
+} -result {{group_gate: device D2 has its gates on G1, G2, its parameters call for G2}}
+
+test geometry-group-source "a unit beside whose source is on another net fails" -body {
+    failures [run_case group_source group $group_parameters]
+} -result {{group_source: device D3 has its sources on S1, S2, its parameters call for S2}}
+
+test geometry-group-count "a group against other counts beside fails" -body {
+    failures [run_case group_clean group [dict replace $group_parameters beside {2 2}]]
+} -result {{group_clean: device D4 has 1 units, its parameters call for 2}}
+
+test geometry-group-rows "a group against another row count fails" -body {
+    failures [run_case group_grid group [dict replace $grid_parameters rows 2]]
+} -result {{group_grid: units stand in 3 rows, its parameters call for 2}}
+
+# P+ DUMMIES
+set cascode_parameters {type pfet_01v8_lvt w 0.2 l 0.1 units {2 2} sources {1 2}}
+
+test geometry-pdummy-clean "p+ dummies on their well's net pass" -body {
+    set results [run_case cascode_clean row $cascode_parameters]
+    list [statuses $results] [lindex $results end 1]
+} -result {pass {cascode_clean: 2 p+ dummies with their diffusion on their well's net}}
+
+test geometry-pdummy-vdd "a p+ dummy tied to VDD in a well at B fails" -body {
+    failures [run_case cascode_dummy_vdd row $cascode_parameters]
+} -result {{cascode_dummy_vdd: the dummy at 1.050 0.100 um is on VDD, not on the bulk net B} {cascode_dummy_vdd: p+ dummy at 1.050 0.100 um has its diffusion on VDD, not on its well's net B}}
+
+test geometry-pdummy-gate-on-well "a p+ dummy whose diffusions alone are on VDD fails" -body {
+    lindex [failures [run_case cascode_dummy_gate_b row $cascode_parameters]] end
+} -result {cascode_dummy_gate_b: p+ dummy at 1.050 0.100 um has its diffusion on VDD, not on its well's net B}
+
+test geometry-pdummy-drain "a p+ dummy with one diffusion on VDD fails" -body {
+    lindex [failures [run_case cascode_dummy_drain_vdd row $cascode_parameters]] end
+} -result {cascode_dummy_drain_vdd: p+ dummy at 1.050 0.100 um has its diffusion on VDD, not on its well's net B}
+
+test geometry-pdummy-own-well "p+ dummies on a well that is not named B pass" -body {
+    set results [run_case ppair_vg pair {type pfet_01v8 units 2 rows 1}]
+    list [statuses $results] [lindex $results end 1]
+} -result {pass {ppair_vg: 2 p+ dummies with their diffusion on their well's net}}
+
+test geometry-pdummy-named-b "a p+ dummy on B in a well at VG fails" -body {
+    failures [run_case ppair_vg_dummy_b pair {type pfet_01v8 units 2 rows 1}]
+} -result {{ppair_vg_dummy_b: p+ dummy at 1.050 0.100 um has its diffusion on B, not on its well's net VG}}
 
 # STRINGS
 set string_parameters {segments {{pd 2 1 5} {pd 1 1 5}}}
@@ -224,6 +384,42 @@ foreach {name message} {
     test geometry-$name "a line of $name that does not read fails" -body {
         failures [run_case $name]
     } -match glob -result [list "$name: $message"]
+}
+
+# Rows and groups
+test geometry-row-missing-layout "a row whose layout is missing fails" -body {
+    failures [run_case row_missing_layout row $clamp]
+} -match glob -result {{row_missing_layout: layout */row_missing_layout.mag is missing}}
+
+test geometry-row-missing-extraction "a row whose extraction is missing fails" -body {
+    geometry::check_cell row_clean row $clamp [file join $cases row_clean.mag] [file join $cases nothing.ext]
+} -match glob -result {{fail {row_clean: extraction */nothing.ext is missing}}}
+
+test geometry-row-garbled "a row's device line without its terminals fails" -body {
+    failures [run_case row_garbled row $clamp]
+} -match glob -result {{row_garbled: extraction * line 10: device sky130_fd_pr__nfet_01v8 at 160 0 has not a gate or body and two terminals}}
+
+test geometry-parameters-unbalanced "row units with an open brace fail" -body {
+    failures [run_case row_clean row [list type nfet_01v8 units "\{1 4"]]
+} -result [list "row_clean: row parameter units '\{1 4' is not a list"]
+
+foreach {name primitive parameters message} {
+    no-units      row   {type nfet_01v8}                             {row parameters have no units}
+    empty-units   row   {type nfet_01v8 units {}}                    {row parameters give no units}
+    bad-count     row   {type nfet_01v8 units {1 x}}                 {row units '1 x' and beside '' hold 'x', which is no positive count}
+    zero-count    row   {type nfet_01v8 units {0 4}}                 {row units '0 4' and beside '' hold '0', which is no positive count}
+    short-gates   row   {type nfet_01v8 units {1 4} gates {1}}       {row gates '1' give 1 numbers for 2 devices}
+    bad-source    row   {type nfet_01v8 units {1 4} sources {1 S2}}  {row sources '1 S2' hold 'S2', which is no net number}
+    row-beside    row   {type nfet_01v8 units {1 4} beside {2}}      {a row has no devices beside, its parameters give beside '2'}
+    no-w          row   {type nfet_01v8 l 0.1 units {1 4}}           {row parameters have no w}
+    bad-l         row   {type nfet_01v8 w 0.2 l x units {1 4}}       {row l 'x' is no size in um}
+    no-rows       group {type nfet_01v8 units {1 4 4}}               {group parameters have no rows}
+    one-row       group {type nfet_01v8 units {1 4 4} rows 1}        {group rows '1' is not a count of two or more}
+    short-sources group {type nfet_01v8 units {2 2} rows 2 beside {2 1} sources {1 1 2}} {group sources '1 1 2' give 3 numbers for 4 devices}
+} {
+    test geometry-parameters-$name "$primitive parameters that do not read fail" -body {
+        failures [run_case [expr {$primitive eq "row" ? "row_clean" : "group_grid"}] $primitive $parameters]
+    } -result [list "[expr {$primitive eq "row" ? "row_clean" : "group_grid"}]: $message"]
 }
 
 # MAIN

@@ -165,7 +165,10 @@ proc geometry::parse_device {line where} {
         error "$where: device position '[lrange $line 3 6]' is not a point"
     }
     set rest [lrange $line 7 end]
+    set sizes [dict create]
     while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+        lassign [split [lindex $rest 0] =] key value
+        dict set sizes $key $value
         set rest [lrange $rest 1 end]
     }
     set terminals [lrange $rest 1 end]
@@ -179,7 +182,7 @@ proc geometry::parse_device {line where} {
     if {[llength $terminals] != 9} {
         error "$where: device $model at $x $y has not a gate or body and two terminals"
     }
-    return [dict create model $model x $x y $y class [lindex $line 1] substrate [list [lindex $rest 0]] \
+    return [dict create model $model x $x y $y class [lindex $line 1] sizes $sizes substrate [list [lindex $rest 0]] \
         gate [list [lindex $terminals 0]] \
         diffusions [list [lindex $terminals 3] [lindex $terminals 6]]]
 }
@@ -251,9 +254,63 @@ proc geometry::grow {rects seeds} {
     return $found
 }
 
+# The area of rects as few rects. The plane is cut at every bottom and top
+# edge, the spans that rects cover in each strip are joined, and strips with
+# the same spans are stacked. A contacted tap is thousands of tiles, whose
+# edges would otherwise cut the hole search and the subtraction into a fine
+# grid.
+proc geometry::merged {rects} {
+    set ys {}
+    foreach rect $rects {
+        lappend ys [lindex $rect 1] [lindex $rect 3]
+    }
+    set ys [lsort -integer -unique $ys]
+    set strip [dict create]
+    foreach y $ys index [lsearch -all $ys *] {
+        dict set strip $y $index
+    }
+    array set spans {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set j [dict get $strip $y1]} {$j < [dict get $strip $y2]} {incr j} {
+            lappend spans($j) [list $x1 $x2]
+        }
+    }
+
+    # Joined spans of each strip, stacked on the strip below where they match
+    set result {}
+    set open {}
+    set open_spans {}
+    for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+        set joined {}
+        if {[info exists spans($j)]} {
+            foreach span [lsort -integer -index 0 $spans($j)] {
+                lassign $span x1 x2
+                if {[llength $joined] && $x1 <= [lindex $joined end 1]} {
+                    lset joined end 1 [expr {max([lindex $joined end 1], $x2)}]
+                } else {
+                    lappend joined $span
+                }
+            }
+        }
+        set y1 [lindex $ys $j]
+        set y2 [lindex $ys $j+1]
+        if {$joined eq $open_spans} {
+            set open [lmap rect $open {lreplace $rect 3 3 $y2}]
+            continue
+        }
+        lappend result {*}$open
+        set open [lmap span $joined {list [lindex $span 0] $y1 [lindex $span 1] $y2}]
+        set open_spans $joined
+    }
+    lappend result {*}$open
+    return $result
+}
+
 # Holes of one shape on the grid of its own edges: a dict of the edge lists
 # and, for each hole, the set of grid cells it covers
 proc geometry::holes {rects} {
+    set rects [merged $rects]
     set xs {}
     set ys {}
     foreach rect $rects {
@@ -553,8 +610,360 @@ proc geometry::check_dummies {cell rows units dummies} {
     return $results
 }
 
+proc geometry::compare_bottom {a b} {
+    return [expr {[lindex [dict get $a rect] 1] - [lindex [dict get $b rect] 1]}]
+}
+
 proc geometry::compare_x {a b} {
     return [expr {[lindex [dict get $a centre] 0] < [lindex [dict get $b centre] 0] ? -1 : 1}]
+}
+
+# ROWS AND GROUPS
+# Each device of a row or group as a dict of its drain net, unit count, gate
+# and source nets and whether it is matched, matched devices first
+proc geometry::device_plan {primitive parameters} {
+    foreach key {units gates sources beside rows} {
+        if {[dict exists $parameters $key] && ![string is list [dict get $parameters $key]]} {
+            error "$primitive parameter $key '[dict get $parameters $key]' is not a list"
+        }
+    }
+    if {![dict exists $parameters units]} {
+        error "$primitive parameters have no units"
+    }
+    set matched [dict get $parameters units]
+    set beside {}
+    if {[dict exists $parameters beside]} {
+        if {$primitive eq "row"} {
+            error "a row has no devices beside, its parameters give beside '[dict get $parameters beside]'"
+        }
+        set beside [dict get $parameters beside]
+    }
+    set counts [concat $matched $beside]
+    if {![llength $matched]} {
+        error "$primitive parameters give no units"
+    }
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$primitive units '$matched' and beside '$beside' hold '$count', which is no positive count"
+        }
+    }
+    foreach key {gates sources} {
+        set $key [lrepeat [llength $counts] 1]
+        if {[dict exists $parameters $key]} {
+            set $key [dict get $parameters $key]
+            if {[llength [set $key]] != [llength $counts]} {
+                error "$primitive $key '[set $key]' give [llength [set $key]] numbers for [llength $counts] devices"
+            }
+            foreach number [set $key] {
+                if {![string is integer -strict $number] || $number < 1} {
+                    error "$primitive $key '[set $key]' hold '$number', which is no net number"
+                }
+            }
+        }
+    }
+    set plan {}
+    foreach count $counts gate $gates source $sources index [lsearch -all $counts *] {
+        lappend plan [dict create net D[expr {$index + 1}] count $count gate G$gate source S$source \
+            matched [expr {$index < [llength $matched]}]]
+    }
+    return $plan
+}
+
+# Rows a group's parameters call for, at least two
+proc geometry::group_rows {parameters} {
+    if {![dict exists $parameters rows]} {
+        error "group parameters have no rows"
+    }
+    set rows [dict get $parameters rows]
+    if {![string is integer -strict $rows] || $rows < 2} {
+        error "group rows '$rows' is not a count of two or more"
+    }
+    return $rows
+}
+
+proc geometry::where {unit} {
+    lassign [dict get $unit centre] x y
+    return "[um $x] [um $y] um"
+}
+
+# Units by the drain net D1, D2.. among their diffusions. A unit on none is
+# a dummy or a stray, and a unit on two is a stray.
+proc geometry::by_drain {units} {
+    set devices [dict create]
+    set others {}
+    set strays {}
+    foreach unit $units {
+        set drains [lsort -unique [lsearch -all -inline -regexp [dict get $unit diffusions] {^D[1-9][0-9]*$}]]
+        switch -- [llength $drains] {
+            0 {lappend others $unit}
+            1 {dict lappend devices [lindex $drains 0] $unit}
+            default {lappend strays $unit}
+        }
+    }
+    return [list $devices $others $strays]
+}
+
+# Counts, gates and sources of every device, and no unit that the plan leaves out
+proc geometry::check_devices {cell plan devices others strays} {
+    set results {}
+    set nets {}
+    foreach device $plan {
+        set net [dict get $device net]
+        lappend nets $net
+        set members [expr {[dict exists $devices $net] ? [dict get $devices $net] : {}}]
+        lappend results {*}[count_check $cell $net $members [dict get $device count]]
+        if {![llength $members]} {
+            continue
+        }
+        set gates [lsort -unique [lmap unit $members {lindex [dict get $unit gate] 0}]]
+        if {$gates ne [list [dict get $device gate]]} {
+            lappend results [list fail "$cell: device $net has its gates on [join $gates {, }], its parameters call for [dict get $device gate]"]
+        }
+        set sources {}
+        foreach unit $members {
+            set other [lsearch -all -inline -not -exact [dict get $unit diffusions] $net]
+            lappend sources {*}[expr {[llength $other] ? $other : $net}]
+        }
+        set sources [lsort -unique $sources]
+        if {$sources ne [list [dict get $device source]]} {
+            lappend results [list fail "$cell: device $net has its sources on [join $sources {, }], its parameters call for [dict get $device source]"]
+        }
+    }
+    foreach net [lsort -dictionary [dict keys $devices]] {
+        if {$net ni $nets} {
+            lappend results [list fail "$cell: [llength [dict get $devices $net]] units drain into $net, a device that its parameters do not call for"]
+        }
+    }
+    foreach unit $strays {
+        lappend results [list fail "$cell: the unit at [where $unit] joins the drains [join [lsort -unique [dict get $unit diffusions]] { and }]"]
+    }
+    foreach unit $others {
+        set nets_of [lsort -unique [concat [dict get $unit gate] [dict get $unit diffusions]]]
+        if {[dict get $unit dummy]} {
+            if {$nets_of ne "B"} {
+                lappend results [list fail "$cell: the dummy at [where $unit] is on $nets_of, not on the bulk net B"]
+            }
+        } else {
+            lappend results [list fail "$cell: the unit at [where $unit] with its gate on [dict get $unit gate] and diffusions on [join [lsort -unique [dict get $unit diffusions]] { and }] is neither a device nor a dummy"]
+        }
+    }
+    if {![llength $results]} {
+        set counts [lmap device $plan {dict get $device count}]
+        lappend results [list pass "$cell: [llength $plan] devices of [join $counts {, }] units with their gates and sources on the numbered nets"]
+    }
+    return $results
+}
+
+# Every matched device's centroid at the centre of the matched units' span,
+# in x for a row and in x and y for a group, reported by its worst device
+proc geometry::check_centroids {cell primitive plan devices} {
+    variable unit_nm
+    set matched {}
+    foreach device $plan {
+        set net [dict get $device net]
+        if {[dict get $device matched] && [dict exists $devices $net]} {
+            lappend matched $net [dict get $devices $net]
+        }
+    }
+    if {![llength $matched]} {
+        return [list [list fail "$cell: no matched device to take a centroid of"]]
+    }
+    lassign [bbox [concat {*}[lmap {net members} $matched {lmap unit $members {dict get $unit rect}}]]] x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    set worst ""
+    set worst_size -1
+    set off {}
+    foreach {net members} $matched {
+        lassign [centroid $members] x y
+        set dx [expr {$x - $centre_x}]
+        set dy [expr {$primitive eq "row" ? 0.0 : $y - $centre_y}]
+        set size [expr {max(abs($dx), abs($dy))}]
+        if {$size >= 1} {
+            lappend off $net
+        }
+        if {$size > $worst_size} {
+            set worst_size $size
+            set worst [list $net $dx $dy]
+        }
+    }
+    lassign $worst net dx dy
+    if {$primitive eq "row"} {
+        set text "centroids of [expr {[llength $matched] / 2}] devices against the centre [um $centre_x] um, the worst $net [format "offset %.1f nm in x" [expr {$dx * $unit_nm}]]"
+    } else {
+        set text "centroids of [expr {[llength $matched] / 2}] devices against the centre [um $centre_x] [um $centre_y] um, the worst $net [offset_text $dx $dy]"
+    }
+    if {[llength $off]} {
+        return [list [list fail "$cell: $primitive off centroid, $text, with [join $off {, }] one database unit or more off"]]
+    }
+    return [list [list pass "$cell: $text"]]
+}
+
+# Rows of units whose gates overlap in y, bottom row first, so that a unit
+# moved up or down stays in its row. Each row comes with its bottom and its
+# units from the left as a pattern: M a matched unit, N a unit beside, D any
+# other.
+proc geometry::unit_rows {plan devices units} {
+    set roles [dict create]
+    foreach device $plan {
+        set net [dict get $device net]
+        if {[dict exists $devices $net]} {
+            dict set roles $net [expr {[dict get $device matched] ? "M" : "N"}]
+        }
+    }
+    set by_row {}
+    set top {}
+    foreach unit [lsort -command compare_bottom $units] {
+        lassign [dict get $unit rect] x1 y1 x2 y2
+        if {$top eq "" || $y1 >= $top} {
+            lappend by_row $y1 {}
+            set top $y2
+        }
+        lset by_row end [concat [lindex $by_row end] [list $unit]]
+        set top [expr {max($top, $y2)}]
+    }
+    set rows {}
+    foreach {y members} $by_row {
+        set pattern ""
+        foreach unit [lsort -command compare_x $members] {
+            set role D
+            foreach net [dict get $unit diffusions] {
+                if {[dict exists $roles $net]} {
+                    set role [dict get $roles $net]
+                }
+            }
+            append pattern $role
+        }
+        lappend rows $y $pattern
+    }
+    return $rows
+}
+
+# A dummy at both ends of every row, none among the matched units, and one
+# between them and the units beside
+proc geometry::check_row_ends {cell expected_rows plan devices units} {
+    set rows [unit_rows $plan $devices $units]
+    set count [expr {[llength $rows] / 2}]
+    if {$count != $expected_rows} {
+        return [list [list fail "$cell: units stand in $count rows, its parameters call for $expected_rows"]]
+    }
+    set beside [llength [lsearch -all -exact [lmap device $plan {dict get $device matched}] 0]]
+    set results {}
+    set lengths {}
+    foreach {y pattern} $rows {
+        lappend lengths [string length $pattern]
+        if {$beside} {
+            set wanted {^DM+D+[ND]*D$}
+            set text "a dummy, the matched units, a dummy, the units beside and a dummy"
+        } else {
+            set wanted {^DM+D$}
+            set text "a dummy, the matched units and a dummy"
+        }
+        if {![regexp $wanted $pattern]} {
+            lappend results [list fail "$cell: row at [um $y] um reads $pattern from the left, where M is a matched unit, N one beside and D a dummy, not $text"]
+        }
+    }
+    if {[llength [lsort -unique $lengths]] != 1} {
+        lappend results [list fail "$cell: rows of [join $lengths {, }] units, not of one length"]
+    }
+    if {![llength $results]} {
+        if {$count == 1} {
+            set text "$cell: the row of [lindex $lengths 0] units has a dummy at both ends"
+        } else {
+            set text "$cell: $count rows of [lindex $lengths 0] units, each with a dummy at both ends"
+        }
+        if {$beside} {
+            append text " and between the matched units and those beside"
+        }
+        lappend results [list pass $text]
+    }
+    return $results
+}
+
+proc geometry::check_row {cell parameters units} {
+    set plan [device_plan row $parameters]
+    return [check_arranged $cell row $parameters 1 $plan $units]
+}
+
+proc geometry::check_group {cell parameters units} {
+    set rows [group_rows $parameters]
+    set plan [device_plan group $parameters]
+    return [check_arranged $cell group $parameters $rows $plan $units]
+}
+
+# Every unit, dummies included, of the parameters' device type, w and l, as
+# Magic's extraction measures them
+proc geometry::check_unit_size {cell primitive parameters units} {
+    variable unit_nm
+    set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "nfet_01v8"}]
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} {
+            error "$primitive parameters have no $key"
+        }
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$primitive $key '$value' is no size in um"
+        }
+        set wanted($key) [expr {round($value * 1000.0 / $unit_nm)}]
+    }
+    set unit_text "sky130_fd_pr__$type units of w [dict get $parameters w] and l [dict get $parameters l] um"
+    set odd {}
+    foreach unit $units {
+        set sizes [dict get $unit sizes]
+        if {[dict get $unit model] ne "sky130_fd_pr__$type" ||
+                ![dict exists $sizes w] || ![dict exists $sizes l] ||
+                [dict get $sizes w] != $wanted(w) || [dict get $sizes l] != $wanted(l)} {
+            lappend odd $unit
+        }
+    }
+    if {[llength $odd]} {
+        set first [lindex $odd 0]
+        set sizes [dict get $first sizes]
+        set size {}
+        foreach key {w l} {
+            lappend size [if {[dict exists $sizes $key]} {um [dict get $sizes $key]} else {string cat none}]
+        }
+        return [list [list fail "$cell: [llength $odd] of [llength $units] units are not $unit_text, the first at [where $first] is [dict get $first model] of w [lindex $size 0] and l [lindex $size 1] um"]]
+    }
+    return [list [list pass "$cell: all [llength $units] units are $unit_text"]]
+}
+
+proc geometry::check_arranged {cell primitive parameters rows plan units} {
+    lassign [by_drain $units] devices others strays
+    set results [check_unit_size $cell $primitive $parameters $units]
+    lappend results {*}[check_devices $cell $plan $devices $others $strays]
+    lappend results {*}[check_centroids $cell $primitive $plan $devices]
+    lappend results {*}[check_row_ends $cell $rows $plan $devices $units]
+    return $results
+}
+
+# P+ DUMMIES
+# A pfet dummy's diffusion must be on its well's net, the substrate terminal
+# of the extraction, or it forward-biases into the well (finding 22). A unit
+# is taken as a dummy when its diffusions share a net or its gate is on its
+# well, so that a dummy tied away from the well by one terminal is judged too.
+proc geometry::check_pdummies {cell units} {
+    set results {}
+    set judged 0
+    foreach unit $units {
+        if {![string match *pfet* [dict get $unit model]]} {
+            continue
+        }
+        set well [lindex [dict get $unit substrate] 0]
+        set diffusions [lsort -unique [dict get $unit diffusions]]
+        if {[llength $diffusions] != 1 && [lindex [dict get $unit gate] 0] ne $well} {
+            continue
+        }
+        incr judged
+        set foreign [lsearch -all -inline -not -exact $diffusions $well]
+        if {[llength $foreign]} {
+            lappend results [list fail "$cell: p+ dummy at [where $unit] has its diffusion on [join $foreign { and }], not on its well's net $well"]
+        }
+    }
+    if {$judged && ![llength $results]} {
+        lappend results [list pass "$cell: $judged p+ dummies with their diffusion on their well's net"]
+    }
+    return $results
 }
 
 # RESISTOR STRING
@@ -711,7 +1120,7 @@ proc geometry::check_rings {cell expected layers units {contents {}}} {
             set held [expr {[dict exists $contents $kind] ? [dict get $contents $kind] : $units}]
             lappend results [check_hole $cell "$name, tap" $tap $held]
             foreach {layer all} $frames {
-                set on_tap [shapes_on $all $tap]
+                set on_tap [shapes_on $all [merged $tap]]
                 if {[llength $on_tap] != 1} {
                     lappend results [list fail "$cell: $name has [llength $on_tap] $layer shapes on it, not one"]
                     continue
@@ -754,7 +1163,8 @@ proc geometry::shapes_on {rects shape} {
 
 # Parts of the first rectangles that none of the second covers
 proc geometry::subtract {rects cover} {
-    set left $rects
+    set left [merged $rects]
+    set cover [merged $cover]
     foreach c $cover {
         lassign $c cx1 cy1 cx2 cy2
         set next {}
@@ -828,7 +1238,7 @@ proc geometry::overlaps {first second} {
 # CELL
 proc geometry::expected_rings {primitive parameters} {
     switch -- $primitive {
-        pair - mirror {
+        pair - mirror - row - group {
             set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "nfet_01v8"}]
             return [expr {[string match pfet* $type] ? {ntap 1 ptap 1} : {ptap 1}}]
         }
@@ -873,8 +1283,15 @@ proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
                 mirror {
                     lappend results {*}[check_mirror $cell $parameters $units]
                 }
+                row {
+                    lappend results {*}[check_row $cell $parameters $units]
+                }
+                group {
+                    lappend results {*}[check_group $cell $parameters $units]
+                }
             }
             lappend results {*}[check_rings $cell $expected $layers $units]
+            lappend results {*}[check_pdummies $cell $units]
         }
     } message]} {
         return [list [list fail "$cell: $message"]]

@@ -129,12 +129,12 @@ proc glacialtick::unit_size {what device w l} {
     return [list $w_nm $l_nm]
 }
 
-# Tracks in order: source, drains, gates, bulk
+# Tracks in order: sources, drains, gates, bulk
 proc glacialtick::array_tracks {terminals} {
-    set nets S
-    foreach key {drain gate} {
+    set nets {}
+    foreach key {source drain gate} {
         dict for {symbol unit} $terminals {
-            set net [dict get $unit $key]
+            set net [unit_terminal $unit $key]
             if {$net ni $nets} {
                 lappend nets $net
             }
@@ -142,6 +142,14 @@ proc glacialtick::array_tracks {terminals} {
     }
     lappend nets B
     return $nets
+}
+
+# A unit's net, where the source is S unless the unit names its own
+proc glacialtick::unit_terminal {unit key} {
+    if {$key eq "source" && ![dict exists $unit source]} {
+        return S
+    }
+    return [dict get $unit $key]
 }
 
 # Layout and schematic of a pattern of units. terminals maps each unit symbol
@@ -177,7 +185,7 @@ proc glacialtick::array_layout {parameters pattern terminals ports} {
     if {[llength $rows] > 1} {
         set via [rule via1_size]
         set overhang [rule met1_via1_enclosure_one]
-        set column_x [expr {[lindex [dict get [lindex $rows 0] S] 2] + 300}]
+        set column_x [expr {[lindex [dict get [lindex $rows 0] [lindex $track_nets 0]] 2] + 300}]
         foreach net $joined {
             set centres {}
             foreach tracks $rows {
@@ -238,13 +246,22 @@ proc glacialtick::array_layout {parameters pattern terminals ports} {
             if {$unit eq "D"} {
                 set nodes {B B B B}
             } else {
-                set nodes [list [dict get $terminals $unit drain] [dict get $terminals $unit gate] S B]
+                set terminal [dict get $terminals $unit]
+                set nodes [list [dict get $terminal drain] [dict get $terminal gate] [unit_terminal $terminal source] B]
             }
-            lappend instances [list X$unit[dict get $counts $unit] $nodes $model $sizes]
+            lappend instances [list [instance_name $unit [dict get $counts $unit]] $nodes $model $sizes]
         }
     }
     return [dict create shapes $shapes labels $labels ports $ports instances $instances \
         pattern $pattern box $box gates $gates]
+}
+
+# XA1 for a lettered unit, XM3_1 for unit 1 of device 3
+proc glacialtick::instance_name {symbol count} {
+    if {[string is digit -strict $symbol]} {
+        return XM${symbol}_$count
+    }
+    return X$symbol$count
 }
 
 proc glacialtick::port_order {ports left right} {

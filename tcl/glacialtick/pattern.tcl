@@ -108,7 +108,7 @@ proc glacialtick::pattern_centroid {pattern symbol} {
 # DIFFUSION ISLANDS
 # An island is a dict of gates (gate nets, left to right) and nodes (diffusion
 # nets, one more than gates). terminals maps each unit symbol to its gate and
-# drain nets, and every unit has its source on S. Shared style puts a whole row
+# drain nets, and to a source net where it is not S. Shared style puts a whole row
 # on one island and needs every change of device to fall on the source.
 # Separate style gives each unit its own island, source on the left. Dummy
 # islands with every terminal on the bulk net close each row at both ends.
@@ -127,8 +127,9 @@ proc glacialtick::row_islands {row style terminals} {
                 if {$unit eq "D"} {
                     lappend islands $dummy
                 } else {
-                    lappend islands [dict create gates [dict get $terminals $unit gate] \
-                        nodes [list S [dict get $terminals $unit drain]]]
+                    set terminal [dict get $terminals $unit]
+                    lappend islands [dict create gates [dict get $terminal gate] \
+                        nodes [list [unit_terminal $terminal source] [dict get $terminal drain]]]
                 }
             }
         }
@@ -250,4 +251,105 @@ proc glacialtick::cap_pattern {bits base} {
         set high [expr {$high + $half}]
     }
     return $grid
+}
+
+# MATCHED ROWS AND GROUPS
+# Devices are numbered from 1. Grid slot i, counted by rows from the bottom
+# left, pairs with slot N - 1 - i under point reflection about the grid's
+# centre, so a device whose units come in such pairs has its centroid there
+# in x and in y. One device of an odd count takes the centre slot.
+
+# Checked unit counts of the matched devices
+proc glacialtick::matched_counts {what units} {
+    if {![string is list $units] || [llength $units] == 0} {
+        error "$what: units must be a list of unit counts, one a device, got '$units'"
+    }
+    set odd {}
+    set index 0
+    foreach count $units {
+        incr index
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "$what: device $index has '$count' units, not a positive whole number"
+        }
+        if {$count % 2} {
+            lappend odd $index
+        }
+    }
+    if {[llength $odd] > 1} {
+        error "$what: devices [join $odd { and }] have odd unit counts, and only one can take the centre"
+    }
+    return $odd
+}
+
+# Devices along one half, each spread evenly over it
+proc glacialtick::spread {halves} {
+    set keyed {}
+    foreach half $halves device [lsearch -all $halves *] {
+        for {set unit 0} {$unit < $half} {incr unit} {
+            lappend keyed [list [expr {($unit + 0.5) / $half}] [expr {$device + 1}]]
+        }
+    }
+    return [lmap entry [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lindex $entry 1}]
+}
+
+# Matched units on a grid of rows, bottom row first
+proc glacialtick::matched_grid {what units rows} {
+    set odd [matched_counts $what $units]
+    set total [tcl::mathop::+ {*}$units]
+    if {$total % $rows} {
+        error "$what: $total units do not fill $rows rows of equal length"
+    }
+    set columns [expr {$total / $rows}]
+    set half [spread [lmap count $units {expr {$count / 2}}]]
+    set slots [lrepeat $total {}]
+    foreach device $half index [lsearch -all $half *] {
+        lset slots $index $device
+        lset slots [expr {$total - 1 - $index}] $device
+    }
+    if {[llength $odd]} {
+        lset slots [expr {($total - 1) / 2}] $odd
+    }
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend grid [lrange $slots [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $grid
+}
+
+proc glacialtick::row_pattern {units} {
+    return [matched_grid row $units 1]
+}
+
+# Beside devices follow a dummy at the right of every row, each unit on the
+# row that holds the fewest so far, and short rows end in dummies
+proc glacialtick::group_pattern {units rows {beside {}}} {
+    if {![regexp {^[1-9][0-9]*$} $rows] || $rows < 2} {
+        error "group: rows must be a whole number of 2 or more, got '$rows', and one row is a row"
+    }
+    set grid [matched_grid group $units $rows]
+    if {![string is list $beside]} {
+        error "group: beside must be a list of unit counts, got '$beside'"
+    }
+    if {![llength $beside]} {
+        return $grid
+    }
+    set extra [lrepeat $rows {}]
+    set device [llength $units]
+    foreach count $beside {
+        incr device
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "group: beside device $device has '$count' units, not a positive whole number"
+        }
+        for {set unit 0} {$unit < $count} {incr unit} {
+            set lengths [lmap row $extra {llength $row}]
+            set row [lsearch $lengths [tcl::mathfunc::min {*}$lengths]]
+            lset extra $row [concat [lindex $extra $row] $device]
+        }
+    }
+    set longest [tcl::mathfunc::max {*}[lmap row $extra {llength $row}]]
+    set result {}
+    foreach row $grid more $extra {
+        lappend result [concat $row D $more [lrepeat [expr {$longest - [llength $more]}] D]]
+    }
+    return $result
 }

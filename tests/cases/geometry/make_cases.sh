@@ -228,3 +228,121 @@ abba_mag 40 > garbled_node.mag
 abba_mag 40 > garbled_cap.mag
 { abba_ext 40; echo 'cap "S" "DA" one'; } > garbled_cap.ext
 abba_ext 40 > missing_layout.ext
+
+# ROWS AND GROUPS
+# mos MODEL X Y WELL GATE DIFFUSION DIFFUSION, for any device type and well
+mos() {
+    echo "device msubckt sky130_fd_pr__$1 $2 $3 $(($2 + 1)) $(($3 + 1)) l=20 w=40 \"$4\" \"$5\" 40 0 \"$6\" 40 0 \"$7\" 40 0"
+}
+
+# Gate rectangles of one layer at x,y points
+gates_on() {
+    local layer=$1
+    shift
+    gates "$@" | sed "s/^<< nmos >>$/<< $layer >>/"
+}
+
+# Clamp and latch input of units {1 4}, which read D D2 D2 D1 D2 D2 D on a
+# pitch of 40, with the second D2 unit and the D1 unit at the x given (80 and
+# 120 in place)
+clamp_mag() {
+    { echo "$mag_head"; gates 0,0 40,0 "$1",0 "$2",0 160,0 200,0 240,0; ring -40 -40 300 80; echo "<< end >>"; }
+}
+clamp_ext() {
+    { echo "$ext_head"; device 0 0 B B B; device 40 0 G1 S1 D2; device "$1" 0 G1 D2 S1
+      device "$2" 0 G1 S1 D1; device 160 0 G1 S1 D2; device 200 0 G1 D2 S1; device 240 0 B B B; }
+}
+clamp() {
+    clamp_mag "$2" "$3" > "$1.mag"
+    clamp_ext "$2" "$3" > "$1.ext"
+}
+clamp row_clean 80 120
+
+# Row centroid limit, and two devices off by unequal amounts in both orders
+clamp row_half_unit 82 120
+clamp row_one_unit 84 120
+clamp row_worst_d2 72 121
+clamp row_worst_d1 76 122
+
+# Row faults, a unit wider than the rest and one of another type among them
+{ echo "$mag_head"; gates 0,0 40,0 80,0 120,0 160,0 200,0; ring -40 -40 300 80; echo "<< end >>"; } > row_no_dummy.mag
+clamp_ext 80 120 | grep -v ' 240 0 241 1 ' > row_no_dummy.ext
+clamp_mag 80 120 > row_gate.mag
+clamp_ext 80 120 | sed 's/ 160 0 161 1 \(.*\) "B" "G1" / 160 0 161 1 \1 "B" "G2" /' > row_gate.ext
+clamp_mag 80 120 > row_source.mag
+clamp_ext 80 120 | sed 's/ 120 0 121 1 \(.*\) "S1" 40 0 "D1"/ 120 0 121 1 \1 "S2" 40 0 "D1"/' > row_source.ext
+clamp_mag 80 120 > row_wide.mag
+clamp_ext 80 120 | sed 's/ 160 0 161 1 l=20 w=40 / 160 0 161 1 l=20 w=44 /' > row_wide.ext
+clamp_mag 80 120 > row_type.mag
+clamp_ext 80 120 | sed 's/nfet_01v8 200 0 /nfet_01v8_lvt 200 0 /' > row_type.ext
+clamp_mag 80 120 > row_garbled.mag
+clamp_ext 80 120 | sed 's/^\(device .* 160 0 161 1 l=20 w=40 "B" "G1" 40 0\).*/\1/' > row_garbled.ext
+clamp_ext 80 120 > row_missing_layout.ext
+
+# Group of units {2 2} on two rows with {2 1} beside, gates {1 2 1 3} and
+# sources {1 1 2 1}. Slots 0 to 3 of the matched grid hold D1 D2 D2 D1.
+group_mag() {
+    { echo "$mag_head"; gates 0,0 40,0 80,0 120,0 160,0 200,0 240,0 0,100 40,100 80,100 120,100 160,100 200,100 240,100
+      ring -40 -40 300 180; echo "<< end >>"; }
+}
+group_ext() {
+    { echo "$ext_head"; device 0 0 B B B; device 40 0 G1 S1 D1; device 80 0 G2 D2 S1; device 120 0 B B B
+      device 160 0 G1 S2 D3; device 200 0 G3 S1 D4; device 240 0 B B B
+      device 0 100 B B B; device 40 100 G2 S1 D2; device 80 100 G1 D1 S1; device 120 100 B B B
+      device 160 100 G1 D3 S2; device 200 100 B B B; device 240 100 B B B; }
+}
+group_mag > group_clean.mag
+group_ext > group_clean.ext
+group_mag | grep -v '^rect 120 0 140 40$' > group_no_separator.mag
+group_ext | grep -v ' 120 0 121 1 ' > group_no_separator.ext
+group_mag > group_gate.mag
+group_ext | sed 's/ 40 100 41 101 \(.*\) "B" "G2" / 40 100 41 101 \1 "B" "G1" /' > group_gate.ext
+group_mag > group_source.mag
+group_ext | sed 's/ 160 100 161 101 \(.*\) "S2" 40 0$/ 160 100 161 101 \1 "S1" 40 0/' > group_source.ext
+
+# 3 by 3 group of units {1 4 4} with D1 at the centre, D2 at the corners and
+# D3 at the edges, and the centre unit's x and the left edge unit's y given
+# (80 and 100 in place)
+grid_points() {
+    echo 0,0 40,0 80,0 120,0 160,0 0,100 40,"$2" "$1",100 120,100 160,100 0,200 40,200 80,200 120,200 160,200
+}
+grid() {
+    { echo "$mag_head"; gates $(grid_points "$2" "$3"); ring -40 -40 220 280; echo "<< end >>"; } > "$1.mag"
+    { echo "$ext_head"
+      device 0 0 B B B; device 40 0 G1 S1 D2; device 80 0 G1 D3 S1; device 120 0 G1 S1 D2; device 160 0 B B B
+      device 0 100 B B B; device 40 "$3" G1 S1 D3; device "$2" 100 G1 D1 S1; device 120 100 G1 S1 D3; device 160 100 B B B
+      device 0 200 B B B; device 40 200 G1 D2 S1; device 80 200 G1 S1 D3; device 120 200 G1 D2 S1; device 160 200 B B B
+    } > "$1.ext"
+}
+grid group_grid 80 100
+grid group_grid_half_unit 80 102
+grid group_grid_one_unit 80 104
+grid group_worst_d3 79 108
+grid group_worst_d1 78 104
+
+# P+ DUMMIES
+# Cascode row of pfet_01v8_lvt units {2 2} with sources {1 2}, D D1 D2 D2 D1
+# D, in an n-well ring at B inside a p-tap ring at VSS. The right end dummy's
+# gate and diffusions are the three nets given.
+lvt=pfet_01v8_lvt
+cascode() {
+    { echo "$mag_head"; gates_on pmoslvt 0,0 40,0 80,0 120,0 160,0 200,0; nring -40 -40 260 80; ring -100 -100 320 140
+      echo "<< end >>"; } > "$1.mag"
+    { echo "$ext_head"; mos $lvt 0 0 B B B B; mos $lvt 40 0 B G1 S1 D1; mos $lvt 80 0 B G1 D2 S2
+      mos $lvt 120 0 B G1 S2 D2; mos $lvt 160 0 B G1 D1 S1; mos $lvt 200 0 B "$2" "$3" "$4"; } > "$1.ext"
+}
+cascode cascode_clean B B B
+cascode cascode_dummy_vdd VDD VDD VDD
+cascode cascode_dummy_gate_b B VDD VDD
+cascode cascode_dummy_drain_vdd B B VDD
+
+# pfet pair whose well and dummies are on the net given, one dummy on the other
+ppair() {
+    { echo "$mag_head"; gates_on pmos 0,0 40,0 80,0 120,0 160,0 200,0; nring -40 -40 260 80; ring -100 -100 320 140
+      echo "<< end >>"; } > "$1.mag"
+    { echo "$ext_head"; mos pfet_01v8 0 0 "$2" "$2" "$2" "$2"; mos pfet_01v8 40 0 "$2" GA DA S
+      mos pfet_01v8 80 0 "$2" GB S DB; mos pfet_01v8 120 0 "$2" GB DB S; mos pfet_01v8 160 0 "$2" GA S DA
+      mos pfet_01v8 200 0 "$2" "$3" "$3" "$3"; } > "$1.ext"
+}
+ppair ppair_vg VG VG
+ppair ppair_vg_dummy_b VG B

@@ -11,6 +11,8 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `guardring` | closed p-tap ring, or n-tap ring in an n-well, contacted to local interconnect and first metal all round | built |
 | `pair` | common-centroid pair of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units A and B with a shared source, dummies at every row end, inside its own ring | built |
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
+| `row` | one row of k devices of one nfet_01v8, pfet_01v8 or pfet_01v8_lvt unit, each device's units in mirror pairs about the row's centre, gates and sources shared or numbered a device, dummies at both ends, inside its own ring | built |
+| `group` | k devices of one unit on two or more rows with a common centroid in x and y, further devices beside them, dummies at every row end, inside its own ring | built |
 | `resstring` | series string of res_generic_pd units (pd) in an n-well, and res_xhigh_po (xpo) and res_high_po (hpo) units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows met in the card view only |
 | `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built |
 
@@ -18,11 +20,25 @@ The pair accepts only arrangements with an exact common centroid. These are an e
 
 The mirror places its m input units and n output units in one row that reads the same both ways, so that each device's centroid lies at the centre of the row. That needs at most one of m and n odd. For m and n both odd the proc says so, and puts an input and an output unit side by side at the centre.
 
+A row numbers its devices from 1 and gives each unit its own diffusion island with the source on the left, so that every unit has one orientation. Each device's units come in pairs placed the same distance left and right of the centre, spread evenly along the half row, and one device of an odd count takes the centre slot. A clamp of one unit and a latch input of four therefore read 2 2 1 2 2. `gates` and `sources` give each device the number of its gate and source net, all 1 when left out. The oscillator's PMOS copies share G1 but for MPB on G2, and its cascodes each have a source of their own.
+
+| Port | Net |
+|---|---|
+| D1 to Dk | the drain of each device, a group's beside devices included |
+| G1, G2, ... | the gate nets that `gates` numbers |
+| S1, S2, ... | the source nets that `sources` numbers |
+| B | the bulk, which the ring ties |
+| VSS | the p-tap ring outside the n-well of a pfet cell |
+
+A group fills a grid of equal rows by point reflection. Slot i, counted along the rows from the bottom left, and slot N - 1 - i hold the same device, so every matched device has its centroid at the grid's centre in x and in y. Each device needs an even count, or one device an odd count whose odd unit takes the centre of an odd by odd grid. The devices that `beside` lists follow a dummy at the right of every row, spread over the rows, with no centroid of their own. Both procs stop with an error that names the reason when the counts admit no such placement.
+
+A dummy's drain, gate and source lie on its bulk net B, the well or substrate it sits in, so that none of its junctions is biased (finding 22).
+
 A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list. Poly units come in the widths that the kit names, 0.69 to 5.73 um for xhigh_po and 0.35 to 5.73 um for high_po.
 
 A capacitor array puts its units on a grid of odd rows and columns, five rows where the count allows. Bit 0 takes the centre, and every other group takes two runs of neighbouring units, one on either side of the groups below it along a serpentine through the columns, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names the nearest bases that do. The top plates share one sheet of fourth metal, TOP. Each group is routed on its own from unit to unit through the gaps to its port, BASE or B0 to B(b-1), in a channel below the array, so that its wiring grows with its units. doc/caparray.md says why.
 
-A pfet pair or mirror sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
+A pfet pair, mirror, row or group sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
 The sweep points that are built are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`, and `signoff/pending` says which rows they do not meet yet and why.
 
@@ -30,7 +46,7 @@ The sweep points that are built are listed in `cells/sweep.tcl`. Each is one cel
 
 | Bench | Deck | Prints |
 |---|---|---|
-| mirror | `benches/mirror.sp`, typed out by `benches/mirror.tcl` from the sweep | `ratio_err_pct` for every mirror point, the output current against n/m times the input current at 100 nA a unit, with the output drain held at the input's drain voltage |
+| mirror | `benches/mirror.sp`, typed out by `benches/mirror.tcl` from the sweep | `ratio_err_pct` for every mirror point, the output current against n/m times the input current at 100 nA a unit, with the output drain held at the input's drain voltage, and the same for every matched device of every row and group point against device 1, diode-connected, with all gates on its drain |
 | caparray | `benches/caparray.sp`, typed out by `benches/caparray.tcl` | `dnl_lsb` at each major code transition of every array, the step against the mean unit less one, measured by an AC run of one copy of the array a code with the off groups floating |
 | resstring | `benches/resstring.sp`, typed out by `benches/resstring.tcl`, with the post script `benches/resstring_post.tcl` | `tap_err_pct` for every inner tap against the cards' ratio at the run's corner and temperature, and `tc_err_ppm` for every string, its TC from the currents at 26, 27 and 28 C against the cards' |
 
@@ -103,11 +119,13 @@ A run in which CLK stops or never settles stops the bench. `make own-checks` run
 - A pair's units are classified by the unordered pair of their diffusion nets, because Magic's choice of drain is arbitrary. The source is the net common to all units, and A and B are named by the other net. A unit with every terminal on one net is a dummy.
 - The A and B centroids of the gate rectangles must agree within one database unit, Magic's 5 nm internal unit, in x and in y. Each device must hold the units its parameters call for, and every row must end in a dummy at both sides, with a centre dummy on the 3 by 3 grid.
 - A mirror's input is the device whose drain is its gate. Each device's centroid must lie at the centre of the units' span within one database unit, and both row ends must be dummies. Where m and n are both odd, each device may sit off the centre by half the row's pitch over its unit count, which the side-by-side units at the centre give, within one database unit.
+- A row's or group's devices are found by their drain nets D1, D2 and on. Each must hold its unit count with its gate and source on the numbered nets, and every unit must be of the parameters' type, w and l. Each matched device's centroid must lie within one database unit of the centre of the matched units' span, in x for a row and in x and y for a group. Every row must read dummy, matched units, dummy from the left, with the units beside after a further dummy, and every dummy must lie on B.
+- In every MOS cell, a p+ dummy whose diffusion is not on its well's net fails (finding 22). A pfet unit counts as a dummy when its diffusions share a net or its gate is on its well.
 - A string's groups must each read dummy, units, dummy from the left, with the unit count its segments call for.
 - An array's units must fill a grid whose outer ring is all dummies, with each group's unit count and its centroid at the centre of the active units within one database unit.
 - Each tap ring must be one shape with exactly one hole, and that hole must hold every device of the cell, or for a string's n-well ring its p+ units. The local interconnect and the first metal on the ring must each be one shape that covers the whole tap and is closed the same way, so that a strap landing on a cut frame cannot close it.
 
-The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Two deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open` and `pair_off_centroid` faults of `signoff/prims.toml`. Four more, the `layout_*` patches, plant faults outside the check's claims, and doc/layout_faults.md says which of them DRC and LVS catch. Ring contacts left out along 10 um of one side pass every check.
+The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Five deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open`, `pair_off_centroid`, `row_off_centroid`, `group_off_centroid` and `cascode_dummy_vdd` faults of `signoff/prims.toml`, and `tests/geometry_faults.test` applies the last three to a copy of the project and checks one small cell of each. Four more, the `layout_*` patches, plant faults outside the check's claims, and doc/layout_faults.md says which of them DRC and LVS catch. Ring contacts left out along 10 um of one side pass every check.
 
 ## A cell of one's own
 
@@ -118,6 +136,8 @@ Each proc takes a cell name, a dict of parameters in um, and the folder that get
 | `guardring` | `kind` ptap or nwell, `box` {width height}, `width` [0.5], `well` fill or ring [fill], `unit` {type w l}, the MOS unit that the ring holds |
 | `pair` | `type` [nfet_01v8], `w`, `l`, `units` per device [2], `rows` 1, 2 or 3 [1], `style` shared or separate [separate on three rows, else shared], `ring_width` [0.5] |
 | `mirror` | `type` [nfet_01v8], `w`, `l`, `m` input units, `n` output units, `ring_width` [0.5] |
+| `row` | `type` [nfet_01v8], `w`, `l`, `units` a list of unit counts one a device, `gates` and `sources` a list of net numbers one a device [all 1], `ring_width` [0.5] |
+| `group` | the keys of `row`, `rows` 2 or more, and `beside` a list of unit counts of devices placed beside the group [none], which `gates` and `sources` number after the matched devices |
 | `resstring` | `segments`, a list of {kind count w l} with kind pd, xpo or hpo, `ring_width` [0.5] |
 | `caparray` | `bits` 1 to 10, `base` 0 to 1024 and even, `unit` the side of a unit, 2 um or more |
 
