@@ -7,19 +7,20 @@ package require glacialtick
 namespace eval rosc {
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 
-    # Targets and the first choices that the runs below check. Sizes in um.
+    # Targets and the first choices that the runs below check. Sizes in um,
+    # w of one unit, and units as the layout draws them.
     variable settings {
         frequency 32768 bias_current 100e-9 supplies {1.62 1.8 1.98}
         temperatures {-40 0 27 55 85} drift_temperatures {-40 0 27 55 85} mos_corners {tt ss ff sf fs}
-        converter {model nfet_01v8 w 2 l 4}
-        follower {model nfet_01v8 w 2 l 4}
-        mirror {model pfet_01v8_lvt w 40 l 16}
+        converter {model nfet_01v8 w 0.5 l 4 units 4}
+        follower {model nfet_01v8 w 0.5 l 4 units 4}
+        mirror {model pfet_01v8_lvt w 20 l 16 units 2}
         clamp {model nfet_01v8 w 0.42 l 4}
         reset {model nfet_01v8 w 0.42 l 0.15}
-        latch_input {model nfet_01v8 w 1.68 l 4}
-        latch_load {model pfet_01v8_lvt w 40 l 16}
+        latch_input {model nfet_01v8 w 0.42 l 4 units 4}
+        latch_load {model pfet_01v8_lvt w 20 l 16 units 2}
         startup_leak {model pfet_01v8 w 0.55 l 20}
-        widenings {1 2 3 4 5 6 7 8 10 12}
+        widening_units {4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38 40 42 44 46 48}
         hpo_width 0.35 xpo_width 0.69 pairs 6 share_low 0.15 share_high 0.95
         hpo_base_length 60 xpo_base_length 90 xpo_group 8
         calibration_codes {16 48}
@@ -31,7 +32,7 @@ namespace eval rosc {
 
     # Devices that the schematic needs and the analysis does not size
     variable fixed_devices {
-        startup_sense {model nfet_01v8 w 8 l 4}
+        startup_sense {model nfet_01v8 w 0.5 l 4 units 16}
         startup_inject {model nfet_01v8 w 0.42 l 4}
         logic_n {model nfet_01v8 w 0.42 l 0.15}
         logic_p {model pfet_01v8 w 0.42 l 0.15}
@@ -48,12 +49,51 @@ namespace eval rosc {
     }
 }
 
+# UNITS
+# Units of a part, one where the part gives none
+proc rosc::units {part} {
+    if {![dict exists $part units]} {
+        return 1
+    }
+    return [dict get $part units]
+}
+
+# Instance names of a device's units, as blocks/gt_rosc/netlist.tcl writes them
+proc rosc::unit_names {name count} {
+    if {$count == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend names ${name}_$unit
+    }
+    return $names
+}
+
 # NGSPICE RUNS
-# One kit device of a part, its width scaled
-proc rosc::instance {name nodes part {scale 1}} {
+# A device of a part as its units, one line each on the same nodes. A count
+# given overrides the part's, for the widened converters.
+proc rosc::instance {name nodes part {count ""}} {
+    if {$count eq ""} {
+        set count [units $part]
+    }
     set model sky130_fd_pr__[dict get $part model]
-    set w [expr {[dict get $part w] * $scale}]
-    return "x$name $nodes $model w=$w l=[dict get $part l]"
+    set size "w=[dict get $part w] l=[dict get $part l]"
+    return [join [lmap unit [unit_names $name $count] {string cat "x$unit $nodes $model $size"}] \n]
+}
+
+# A device figure read over its units. A current, conductance or
+# capacitance is the sum over the units, and a voltage such as V_DSAT is
+# the first unit's, since every unit sits at the same bias.
+proc rosc::whole_device {name part key} {
+    set vectors [lmap unit [unit_names $name [units $part]] {
+        string cat "@m.x$unit.msky130_fd_pr__[dict get $part model]\[$key\]"
+    }]
+    return [join $vectors " + "]
+}
+
+proc rosc::unit_device {name part key} {
+    return "@m.x[lindex [unit_names $name [units $part]] 0].msky130_fd_pr__[dict get $part model]\[$key\]"
 }
 
 # A deck of small replicas at one MOS corner, swept over temperature, each
@@ -62,7 +102,6 @@ proc rosc::mos_deck {pdk_root corner} {
     variable settings
     dict with settings {}
     set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-    set n [lindex [dict get $converter model] 0]
     set lines [list "* gt_rosc analysis replicas at $corner" ".lib \"$library\" $corner" \
         ".param ib=$bias_current" "vdd vdd 0 1.8" "vmn2 vmn2 0 1.2"]
 
@@ -76,8 +115,8 @@ proc rosc::mos_deck {pdk_root corner} {
     lappend lines [instance mpo "n vg vdd vdd" $mirror] [instance mpoc "out vc n vg" $mirror] "vout out 0 0.5"
     lappend lines "e1 d1b 0 d1 0 1" [instance mp1 "d1b vg vdd vdd" $mirror]
     lappend lines "icl vdd cl {ib}" [instance mn7 "cl cl 0 0" $clamp]
-    foreach k $widenings {
-        lappend lines "ik$k vdd g$k {ib}" [instance mk$k "g$k g$k 0 0" $converter $k]
+    foreach count $widening_units {
+        lappend lines "ik$count vdd g$count {ib}" [instance mk$count "g$count g$count 0 0" $converter $count]
     }
     lappend lines [instance mrst "dr 0 0 0" $reset] "vdr dr 0 0.6"
 
@@ -92,21 +131,21 @@ proc rosc::mos_deck {pdk_root corner} {
     }
 
     # READOUT
-    set m [dict get $mirror model]
+    # gm1 and cgg stand for the whole device, as sums over its units
     lappend lines ".control" "foreach t [join $temperatures]" "option temp=\$t" "op"
     set reads [list \
-        vgs1 "v(x)" vdsat1 "@m.xmn1.msky130_fd_pr__$n\[vdsat\]" gm1 "@m.xmn1.msky130_fd_pr__$n\[gm\]" \
-        d1 "v(d1)" vdsat2 "@m.xmn2.msky130_fd_pr__[dict get $follower model]\[vdsat\]" \
-        vsg0 "1.8-v(vg)" vdsat0 "abs(@m.xmp0.msky130_fd_pr__$m\[vdsat\])" \
-        vsgc "v(vg)-v(vc)" vdsatc "abs(@m.xmpcb.msky130_fd_pr__$m\[vdsat\])" \
-        vsdo "1.8-v(n)" copy "i(vout)/$bias_current" vdsato "abs(@m.xmpoc.msky130_fd_pr__$m\[vdsat\])" \
-        feed "i(e1)/$bias_current" vclamp "v(cl)" vdsat7 "@m.xmn7.msky130_fd_pr__[dict get $clamp model]\[vdsat\]" \
+        vgs1 "v(x)" vdsat1 [unit_device mn1 $converter vdsat] gm1 [whole_device mn1 $converter gm] \
+        d1 "v(d1)" vdsat2 [unit_device mn2 $follower vdsat] \
+        vsg0 "1.8-v(vg)" vdsat0 "abs([unit_device mp0 $mirror vdsat])" \
+        vsgc "v(vg)-v(vc)" vdsatc "abs([unit_device mpcb $mirror vdsat])" \
+        vsdo "1.8-v(n)" copy "i(vout)/$bias_current" vdsato "abs([unit_device mpoc $mirror vdsat])" \
+        feed "i(e1)/$bias_current" vclamp "v(cl)" vdsat7 [unit_device mn7 $clamp vdsat] \
         leak "-i(vdr)" load "i(val)" startup "i(vsu)"]
-    foreach k $widenings {
-        lappend reads vgsk$k "v(g$k)"
+    foreach count $widening_units {
+        lappend reads vgsu$count "v(g$count)"
     }
     foreach index [lsearch -all $gate_points *] {
-        lappend reads cgg$index "@m.xmg$index.msky130_fd_pr__$n\[cgg\]"
+        lappend reads cgg$index [whole_device mg$index $converter cgg]
     }
     foreach {key expression} $reads {
         lappend lines "let value = $expression" "echo \"R \$t $key \$&value\""
@@ -122,13 +161,13 @@ proc rosc::mismatch_deck {pdk_root} {
     set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* gt_rosc analysis mismatch" ".lib \"$library\" tt_mm" ".option seed=$mismatch_seed" \
         ".param ib=$bias_current" "vdd vdd 0 1.8"]
-    set n sky130_fd_pr__[dict get $converter model]
-    set p sky130_fd_pr__[dict get $mirror model]
-    set nsize "w=[dict get $converter w] l=[dict get $converter l]"
-    set psize "w=[dict get $mirror w] l=[dict get $mirror l]"
+
+    # Each device as its units, each unit with a draw of its own
     for {set i 0} {$i < $mismatch_samples} {incr i} {
-        lappend lines "ia$i vdd a$i {ib}" "xa$i a$i a$i 0 0 $n $nsize" "ib$i vdd b$i {ib}" "xb$i b$i b$i 0 0 $n $nsize"
-        lappend lines "ip$i p$i 0 {ib}" "xp$i p$i p$i vdd vdd $p $psize" "xq$i q$i p$i vdd vdd $p $psize" "vq$i q$i 0 0.6"
+        lappend lines "ia$i vdd a$i {ib}" [instance a$i "a$i a$i 0 0" $converter] \
+            "ib$i vdd b$i {ib}" [instance b$i "b$i b$i 0 0" $converter]
+        lappend lines "ip$i p$i 0 {ib}" [instance p$i "p$i p$i vdd vdd" $mirror] \
+            [instance q$i "q$i p$i vdd vdd" $mirror] "vq$i q$i 0 0.6"
     }
     lappend lines ".control" "op"
     for {set i 0} {$i < $mismatch_samples} {incr i} {
@@ -186,8 +225,11 @@ proc rosc::run_deck {deck folder} {
     puts $channel $deck
     close $channel
     set log [file join $folder run.log]
-    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]} {
-        error "rosc: ngspice failed, see $log"
+
+    # Warnings go to a file of their own. In one file they can land inside a
+    # value line where ngspice's buffered output breaks it.
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b run.sp > run.log 2> run.err"}]} {
+        error "rosc: ngspice failed, see $log and [file join $folder run.err]"
     }
     return [read_values $log]
 }
@@ -361,21 +403,42 @@ proc rosc::trip_ratio {runs mos temp widening} {
     return [expr {([mos $runs $mos $temp vtrip] + $shift) / [mos $runs $mos $temp vgs1c]}]
 }
 
-# V_GS of the converter at I_B, widened by a factor, by log interpolation over the runs
+# V_GS of the converter at I_B, widened by a factor, from the replica of
+# that many units where one was run, else by log interpolation between the
+# unit counts either side
 proc rosc::converter_vgs {runs mos temp widening} {
     variable settings
-    set widths [dict get $settings widenings]
-    if {$widening < [lindex $widths 0] || $widening > [lindex $widths end]} {
-        error "rosc: a widening of $widening lies outside the runs' [lindex $widths 0] to [lindex $widths end]"
+    set counts [dict get $settings widening_units]
+    set units [units [dict get $settings converter]]
+    set count [expr {$widening * $units}]
+    if {$count < [lindex $counts 0] - 1e-9 || $count > [lindex $counts end] + 1e-9} {
+        error "rosc: a widening of $widening lies outside the runs' [number [expr {double([lindex $counts 0]) / $units}]] to [number [expr {double([lindex $counts end]) / $units}]]"
     }
-    foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
-        if {$widening <= $high} {
-            set a [mos $runs $mos $temp vgsk$low]
-            set b [mos $runs $mos $temp vgsk$high]
-            set t [expr {log($widening / double($low)) / log(double($high) / $low)}]
+    foreach run $counts {
+        if {abs($count - $run) < 1e-9} {
+            return [mos $runs $mos $temp vgsu$run]
+        }
+    }
+    foreach low [lrange $counts 0 end-1] high [lrange $counts 1 end] {
+        if {$count <= $high} {
+            set a [mos $runs $mos $temp vgsu$low]
+            set b [mos $runs $mos $temp vgsu$high]
+            set t [expr {log($count / double($low)) / log(double($high) / $low)}]
             return [expr {$a + $t * ($b - $a)}]
         }
     }
+}
+
+# Least even unit count of a widened converter at or above a factor, which
+# the group can draw about its centre
+proc rosc::drawn_units {factor} {
+    variable settings
+    set units [units [dict get $settings converter]]
+    set count [expr {2 * int(ceil($factor * $units / 2.0 - 1e-9))}]
+    if {$count ni [dict get $settings widening_units]} {
+        error "rosc: a converter of $count units, the least that draws a widening of [format %.3f $factor], has no replica run"
+    }
+    return $count
 }
 
 # CALIBRATION
@@ -645,15 +708,16 @@ proc rosc::size_trim {design cards calibrations fixed sigma} {
 # exceeds the row by the factor asked for, in one view
 proc rosc::converter_factor {design corner view target} {
     variable settings
-    set widths [dict get $settings widenings]
+    set counts [dict get $settings widening_units]
+    set units [units [dict get $settings converter]]
     set worst_at {{widening} {
         upvar design design corner corner view view
         expr {abs([rosc::worst [dict get [rosc::calibrate $design $corner $view $widening] drift]])}
     }}
-    set low [lindex $widths 0]
-    set high [lindex $widths end]
+    set low [expr {double([lindex $counts 0]) / $units}]
+    set high [expr {double([lindex $counts end]) / $units}]
     if {[apply $worst_at $high] < $target} {
-        error "rosc: a converter [lindex $widths end] times as wide drifts less than $target %"
+        error "rosc: a converter of [lindex $counts end] units drifts less than $target %"
     }
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -664,6 +728,36 @@ proc rosc::converter_factor {design corner view target} {
         }
     }
     return $high
+}
+
+# The view that needs the larger widening, the first of equal ones
+proc rosc::stricter {factors} {
+    set strict ""
+    dict for {view factor} $factors {
+        if {$strict eq "" || $factor > [dict get $factors $strict]} {
+            set strict $view
+        }
+    }
+    if {$strict eq ""} {
+        error "rosc: no view gives a converter widening"
+    }
+    return $strict
+}
+
+# The drawn fault must still trip the row after its clamped calibration
+proc rosc::check_fault_drift {count view drift target} {
+    set worst [worst $drift]
+    if {abs($worst) < $target} {
+        error "rosc: a converter of $count units drifts [format %.3f $worst] % at worst in the $view view, less than the $target % that the fault needs"
+    }
+}
+
+# The faulty part must still trim, so its CTRIM code lies inside the range
+proc rosc::check_fault_code {count view netlist code bits} {
+    set top [expr {(1 << $bits) - 1}]
+    if {$code < 0 || $code > $top} {
+        error "rosc: a converter of $count units needs CTRIM [format %.1f $code] on the $netlist netlist in the $view view, outside 0 to $top"
+    }
 }
 
 # HEADROOM
@@ -853,18 +947,39 @@ proc rosc::analyse {corners pdk_root folder} {
     set gate [converter_gate $runs]
     set trim [size_trim $design $cards $calibrations [expr {$gate + [dict get $settings ramp_fixed]}] $sigma]
 
-    # Converter fault at tt, sized in the stricter view, and its shift at 27 C
+    # Converter fault at tt: the least widening that trips the row in each
+    # view, drawn as the least even unit count above the stricter of the two
     set target [expr {1.5 * 1.3}]
+    set tt [dict get $corners tt]
     set factors [dict create]
     foreach view {ngspice card} {
-        dict set factors $view [converter_factor $design [dict get $corners tt] $view $target]
+        dict set factors $view [converter_factor $design $tt $view $target]
     }
-    set factor [expr {max([dict get $factors ngspice], [dict get $factors card])}]
-    set tt [dict get $corners tt]
+    set strict [stricter $factors]
+    set fault_units [drawn_units [dict get $factors $strict]]
+    set units [units [dict get $settings converter]]
+    set factor [expr {double($fault_units) / $units}]
+
+    # The even count below, which falls short of the target, for the report
+    set below [expr {$fault_units - 2}]
+    set short [expr {$below < $units ? "" : [worst [dict get [calibrate $design $tt $strict [expr {double($below) / $units}]] drift]]}]
+
+    # The drawn fault again: its shift at 27 C, its drift in both views and its codes on both netlists
     set nominal [dict get $calibrations {tt ngspice}]
     set shifted [corner_frequency $design $tt 27 [dict get $nominal code] [dict get $nominal capacitance] ngspice $factor]
-    set fault [calibrate $design $tt ngspice $factor]
-    set fault_code [trim_code $trim [unit_capacitance $cards nom [dict get $trim unit]] [dict get $fault capacitance]]
+    set faults [dict create]
+    set fault_codes [dict create]
+    set unit_value [unit_capacitance $cards nom [dict get $trim unit]]
+    foreach view {ngspice card} {
+        set fault [calibrate $design $tt $view $factor]
+        check_fault_drift $fault_units $view [dict get $fault drift] $target
+        dict set faults $view $fault
+        foreach netlist {extracted schematic} {
+            set code [trim_code $trim $unit_value [dict get $fault capacitance] $netlist]
+            check_fault_code $fault_units $view $netlist $code [dict get $trim bits]
+            dict set fault_codes $view $netlist $code
+        }
+    }
 
     # Headroom, budget and current
     set headroom [dict create]
@@ -883,8 +998,8 @@ proc rosc::analyse {corners pdk_root folder} {
         [resmodel::tc_ppm $model xpo {*}[lrange [lindex $segments end-1] 2 3] tt nom]]
     return [dict create design [dict remove $design model] cards $cards calibrations $calibrations trim $trim \
         gate $gate sigma [dict create vgs $sigma_vgs copy $sigma_copy total $sigma] factors $factors factor $factor \
-        fault_shift [expr {100.0 * ($shifted / [dict get $settings frequency] - 1)}] fault_code $fault_code \
-        fault_calibration $fault headroom $headroom budgets $budgets shares $shares \
+        fault_units $fault_units fault_strict $strict fault_short $short fault_shift [expr {100.0 * ($shifted / [dict get $settings frequency] - 1)}] \
+        fault_codes $fault_codes faults $faults headroom $headroom budgets $budgets shares $shares \
         current [supply_current $design]]
 }
 
@@ -952,9 +1067,7 @@ proc rosc::parameters_text {result} {
     variable settings
     set design [dict get $result design]
     set trim [dict get $result trim]
-    set factor [dict get $result factor]
     set converter [dict get $settings converter]
-    set widened [expr {round([dict get $converter w] * $factor * 200) / 200.0}]
     set codes {}
     dict for {key calibration} [dict get $result calibrations] {
         lassign $key name view
@@ -977,14 +1090,14 @@ proc rosc::parameters_text {result} {
     dict for {part device} $rosc::fixed_devices {
         lappend lines "        $part \{$device\}"
     }
-    lappend lines "        converter_widened \{[dict replace $converter w $widened]\}" "    \}"
+    lappend lines "        converter_widened \{[dict replace $converter units [dict get $result fault_units]]\}" "    \}"
     lappend lines "    resistor \{" "        pairs [dict get $settings pairs]" "        segments \{"
     foreach segment [dict get $design segments] {
         lappend lines "            \{$segment\}"
     }
     lappend lines "        \}" "    \}"
     lappend lines "    capacitor \{bits [dict get $trim bits] base [dict get $trim base] unit [dict get $trim unit]\}"
-    lappend lines "    converter_factor [number $factor 4]" "    calibration_codes \{[dict get $settings calibration_codes]\}"
+    lappend lines "    converter_factor [number [dict get $result factor] 4]" "    calibration_codes \{[dict get $settings calibration_codes]\}"
     lappend lines "    codes \{"
     dict for {name views} $codes {
         lappend lines "        $name \{$views\}"
@@ -1032,7 +1145,23 @@ proc rosc::report_text {result command} {
     lappend lines "# gt_rosc hand analysis" "" \
         "Generated by `$command`, from the kit's model cards and the ngspice runs that it makes in build/analysis/rosc. The design note on the circuit is doc/rosc_design.md." ""
 
-    lappend lines "## Bias and resistor" "" "| Quantity | Value |" "|---|---|"
+    lappend lines "## Devices" "" "The matched devices as the layout draws them, each a row or group of equal units. The schematic repeats each unit as an instance of its own, and every run below simulates the units." "" \
+        "| Part | Devices | Model | Unit W/L, um | Units | W of the device, um |" "|---|---|---|---|---|---|"
+    set converter [dict get $settings converter]
+    foreach {part devices device} [list \
+        converter "MN1, MN3, MN4, MNC" $converter \
+        follower MN2 [dict get $settings follower] \
+        startup_sense MNSS [dict get $rosc::fixed_devices startup_sense] \
+        mirror "MP0, MP1, MPB, MPCB, MPR1, MPRC1, MPC1, MPCC1 and half 2's" [dict get $settings mirror] \
+        latch_load "MPL1, MPL2" [dict get $settings latch_load] \
+        clamp "MN7, MN8" [dict get $settings clamp] \
+        latch_input "MNI1, MNI2" [dict get $settings latch_input] \
+        converter_widened "MN3 and MN4 in the converter fault" [dict replace $converter units [dict get $result fault_units]]] {
+        set count [units $device]
+        lappend lines "| $part | $devices | [dict get $device model] | [dict get $device w]/[dict get $device l] | $count | [number [expr {$count * [dict get $device w]}] 4] |"
+    }
+
+    lappend lines "" "## Bias and resistor" "" "| Quantity | Value |" "|---|---|"
     foreach {name value} [list \
         "I_B" "[number [expr {[dict get $settings bias_current] * 1e9}] 4] nA" \
         "V_GS1 at tt and 27 C" "[number [mos $runs tt 27 vgs1] 4] V" \
@@ -1042,6 +1171,8 @@ proc rosc::report_text {result command} {
         "TC step a code, card view" "[format %.2f [lindex [dict get $design tc_steps] 0]] ppm/K" \
         "TC step a code, ngspice view" "[format %.2f [lindex [dict get $design tc_steps] 1]] ppm/K" \
         "TC range over the 64 codes, card and ngspice" "[format %.0f [expr {63 * [lindex [dict get $design tc_steps] 0]}]] and [format %.0f [expr {63 * [lindex [dict get $design tc_steps] 1]}]] ppm/K" \
+        "MP1's feed into MN1's drain against I_B at tt and 27 C" [format %.4f [mos $runs tt 27 feed]] \
+        "I_B / (gm1 V_GS1) at tt and 27 C, the share of a feed error that reaches V_GS1" [format %.3f [expr {[dict get $settings bias_current] / ([mos $runs tt 27 gm1] * [mos $runs tt 27 vgs1])}]] \
         "1 / (2 R f), the ramp capacitance for a trip at V_GS1" "[number [expr {[dict get $design nominal_capacitance] * 1e12}] 4] pF" \
         "C_RAMP at tt in the card view, with the comparator's trip and the parasitics" "[number [expr {[dict get [dict get $result calibrations] {tt card} capacitance] * 1e12}] 4] pF"] {
         lappend lines "| $name | $value |"
@@ -1104,15 +1235,25 @@ proc rosc::report_text {result command} {
     lappend lines "| sum of magnitudes, against 1.5 | [format %.3f [dict get $card total]] | [format %.3f [dict get $ngspice total]] |"
 
     lappend lines "" "## Converter fault" "" "| Quantity | Value |" "|---|---|"
-    set fault [dict get $result fault_calibration]
+    set converter [dict get $settings converter]
     foreach {name value} [list \
-        "widening whose drift after a clamped calibration reaches 1.95 % at tt, ngspice view" [format %.2f [dict get $result factors ngspice]] \
-        "the same in the card view" [format %.2f [dict get $result factors card]] \
-        "widening of the fault, the larger" [format %.2f [dict get $result factor]] \
-        "frequency shift at 27 C before trimming" "[format %.2f [dict get $result fault_shift]] %" \
-        "TCTRIM and CTRIM of the faulty part at tt, ngspice view" "[dict get $fault code] [dict get $fault note], [format %.1f [dict get $result fault_code]]" \
-        "its drift at -40 to 85 C" "[join [lmap value [dict get $fault drift] {format %.2f $value}] {, }] %"] {
+        "least widening whose drift after a clamped calibration reaches 1.95 % at tt, ngspice view" [format %.3f [dict get $result factors ngspice]] \
+        "the same in the card view" [format %.3f [dict get $result factors card]] \
+        "MN3 and MN4 of the fault, the least even unit count above the larger" "[dict get $result fault_units] units of [dict get $converter w]/[dict get $converter l], [number [dict get $result factor] 4] times MN1" \
+        "worst drift of [expr {[dict get $result fault_units] - 2}] units, the even count below, [dict get $result fault_strict] view" [expr {[dict get $result fault_short] eq "" ? "none drawn" : "[format %.3f [dict get $result fault_short]] %"}] \
+        "frequency shift at 27 C before trimming, ngspice view" "[format %.2f [dict get $result fault_shift]] %"] {
         lappend lines "| $name | $value |"
+    }
+    lappend lines "" "The fault as drawn, trimmed at tt in each view. Each CTRIM code must lie inside 0 to [expr {(1 << [dict get $trim bits]) - 1}], and each view's drift must reach 1.95 %." "" \
+        "| View | TCTRIM | CTRIM, extracted | CTRIM, schematic | [join [lmap temp [dict get $settings drift_temperatures] {string cat "$temp C"}] { | }] |" \
+        "|---|---|---|---|[string repeat ---| [llength [dict get $settings drift_temperatures]]]"
+    foreach view {ngspice card} {
+        set fault [dict get $result faults $view]
+        set code [dict get $fault code]
+        if {[dict get $fault note] ne ""} {
+            append code " [dict get $fault note]"
+        }
+        lappend lines "| $view | $code | [format %.1f [dict get $result fault_codes $view extracted]] | [format %.1f [dict get $result fault_codes $view schematic]] | [join [lmap value [dict get $fault drift] {format %.3f $value}] { | }] |"
     }
 
     lassign [least_margin [dict get $result headroom]] device point margin
@@ -1127,12 +1268,12 @@ proc rosc::report_text {result command} {
     }
 
     lappend lines "" "## Supply current" "" \
-        "Seven branches of I_B, two latch loads and the start-up leak at tt and 27 C: [format %.3f [expr {[dict get $result current] * 1e6}]] uA, against the row's 1.5 uA." ""
-    lappend lines "## Operating points" "" "Replicas at I_B, in V." "" \
-        "| Corner | Temperature, C | V_GS1 | V_GS2 over V_X | V_SG of the reference | V_SG of the cascode | clamp |" "|---|---|---|---|---|---|---|"
+        "Seven branches of I_B, two latch loads and the start-up leak of [format %.1f [expr {[mos $runs tt 27 startup] * 1e9}]] nA at tt and 27 C: [format %.3f [expr {[dict get $result current] * 1e6}]] uA, against the row's 1.5 uA." ""
+    lappend lines "## Operating points" "" "Replicas at I_B, in V, and the trip ratio r, the ramp voltage at which the latch turns against V_GS1 at the same current." "" \
+        "| Corner | Temperature, C | V_GS1 | V_GS2 over V_X | V_SG of the reference | V_SG of the cascode | clamp | r |" "|---|---|---|---|---|---|---|---|"
     foreach mos [dict get $settings mos_corners] {
         foreach temp {-40 27 85} {
-            lappend lines "| $mos | $temp | [format %.3f [mos $runs $mos $temp vgs1]] | [format %.3f [expr {[mos $runs $mos $temp d1] - [mos $runs $mos $temp vgs1]}]] | [format %.3f [mos $runs $mos $temp vsg0]] | [format %.3f [mos $runs $mos $temp vsgc]] | [format %.3f [mos $runs $mos $temp vclamp]] |"
+            lappend lines "| $mos | $temp | [format %.3f [mos $runs $mos $temp vgs1]] | [format %.3f [expr {[mos $runs $mos $temp d1] - [mos $runs $mos $temp vgs1]}]] | [format %.3f [mos $runs $mos $temp vsg0]] | [format %.3f [mos $runs $mos $temp vsgc]] | [format %.3f [mos $runs $mos $temp vclamp]] | [format %.4f [trip_ratio $runs $mos $temp 1]] |"
         }
     }
     return "[join $lines \n]\n"

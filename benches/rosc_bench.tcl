@@ -9,8 +9,11 @@ namespace eval rosc_bench {
     # ramp of the long form takes the fine solver too. At reltol 1e-3 and
     # with signoff's start-up file, sf_hl at -40 C took X to 2.97 V against a
     # supply of 1.27 V during a latch turn and slowed CLK to a stop.
+    # Keep abstol at 100 fA. At ngspice's 1 pA the latch inputs of four
+    # 0.42/4 units took 1 us steps across the trip and turned the latch with
+    # A1 at 0.03 V, the ramp 30 to 110 mV short of its trip.
     variable ramp 10e-6
-    variable fine {reltol=1e-5 step 1e-6}
+    variable fine {{reltol=1e-5 abstol=1e-13} step 1e-6}
     variable load 50e-15
     variable lengths {startup 1e-3 reference 400e-6}
 

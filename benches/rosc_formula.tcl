@@ -476,8 +476,22 @@ proc rosc_formula::spice_value {text} {
 }
 
 # RAMP NODE
-# Wiring and devices on ramp 1. Stop on any other device there, which the
-# formula would miss.
+# Two instances are units of one device when they are named STEM_1, STEM_2
+# and so on, as blocks/gt_rosc/netlist.tcl writes them, and agree in nodes,
+# model and sizes
+proc rosc_formula::same_device {first second} {
+    set stems [lmap instance [list $first $second] {
+        if {![regexp {^(.+)_\d+$} [dict get $instance name] -> stem]} {
+            return 0
+        }
+        string toupper $stem
+    }]
+    return [expr {[lindex $stems 0] eq [lindex $stems 1] && [dict get $first nodes] eq [dict get $second nodes]
+        && [dict get $first model] eq [dict get $second model] && [dict get $first parameters] eq [dict get $second parameters]}]
+}
+
+# Wiring and devices on ramp 1, each role as the units of one device. Stop
+# on any other device there, which the formula would miss.
 proc rosc_formula::ramp_devices {netlist ramp} {
     set path [dict get $netlist path]
     set wiring 0.0
@@ -520,10 +534,10 @@ proc rosc_formula::ramp_devices {netlist ramp} {
             error "rosc_formula: $path line $index: $name is a p-channel device with its gate on the ramp node $ramp"
         }
         set role [expr {$on_gate ? "converter" : ($type eq "n" ? "reset" : "mirror")}]
-        if {[dict exists $devices $role]} {
+        if {[dict exists $devices $role] && ![same_device [lindex [dict get $devices $role] 0] $instance]} {
             error "rosc_formula: $path line $index: $name is a second $role on the ramp node $ramp"
         }
-        dict set devices $role $instance
+        dict lappend devices $role $instance
     }
     foreach role {converter reset mirror} {
         if {![dict exists $devices $role]} {
@@ -549,31 +563,33 @@ proc rosc_formula::device_deck {header ramp devices bias supply temperature} {
     set lines [list "* gt_rosc ramp devices, written by benches/rosc_formula.tcl" ".include \"$header\"" \
         "vsupply vdd 0 $supply"]
 
-    # Replicas at I_B, buffered
-    set converter [dict get $devices converter]
-    set mirror [dict get $devices mirror]
-    lappend lines "xreplica_n replica_n replica_n 0 0 [dict get $converter model] [parameter_text $converter]" \
-        "ireplica_n vdd replica_n $bias" \
-        "xreplica_p replica_p replica_p vdd vdd [dict get $mirror model] [parameter_text $mirror]" \
-        "ireplica_p replica_p 0 $bias" \
+    # Replicas at I_B, buffered, each the whole device with all its units
+    foreach {name nodes role} {replica_n "replica_n replica_n 0 0" converter replica_p "replica_p replica_p vdd vdd" mirror} {
+        foreach unit [unit_names x$name [llength [dict get $devices $role]]] instance [dict get $devices $role] {
+            lappend lines "$unit $nodes [dict get $instance model] [parameter_text $instance]"
+        }
+    }
+    lappend lines "ireplica_n vdd replica_n $bias" "ireplica_p replica_p 0 $bias" \
         "evgs level_vgs 0 replica_n 0 1" "evg level_vg 0 replica_p 0 1" "evc level_vc vdd replica_p vdd 2"
 
     # Ramp and sense source
     lappend lines "vshape shape 0 pwl(0 0 $ramp_time 1 [expr {2 * $ramp_time}] 0)" \
         "bramp drive 0 v = v(replica_n) * v(shape)" "vsense drive ramp 0"
     foreach role {converter reset mirror} {
-        set instance [dict get $devices $role]
-        set nodes {}
-        foreach terminal {drain gate source body} net [dict get $instance nodes] {
-            if {$net eq $ramp} {
-                lappend nodes ramp
-            } elseif {$net in {VSS VDD}} {
-                lappend nodes [expr {$net eq "VSS" ? 0 : "vdd"}]
-            } else {
-                lappend nodes [dict get $defaults $role $terminal]
+        set units [dict get $devices $role]
+        foreach unit [unit_names x$role [llength $units]] instance $units {
+            set nodes {}
+            foreach terminal {drain gate source body} net [dict get $instance nodes] {
+                if {$net eq $ramp} {
+                    lappend nodes ramp
+                } elseif {$net in {VSS VDD}} {
+                    lappend nodes [expr {$net eq "VSS" ? 0 : "vdd"}]
+                } else {
+                    lappend nodes [dict get $defaults $role $terminal]
+                }
             }
+            lappend lines "$unit [join $nodes] [dict get $instance model] [parameter_text $instance]"
         }
-        lappend lines "x$role [join $nodes] [dict get $instance model] [parameter_text $instance]"
     }
 
     # Charges up and down. Their difference cancels every steady current.
@@ -587,6 +603,18 @@ proc rosc_formula::device_deck {header ramp devices bias supply temperature} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# Names of a device's units in the deck, the name alone for one unit
+proc rosc_formula::unit_names {name count} {
+    if {$count == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend names ${name}_$unit
+    }
+    return $names
 }
 
 # Instance parameters as text

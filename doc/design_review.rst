@@ -238,8 +238,8 @@ In a third round one reviewer took the changed plan, with its section on the lay
      - The NMOS groups and the converter fault do not fit a generator of one unit count
      - high
      - Four devices of one 2/4 unit each cannot share a centroid, so MN1, MN3, MN4 and MNC need two units or more each. The fault's 5.55 times MN1 is then 11.1 units of 1/4, neither a whole nor an even count. The patched build then stops, which signoff counts as no catch, or widens MN1 with MN3. MN7 and MN8 are single units at the minimum width, so a group of MN7, MN8, MNI1 and MNI2 has no common centroid.
-     - The group generator takes an even unit count per device or one unit at the centre. MN1, MN3, MN4 and MNC are four 0.5/4 units each, and MN7 with MNI1 and MN8 with MNI2 form two groups of the form I I 7 I I. The fault widens MN3 and MN4 to 24 units, and the analysis rechecks the drift and the CTRIM range there.
-     - The group's sweep points, the geometry check on them, and the converter_widened fault in signoff at 24 units of 0.5/4, 6.0 times MN1. Open until the matched groups and the oscillator's faults are built.
+     - The group generator takes an even unit count per device or one unit at the centre. MN1, MN3, MN4 and MNC are four 0.5/4 units each, and MN7 with MNI1 and MN8 with MNI2 form two groups of the form I I 7 I I. The fault widens MN3 and MN4 to the least even unit count whose drift after a clamped calibration reaches 1.95 %, and the analysis rechecks the drift and the CTRIM range there. The plan took 24 units. With every matched device simulated as its units the analysis needs 6.38 times MN1 and draws 26 units, since 24 drift only 1.75 % (doc/rosc_analysis.md).
+     - parameters.tcl gives each matched part its unit and count, the schematic writes every unit as an instance of its own, and the analysis simulates the units and stops when the drawn fault misses the margin or the CTRIM range (tests/netlist.test, tests/rosc.test). The group's sweep points, the geometry check on them, and the converter_widened fault in signoff at 26 units of 0.5/4, 6.5 times MN1, are open until the matched groups and the oscillator's faults are built.
    * - 24
      - The CI table counts the fault line as if both cores were busy
      - medium

@@ -122,6 +122,72 @@ test netlist-no-multiplier "no instance carries m=" -body {
     set found
 } -result {}
 
+# UNITS
+# Each instance of core.spice by name, with its nodes and part
+proc netlist_core_parts {} {
+    set channel [open [file join $::root blocks gt_rosc core.spice]]
+    set text [read $channel]
+    close $channel
+    set parts [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(X\w+)\s+(.*?)\s+@([a-z_]+)@\s*$} $line -> name nodes part]} {
+            dict set parts $name [list [regexp -all -inline {\S+} $nodes] $part]
+        }
+    }
+    return $parts
+}
+
+# Instances of gt_rosc by name
+proc netlist_instances {deck} {
+    set instances [dict create]
+    foreach element [dict get $deck gt_rosc elements] {
+        dict set instances [dict get $element name] $element
+    }
+    return $instances
+}
+
+# Each part of N units stands as NAME_1 to NAME_N on the core's nodes at the
+# unit's size, and a part of one unit under its own name
+proc netlist_unit_misses {deck rosc} {
+    set instances [netlist_instances $deck]
+    set misses {}
+    dict for {name entry} [netlist_core_parts] {
+        lassign $entry nodes part
+        set device [dict get $rosc devices $part]
+        set count [expr {[dict exists $device units] ? [dict get $device units] : 1}]
+        set names [expr {$count == 1 ? [list $name] : [lmap unit [lsearch -all [lrepeat $count x] x] {string cat $name _ [incr unit]}]}]
+        if {$count > 1 && [dict exists $instances $name]} {
+            lappend misses "$name stands whole beside its units"
+        }
+        foreach unit $names {
+            if {![dict exists $instances $unit]} {
+                lappend misses "$unit is missing"
+                continue
+            }
+            set element [dict get $instances $unit]
+            if {[dict get $element nodes] ne $nodes || [dict get $element model] ne "sky130_fd_pr__[dict get $device model]"
+                    || [dict get $element parameters] ne [list w [dict get $device w] l [dict get $device l]]} {
+                lappend misses "$unit is '[dict get $element nodes] [dict get $element model] [dict get $element parameters]'"
+            }
+        }
+        if {[dict exists $instances ${name}_[expr {$count + 1}]]} {
+            lappend misses "${name}_[expr {$count + 1}] is one unit too many"
+        }
+    }
+    return $misses
+}
+
+test netlist-units "every core instance stands as the units of its part, each on the core's nodes at the unit's size" -body {
+    netlist_unit_misses $netlist_deck $netlist_parameters
+} -result {}
+
+test netlist-units-drawn "MN1 stands as four units, MP0 as two, MNSS as sixteen and MN7 alone" -body {
+    set instances [netlist_instances $netlist_deck]
+    lmap stem {XMN1 XMP0 XMNSS XMNI1 XMN7} {
+        llength [lsearch -all -regexp [dict keys $instances] "^${stem}(_\\d+)?\$"]
+    }
+} -result {4 2 16 4 1}
+
 # RESISTOR
 # Unit kind and width
 proc netlist_unit {model} {
@@ -377,6 +443,22 @@ test netlist-no-subckt "a template without a .subckt line fails" -setup {
     list $before {*}[netlist_run [file join $broken netlist.tcl] [file join $broken parameters.tcl] $output] [file exists $output]
 } -match glob -result {0 1 {netlist: */no_subckt/blocks/gt_rosc/core.spice holds no .subckt line} 0}
 
+test netlist-unit-name-taken "a core instance named as another's unit fails" -setup {
+    set core [netlist_read [file join $root blocks gt_rosc core.spice]]
+    set taken [netlist_mirror unit_name_taken [string map {"XMNC VC X VSS VSS @converter@" "XMN1_2 VC X VSS VSS @reset@"} $core]]
+} -body {
+    set output [file join $taken out.spice]
+    list {*}[netlist_run [file join $taken netlist.tcl] [file join $taken parameters.tcl] $output] [file exists $output]
+} -result {1 {netlist: core.spice names the instance XMN1_2 twice once the units are written out} 0}
+
+test netlist-token-outside "a part token on a line that is no instance fails" -setup {
+    set core [netlist_read [file join $root blocks gt_rosc core.spice]]
+    set outside [netlist_mirror token_outside [string map {"* BIAS CORE" "* BIAS CORE @converter@"} $core]]
+} -body {
+    set output [file join $outside out.spice]
+    list {*}[netlist_run [file join $outside netlist.tcl] [file join $outside parameters.tcl] $output] [file exists $output]
+} -result {1 {netlist: core.spice line '* BIAS CORE @converter@' is no instance of one part} 0}
+
 test netlist-garbled-parameters "a parameters file that is not Tcl fails" -setup {
     set parameters [netlist_write [file join $netlist_scratch garbled.tcl] "set gt_rosc \{\n    devices \{converter \{model nfet_01v8 w 2 l 4\}\n"]
     set output [file join $netlist_scratch garbled.spice]
@@ -461,6 +543,16 @@ foreach {name change message} {
     unit-missing        {dict unset rosc capacitor unit}             {capacitor has no unit}
     capacitor-missing   {dict unset rosc capacitor}                  {gt_rosc has no capacitor}
     capacitor-garbled   {dict set rosc capacitor {bits 8 base}}      {capacitor is no list of keys and values}
+    units-zero          {dict set rosc devices converter units 0}    {device converter units '0' is no whole number of 1 or more}
+    units-negative      {dict set rosc devices converter units -4}   {device converter units '-4' is no whole number of 1 or more}
+    units-fraction      {dict set rosc devices converter units 3.5}  {device converter units '3.5' is no whole number of 1 or more}
+    units-octal         {dict set rosc devices converter units 04}   {device converter units '04' is no whole number of 1 or more}
+    units-garbled       {dict set rosc devices converter units four} {device converter units 'four' is no whole number of 1 or more}
+    units-empty         {dict set rosc devices converter units {}}   {device converter units '' is no whole number of 1 or more}
+    units-dangling      {dict set rosc devices converter {model nfet_01v8 w 0.5 l 4 units}}
+                        {device converter is no list of keys and values}
+    device-multiplier   {dict set rosc devices mirror m 2}           {device mirror has a key 'm', which the schematic does not read}
+    switch-units        {dict set rosc devices cap_switch units 2}   {device cap_switch units '2' is not 1, since the generator sizes each switch from one unit}
 } {
     test netlist-bad-$name "parameters with the change $name fail with the file, the part and the key, and write nothing" -body {
         netlist_variant bad_$name $change
@@ -476,11 +568,22 @@ foreach {name change} {
     bits-one        {dict set rosc capacitor bits 1}
     base-zero       {dict set rosc capacitor base 0}
     unit-small      {dict set rosc capacitor unit 0.01}
+    units-one       {dict set rosc devices converter units 1}
+    units-absent    {dict unset rosc devices converter units}
+    switch-one      {dict set rosc devices tc_switch units 1}
 } {
     test netlist-inside-$name "parameters with the change $name write a schematic" -body {
         netlist_variant inside_$name $change
     } -result {0 {} 1}
 }
+
+test netlist-units-changed "a converter of three units writes three instances of each converter device" -body {
+    netlist_variant units_three {dict set rosc devices converter units 3}
+    set deck [netlist_subcircuits [netlist_read [file join $netlist_scratch units_three.spice]]]
+    set rosc [dict replace $netlist_parameters devices [dict replace [dict get $netlist_parameters devices] \
+        converter [dict replace [dict get $netlist_parameters devices converter] units 3]]]
+    list [netlist_unit_misses $deck $rosc] [lsort [lsearch -all -inline -regexp [dict keys [netlist_instances $deck]] {^XMN3_}]]
+} -result {{} {XMN3_1 XMN3_2 XMN3_3}}
 
 test netlist-inside-width "an hpo half of 0.69 um takes the kit's 0p69 model" -body {
     netlist_variant inside_width {set rosc [netlist_segment $rosc 1 w 0.69]}
@@ -523,8 +626,8 @@ proc netlist_path_resistance {deck model code} {
 }
 
 # Code 0 keeps the high_po base, every xhigh_po half and the xhigh_po base,
-# 14 + 63 + 3 units, 5,435,686 ohm; code 63 swaps the xhigh_po halves for the
-# high_po halves, 5,435,812 ohm. R in parameters.tcl is 5,435,686 ohm.
+# 14 + 63 + 3 units, 5,408,535 ohm; code 63 swaps the xhigh_po halves for the
+# high_po halves, 5,408,488 ohm. R in parameters.tcl is 5,408,535 ohm.
 test netlist-path-resistance "codes 0 and 63 give the analysis's R within 0.05%" -body {
     set netlist_model [resmodel::load $env(PDK_ROOT)]
     set target [dict get $netlist_parameters resistance]

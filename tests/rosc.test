@@ -35,8 +35,9 @@ proc synthetic_runs {} {
     set runs [dict create]
     foreach temp {-40 0 26 27 28 55 85} {
         set values [dict create vgs1 0.5 vgs1c 0.5 vtrip 0.5 gm1 1e3]
-        foreach k [dict get $rosc::settings widenings] {
-            dict set values vgsk$k [expr {0.5 - $::slope_factor * $::kelvin_volts * ($temp + 273.15) * log($k)}]
+        set units [rosc::units [dict get $rosc::settings converter]]
+        foreach count [dict get $rosc::settings widening_units] {
+            dict set values vgsu$count [expr {0.5 - $::slope_factor * $::kelvin_volts * ($temp + 273.15) * log($count / double($units))}]
         }
         dict set runs tt $temp $values
     }
@@ -67,12 +68,12 @@ test rosc-frequency-ratio "a trip above V_GS1 lengthens the period" -body {
 
 test rosc-trip-ratio-hand "a widened converter trips lower by its V_GS drop" -body {
     # (0.52 + 0.47 - 0.50) / 0.54 = 0.9074
-    set runs {tt {27 {vtrip 0.52 vgs1c 0.54 vgsk1 0.50 vgsk2 0.47}}}
+    set runs {tt {27 {vtrip 0.52 vgs1c 0.54 vgsu4 0.50 vgsu8 0.47}}}
     list [format %.4f [rosc::trip_ratio $runs tt 27 1]] [format %.4f [rosc::trip_ratio $runs tt 27 2]]
 } -result {0.9630 0.9074}
 
 test rosc-trip-ratio-missing "a corner with no comparator run stops the ratio" -body {
-    rosc::trip_ratio {tt {27 {vgs1c 0.54 vgsk1 0.50 vgsk2 0.47}}} tt 27 1
+    rosc::trip_ratio {tt {27 {vgs1c 0.54 vgsu4 0.50 vgsu8 0.47}}} tt 27 1
 } -returnCodes error -result {rosc: the tt run has no vtrip at 27 C}
 
 # ZERO-TC SHARE
@@ -212,10 +213,92 @@ test rosc-converter-outside "a widening outside the runs stops the interpolation
     rosc::converter_vgs [synthetic_runs] tt 27 13
 } -returnCodes error -result {rosc: a widening of 13 lies outside the runs' 1 to 12}
 
+# UNITS
+# The converter's four units, the widened replicas of whole unit counts
+test rosc-converter-run "a widening that a replica ran is that replica's V_GS, and one between runs is interpolated" -body {
+    # 5 units lie between the runs of 4 and 6: t = ln(5/4) / ln(6/4) = 0.55034,
+    # so 0.50 - 0.03 x 0.55034 = 0.48349
+    set runs {tt {27 {vgsu4 0.50 vgsu6 0.47 vgsu8 0.45}}}
+    list [rosc::converter_vgs $runs tt 27 1.5] [format %.5f [rosc::converter_vgs $runs tt 27 1.25]]
+} -result {0.47 0.48349}
+
+test rosc-units-missing "a part without units is one unit" -body {
+    list [rosc::units {model nfet_01v8 w 0.42 l 4}] [rosc::units {model nfet_01v8 w 0.5 l 4 units 4}]
+} -result {1 4}
+
+test rosc-instance-units "a device of four units is four instances on the same nodes, one without units a single one" -body {
+    list [rosc::instance mn1 "d1 x 0 0" {model nfet_01v8 w 0.5 l 4 units 4}] \
+        [rosc::instance mn7 "cl cl 0 0" {model nfet_01v8 w 0.42 l 4}] \
+        [rosc::instance mk6 "g6 g6 0 0" {model nfet_01v8 w 0.5 l 4 units 4} 6]
+} -result [list [join {
+    {xmn1_1 d1 x 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4}
+    {xmn1_2 d1 x 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4}
+    {xmn1_3 d1 x 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4}
+    {xmn1_4 d1 x 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4}} \n] {xmn7 cl cl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4} [join [lmap unit {1 2 3 4 5 6} {
+    string cat "xmk6_$unit g6 g6 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4"
+}] \n]]
+
+test rosc-device-figures "gm sums over the units and V_DSAT is the first unit's" -body {
+    set part {model pfet_01v8_lvt w 20 l 16 units 2}
+    list [rosc::whole_device mp0 $part gm] [rosc::unit_device mp0 $part vdsat] [rosc::whole_device mn7 {model nfet_01v8 w 0.42 l 4} cgg]
+} -result [list {@m.xmp0_1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xmp0_2.msky130_fd_pr__pfet_01v8_lvt[gm]} \
+    {@m.xmp0_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]} {@m.xmn7.msky130_fd_pr__nfet_01v8[cgg]}]
+
+test rosc-decks-units "the analysis decks write every matched device as its units and carry no m=" -body {
+    set decks [list [rosc::mos_deck /kit tt] [rosc::mismatch_deck /kit] [rosc::comparator_deck /kit tt {27 1e-7} 2.8e-12]]
+    set counts [lmap {deck pattern} [list [lindex $decks 0] {^xmn1_\d } [lindex $decks 0] {^xmk24_\d+ } \
+        [lindex $decks 1] {^xa0_\d } [lindex $decks 2] {^xmni_\d } [lindex $decks 2] {^xmpl_\d }] {
+        llength [lsearch -all -regexp [split $deck \n] $pattern]
+    }]
+    list $counts [lsearch -all -regexp [split [join $decks \n] \n] {(?i)\sm\s*=}]
+} -result {{4 24 4 4 2} {}}
+
+test rosc-stricter-orders "the view of the larger widening in both orders of views and of values" -body {
+    list [rosc::stricter {ngspice 6.38 card 5.18}] [rosc::stricter {card 5.18 ngspice 6.38}] \
+        [rosc::stricter {ngspice 5.18 card 6.38}] [rosc::stricter {card 6.38 ngspice 5.18}]
+} -result {ngspice ngspice card card}
+
+test rosc-stricter-empty "no widening stops the pick" -body {
+    rosc::stricter {}
+} -returnCodes error -result {rosc: no view gives a converter widening}
+
+# The least even count at or above 4 times the factor
+test rosc-drawn-units "a widening just past an even count takes the next one" -body {
+    lmap factor {5.5 5.501 6.0 6.001} {rosc::drawn_units $factor}
+} -result {22 24 24 26}
+
+test rosc-drawn-units-outside "a widening past the last replica stops the sizing" -body {
+    rosc::drawn_units 12.01
+} -returnCodes error -result {rosc: a converter of 50 units, the least that draws a widening of 12.010, has no replica run}
+
+test rosc-fault-drift-short "a drawn fault whose drift falls just short of the target stops the analysis" -body {
+    rosc::check_fault_drift 24 ngspice {-1.70 0.00 1.949} 1.95
+} -returnCodes error -result {rosc: a converter of 24 units drifts 1.949 % at worst in the ngspice view, less than the 1.95 % that the fault needs}
+
+test rosc-fault-drift-short-negative "a drawn fault whose drift falls short on the cold side stops the analysis" -body {
+    rosc::check_fault_drift 24 card {-1.949 0.00 1.2} 1.95
+} -returnCodes error -result {rosc: a converter of 24 units drifts -1.949 % at worst in the card view, less than the 1.95 % that the fault needs}
+
+test rosc-fault-drift-caught "a drawn fault just past the target in either direction passes" -body {
+    list [rosc::check_fault_drift 24 ngspice {-1.70 0.00 1.951} 1.95] [rosc::check_fault_drift 24 card {-1.951 0.00 1.70} 1.95]
+} -result {{} {}}
+
+test rosc-fault-code-low "a fault code just below the range stops the analysis" -body {
+    rosc::check_fault_code 26 ngspice schematic -0.1 8
+} -returnCodes error -result {rosc: a converter of 26 units needs CTRIM -0.1 on the schematic netlist in the ngspice view, outside 0 to 255}
+
+test rosc-fault-code-high "a fault code just above the range stops the analysis" -body {
+    rosc::check_fault_code 26 card extracted 255.1 8
+} -returnCodes error -result {rosc: a converter of 26 units needs CTRIM 255.1 on the extracted netlist in the card view, outside 0 to 255}
+
+test rosc-fault-code-ends "fault codes at both ends of the range pass" -body {
+    list [rosc::check_fault_code 26 ngspice extracted 0 8] [rosc::check_fault_code 26 ngspice extracted 255 8]
+} -result {{} {}}
+
 # HEADROOM AND CURRENT
 test rosc-headroom-hand "margins of the cascode leg at 85 C against a hand calculation" -body {
     set values {vgs1 0.5 vdsat1 0.06 d1 1.1 vdsat2 0.07 vsg0 0.2 vdsat0 0.07 vsgc 0.19 vdsatc 0.07
-        vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsk1 0.5 vgsk2 0.47 vcmp 0.5}
+        vsdo 0.2 vdsato 0.07 vclamp 0.52 vdsat7 0.06 vgsu4 0.5 vgsu8 0.47 vcmp 0.5}
     set rows [rosc::headroom [dict create fs [dict create 85 $values]] fs 85 1.62]
     # 4 kT/q at 85 C is 0.1234 V, above every V_DSAT given
     set table [dict create]
@@ -300,7 +383,7 @@ test rosc-garbled-card "a garbled MIM coefficient stops the analysis" -setup {
 test rosc-missing-run "a corner with no MOS run stops the frequency" -body {
     set design [synthetic_design]
     rosc::corner_frequency $design {name ss_hh process ss res high cap high} 27 0 2.8e-12 card
-} -returnCodes error -result {rosc: the ss run has no vgsk1 at 27 C}
+} -returnCodes error -result {rosc: the ss run has no vgsu4 at 27 C}
 
 test rosc-missing-log "a missing run log stops the reader" -body {
     rosc::read_values [file join [temporaryDirectory] nothing.log]

@@ -234,6 +234,36 @@ test formula-deck "the device deck holds the netlist's sizes at their levels" -b
     lsearch -all -inline -regexp [split $text \n] {^(x|option |\.include )}
 } -result {{.include "/run/header.spice"} {xreplica_n replica_n replica_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4} {xreplica_p replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=16 nf=2} {xconverter level_vgs ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4} {xreset ramp 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {xmirror ramp level_vc level_vg level_vg sky130_fd_pr__pfet_01v8_lvt w=40 l=16 nf=2} {option temp=85}}
 
+# UNITS
+# The fixture with MN3 as four 0.5/4 units and MPRC1 as two 20/16 units, as
+# blocks/gt_rosc/netlist.tcl writes a device of several units
+set formula_units_replacements [list \
+    "XMN3 CMP1 INT1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4\n" \
+    [join [lmap unit {1 2 3 4} {string cat "XMN3_$unit CMP1 INT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4\n"}] ""] \
+    "XMPRC1 INT1 VC R1 VG sky130_fd_pr__pfet_01v8_lvt w=40 l=16 nf=2\n" \
+    [join [lmap unit {1 2} {string cat "XMPRC1_$unit INT1 VC R1 VG sky130_fd_pr__pfet_01v8_lvt w=20 l=16\n"}] ""]]
+
+test formula-units-deck "a device of several units is every one of them in the device deck and in its replica" -body {
+    set netlist [rosc_formula::read_netlist [formula_test::variant units.spice $formula_units_replacements]]
+    set devices [lindex [rosc_formula::ramp_devices $netlist INT1] 1]
+    set text [rosc_formula::device_deck /run/header.spice INT1 $devices 100e-9 1.8 27]
+    list [lmap role {converter reset mirror} {llength [dict get $devices $role]}] \
+        [lsearch -all -inline -regexp [split $text \n] {^x(converter|replica_n|mirror|replica_p)_}]
+} -result {{4 1 2} {{xreplica_n_1 replica_n replica_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xreplica_n_2 replica_n replica_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xreplica_n_3 replica_n replica_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xreplica_n_4 replica_n replica_n 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xreplica_p_1 replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16} {xreplica_p_2 replica_p replica_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16} {xconverter_1 level_vgs ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xconverter_2 level_vgs ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xconverter_3 level_vgs ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xconverter_4 level_vgs ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4} {xmirror_1 ramp level_vc level_vg level_vg sky130_fd_pr__pfet_01v8_lvt w=20 l=16} {xmirror_2 ramp level_vc level_vg level_vg sky130_fd_pr__pfet_01v8_lvt w=20 l=16}}}
+
+# Four 0.5/4 units hold about the gate of one 2/4 device, and two 20/16
+# units the drain of one 40/16 device, so the devices' capacitance moves by
+# a few percent at most
+test formula-units-run "the ramp devices as units give about the capacitance of the whole devices" -body {
+    set figures {}
+    foreach path [list [file join $formula_test::cases cells.spice] [formula_test::variant units_run.spice $formula_units_replacements]] {
+        lassign [formula_test::run $path {--view ngspice --tctrim 0 --ctrim 5 --frequency 340000}] status output
+        lappend figures $status [dict get [formula_test::figures $output] formula_devices_pf]
+    }
+    lassign $figures whole_status whole units_status units
+    list $whole_status $units_status [expr {abs($units / $whole - 1) < 0.05}]
+} -result {0 0 1}
+
 # DEVICE LOG
 # Up 15.9389 fC, down -17.9954 fC: (15.9389 + 17.9954) / 2 / 0.546305 V = 31.058 fF
 test formula-log "the log of a device run gives its charge over V_GS" -body {
@@ -287,6 +317,12 @@ foreach {name netlist environment message} [list \
         {rosc_formula: gt_rosc in */no_ramp.spice holds no XC1, an instance of gt_rosc_capacitor} \
     second-reset [formula_test::variant second_reset.spice {"CW1 " "XMRST3 INT1 RST1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nCW1 "}] {} \
         {rosc_formula: */second_reset.spice line 77: XMRST3 is a second reset on the ramp node INT1} \
+    unit-size [formula_test::variant unit_size.spice [lreplace $formula_units_replacements 1 1 [string map {"XMN3_4 CMP1 INT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5" "XMN3_4 CMP1 INT1 VSS VSS sky130_fd_pr__nfet_01v8 w=1"} [lindex $formula_units_replacements 1]]]] {} \
+        {rosc_formula: */unit_size.spice line 89: XMN3_4 is a second converter on the ramp node INT1} \
+    unit-nodes [formula_test::variant unit_nodes.spice [lreplace $formula_units_replacements 1 1 [string map {"XMN3_2 CMP1 " "XMN3_2 CMP2 "} [lindex $formula_units_replacements 1]]]] {} \
+        {rosc_formula: */unit_nodes.spice line 87: XMN3_2 is a second converter on the ramp node INT1} \
+    unit-stems [formula_test::variant unit_stems.spice [lreplace $formula_units_replacements 1 1 [string map {"XMN3_2 " "XMN5_2 "} [lindex $formula_units_replacements 1]]]] {} \
+        {rosc_formula: */unit_stems.spice line 87: XMN5_2 is a second converter on the ramp node INT1} \
     no-header [file join $formula_test::cases cells.spice] {SIGNOFF_HEADER {}} \
         {rosc_formula: SIGNOFF_HEADER is not set} \
     absent-header [file join $formula_test::cases cells.spice] [list SIGNOFF_HEADER [file join [temporaryDirectory] absent_header.spice]] \

@@ -54,6 +54,14 @@ proc whole {part label key least} {
     return $value
 }
 
+# Units of a part, one where the part gives none
+proc units {part} {
+    if {![dict exists $part units]} {
+        return 1
+    }
+    return [dict get $part units]
+}
+
 # Every device, the string against the core's TC bits, and the array
 proc check_parameters {rosc tc_bits} {
     set devices [parameter $rosc gt_rosc devices]
@@ -68,6 +76,23 @@ proc check_parameters {rosc tc_bits} {
         }
         size $device "device $part" w
         size $device "device $part" l
+        if {[dict exists $device units]} {
+            whole $device "device $part" units 1
+        }
+
+        # A key that no line reads, such as m, would leave the schematic unlike the drawing
+        foreach key [dict keys $device] {
+            if {$key ni {model w l units}} {
+                error "device $part has a key '$key', which the schematic does not read"
+            }
+        }
+    }
+
+    # The string and the array size their switches themselves
+    foreach part {tc_switch cap_switch} {
+        if {[units [dict get $devices $part]] != 1} {
+            error "device $part units '[units [dict get $devices $part]]' is not 1, since the generator sizes each switch from one unit"
+        }
     }
 
     # From X the high_po base and halves, then the xhigh_po halves and base
@@ -194,17 +219,64 @@ proc core_tc_bits {core} {
     return [llength [lsort -unique [regexp -all -inline {TCTRIM\[\d+\]} $header]]]
 }
 
-# Every @PART@ filled in
+# Lines joined with their continuations
+proc cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end]\n$line"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# Every @PART@ filled in. An instance of a part of N units is written as N
+# instances NAME_1 to NAME_N on the same nodes, never with m=.
 proc core_text {rosc core parameters} {
     set text [string map [list @ctrim_bus@ [join [bus CTRIM [dict get $rosc capacitor bits]]]] $core]
-    foreach token [lsort -unique [regexp -all -inline {@[a-z_]+@} $text]] {
+    set lines {}
+    foreach card [cards $text] {
+        set tokens [regexp -all -inline {@[a-z_]+@} $card]
+        if {![llength $tokens]} {
+            lappend lines $card
+            continue
+        }
+        set name [lindex [regexp -inline {^\S+} $card] 0]
+        if {[llength $tokens] != 1 || ![string match -nocase x* $name]} {
+            error "netlist: core.spice line '[lindex [split $card \n] 0]' is no instance of one part"
+        }
+        set token [lindex $tokens 0]
         set part [string trim $token @]
         if {![dict exists $rosc devices $part]} {
             error "netlist: $parameters has no device '$part' for $token"
         }
-        set text [string map [list $token [device_text [dict get $rosc devices $part]]] $text]
+        set device [dict get $rosc devices $part]
+        set filled [string map [list $token [device_text $device]] $card]
+        set count [units $device]
+        if {$count == 1} {
+            lappend lines $filled
+            continue
+        }
+        set rest [string range $filled [string length $name] end]
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            lappend lines ${name}_$unit$rest
+        }
     }
-    return $text
+
+    # A unit's name may not meet another instance's
+    set seen [dict create]
+    foreach card $lines {
+        set name [string toupper [lindex [regexp -inline {^\S+} $card] 0]]
+        if {[string match X* $name]} {
+            if {[dict exists $seen $name]} {
+                error "netlist: core.spice names the instance $name twice once the units are written out"
+            }
+            dict set seen $name 1
+        }
+    }
+    return [join $lines \n]
 }
 
 if {[catch {

@@ -3,18 +3,18 @@
 set gt_rosc {
     frequency 32768
     bias_current 100e-9
-    resistance 5435677
-    ramp_capacitance 2.8072e-12
+    resistance 5408535
+    ramp_capacitance 2.8212e-12
     devices {
-        converter {model nfet_01v8 w 2 l 4}
-        follower {model nfet_01v8 w 2 l 4}
-        mirror {model pfet_01v8_lvt w 40 l 16}
+        converter {model nfet_01v8 w 0.5 l 4 units 4}
+        follower {model nfet_01v8 w 0.5 l 4 units 4}
+        mirror {model pfet_01v8_lvt w 20 l 16 units 2}
         clamp {model nfet_01v8 w 0.42 l 4}
         reset {model nfet_01v8 w 0.42 l 0.15}
-        latch_input {model nfet_01v8 w 1.68 l 4}
-        latch_load {model pfet_01v8_lvt w 40 l 16}
+        latch_input {model nfet_01v8 w 0.42 l 4 units 4}
+        latch_load {model pfet_01v8_lvt w 20 l 16 units 2}
         startup_leak {model pfet_01v8 w 0.55 l 20}
-        startup_sense {model nfet_01v8 w 8 l 4}
+        startup_sense {model nfet_01v8 w 0.5 l 4 units 16}
         startup_inject {model nfet_01v8 w 0.42 l 4}
         logic_n {model nfet_01v8 w 0.42 l 0.15}
         logic_p {model pfet_01v8 w 0.42 l 0.15}
@@ -28,56 +28,56 @@ set gt_rosc {
         reset_sense_p {model pfet_01v8 w 1.68 l 0.15}
         tc_switch {model nfet_01v8 w 10 l 0.15}
         cap_switch {model nfet_01v8 w 0.42 l 0.15}
-        converter_widened {model nfet_01v8 w 11.105 l 4}
+        converter_widened {model nfet_01v8 w 0.5 l 4 units 26}
     }
     resistor {
         pairs 6
         segments {
-            {hpo 14 0.35 57.565}
-            {hpo 32 0.35 68.41}
-            {hpo 16 0.35 68.41}
-            {hpo 8 0.35 68.41}
-            {hpo 4 0.35 68.41}
-            {hpo 2 0.35 68.41}
-            {hpo 1 0.35 68.41}
-            {xpo 1 0.69 21.99}
-            {xpo 1 0.69 43.98}
-            {xpo 1 0.69 87.96}
-            {xpo 1 0.69 175.915}
-            {xpo 2 0.69 175.915}
-            {xpo 4 0.69 175.915}
-            {xpo 1 0.69 86.58}
+            {hpo 14 0.35 57.275}
+            {hpo 32 0.35 68.06}
+            {hpo 16 0.35 68.06}
+            {hpo 8 0.35 68.06}
+            {hpo 4 0.35 68.06}
+            {hpo 2 0.35 68.06}
+            {hpo 1 0.35 68.06}
+            {xpo 1 0.69 21.88}
+            {xpo 1 0.69 43.76}
+            {xpo 1 0.69 87.52}
+            {xpo 1 0.69 175.035}
+            {xpo 2 0.69 175.035}
+            {xpo 4 0.69 175.035}
+            {xpo 1 0.69 86.15}
         }
     }
     capacitor {bits 8 base 10 unit 2.7}
-    converter_factor 5.552
+    converter_factor 6.5
     calibration_codes {16 48}
     codes {
-        tt {card {tctrim 55 ctrim 138} ngspice {tctrim 0 ctrim 137}}
+        tt {card {tctrim 54 ctrim 138} ngspice {tctrim 0 ctrim 137}}
         ss_hh {card {tctrim 56 ctrim 101} ngspice {tctrim 0 ctrim 97}}
-        ff_ll {card {tctrim 54 ctrim 196} ngspice {tctrim 0 ctrim 201}}
-        ff_hh {card {tctrim 56 ctrim 95} ngspice {tctrim 0 ctrim 97}}
-        ss_ll {card {tctrim 55 ctrim 207} ngspice {tctrim 0 ctrim 201}}
-        sf_hl {card {tctrim 56 ctrim 144} ngspice {tctrim 0 ctrim 142}}
-        fs_lh {card {tctrim 54 ctrim 139} ngspice {tctrim 0 ctrim 138}}
+        ff_ll {card {tctrim 53 ctrim 195} ngspice {tctrim 0 ctrim 200}}
+        ff_hh {card {tctrim 55 ctrim 94} ngspice {tctrim 0 ctrim 96}}
+        ss_ll {card {tctrim 54 ctrim 208} ngspice {tctrim 0 ctrim 202}}
+        sf_hl {card {tctrim 55 ctrim 142} ngspice {tctrim 0 ctrim 140}}
+        fs_lh {card {tctrim 54 ctrim 140} ngspice {tctrim 0 ctrim 139}}
     }
     drift_error 0.3
     drift {
-        tt {card {-40 -0.5308 0 -0.0641 27 0.0000 55 -0.1470 85 -0.5315} ngspice {-40 0.1900 0 0.0907 27 0.0000 55 -0.1134 85 -0.2453}}
-        ss_hh {card {-40 -0.4522 0 -0.0362 27 0.0000 55 -0.1703 85 -0.5858} ngspice {-40 0.2444 0 0.1094 27 0.0000 55 -0.1281 85 -0.2828}}
-        ff_ll {card {-40 -0.6141 0 -0.0947 27 0.0000 55 -0.1120 85 -0.4592} ngspice {-40 0.1164 0 0.0637 27 0.0000 55 -0.0813 85 -0.1780}}
-        ff_hh {card {-40 -0.4339 0 -0.0253 27 0.0000 55 -0.1783 85 -0.5893} ngspice {-40 0.1116 0 0.0616 27 0.0000 55 -0.0789 85 -0.1727}}
-        ss_ll {card {-40 -0.3864 0 -0.0076 27 0.0000 55 -0.2026 85 -0.6549} ngspice {-40 0.2489 0 0.1114 27 0.0000 55 -0.1304 85 -0.2879}}
-        sf_hl {card {-40 -0.5484 0 -0.0745 27 0.0000 55 -0.1269 85 -0.4847} ngspice {-40 0.0721 0 0.0417 27 0.0000 55 -0.0560 85 -0.1245}}
-        fs_lh {card {-40 -0.5282 0 -0.0592 27 0.0000 55 -0.1508 85 -0.5431} ngspice {-40 0.2811 0 0.1296 27 0.0000 55 -0.1495 85 -0.3205}}
+        tt {card {-40 -0.6617 0 -0.1141 27 0.0000 55 -0.0999 85 -0.4506} ngspice {-40 0.3186 0 0.1439 27 0.0000 55 -0.1701 85 -0.3748}}
+        ss_hh {card {-40 -0.3808 0 -0.0017 27 0.0000 55 -0.2133 85 -0.6771} ngspice {-40 0.3166 0 0.1440 27 0.0000 55 -0.1711 85 -0.3746}}
+        ff_ll {card {-40 -0.6562 0 -0.1094 27 0.0000 55 -0.1039 85 -0.4519} ngspice {-40 0.3163 0 0.1449 27 0.0000 55 -0.1694 85 -0.3655}}
+        ff_hh {card {-40 -0.5048 0 -0.0514 27 0.0000 55 -0.1587 85 -0.5587} ngspice {-40 0.3115 0 0.1428 27 0.0000 55 -0.1670 85 -0.3602}}
+        ss_ll {card {-40 -0.5661 0 -0.0731 27 0.0000 55 -0.1451 85 -0.5436} ngspice {-40 0.3211 0 0.1460 27 0.0000 55 -0.1734 85 -0.3797}}
+        sf_hl {card {-40 -0.5765 0 -0.0805 27 0.0000 55 -0.1354 85 -0.5156} ngspice {-40 0.3215 0 0.1457 27 0.0000 55 -0.1749 85 -0.3792}}
+        fs_lh {card {-40 -0.4993 0 -0.0480 27 0.0000 55 -0.1668 85 -0.5755} ngspice {-40 0.3105 0 0.1409 27 0.0000 55 -0.1656 85 -0.3532}}
     }
     drift_slope {
-        tt {card {-40 0.2597 0 0.1034 27 0.0000 55 -0.1039 85 -0.2099} ngspice {-40 0.0359 0 0.0161 27 0.0000 55 -0.0190 85 -0.0419}}
-        ss_hh {card {-40 0.2813 0 0.1120 27 0.0000 55 -0.1126 85 -0.2277} ngspice {-40 0.0348 0 0.0156 27 0.0000 55 -0.0184 85 -0.0407}}
-        ff_ll {card {-40 0.2400 0 0.0956 27 0.0000 55 -0.0960 85 -0.1939} ngspice {-40 0.0368 0 0.0165 27 0.0000 55 -0.0195 85 -0.0430}}
-        ff_hh {card {-40 0.2685 0 0.1068 27 0.0000 55 -0.1072 85 -0.2167} ngspice {-40 0.0364 0 0.0164 27 0.0000 55 -0.0193 85 -0.0426}}
-        ss_ll {card {-40 0.2527 0 0.1004 27 0.0000 55 -0.1005 85 -0.2027} ngspice {-40 0.0351 0 0.0158 27 0.0000 55 -0.0186 85 -0.0410}}
-        sf_hl {card {-40 0.2747 0 0.1094 27 0.0000 55 -0.1100 85 -0.2225} ngspice {-40 0.0356 0 0.0160 27 0.0000 55 -0.0189 85 -0.0417}}
-        fs_lh {card {-40 0.2456 0 0.0978 27 0.0000 55 -0.0982 85 -0.1985} ngspice {-40 0.0360 0 0.0161 27 0.0000 55 -0.0190 85 -0.0420}}
+        tt {card {-40 0.2580 0 0.1030 27 0.0000 55 -0.1039 85 -0.2103} ngspice {-40 0.0359 0 0.0161 27 0.0000 55 -0.0190 85 -0.0419}}
+        ss_hh {card {-40 0.2815 0 0.1121 27 0.0000 55 -0.1126 85 -0.2275} ngspice {-40 0.0348 0 0.0156 27 0.0000 55 -0.0184 85 -0.0406}}
+        ff_ll {card {-40 0.2396 0 0.0956 27 0.0000 55 -0.0962 85 -0.1945} ngspice {-40 0.0368 0 0.0165 27 0.0000 55 -0.0195 85 -0.0429}}
+        ff_hh {card {-40 0.2678 0 0.1068 27 0.0000 55 -0.1074 85 -0.2173} ngspice {-40 0.0365 0 0.0164 27 0.0000 55 -0.0193 85 -0.0426}}
+        ss_ll {card {-40 0.2508 0 0.0999 27 0.0000 55 -0.1005 85 -0.2030} ngspice {-40 0.0351 0 0.0158 27 0.0000 55 -0.0186 85 -0.0410}}
+        sf_hl {card {-40 0.2738 0 0.1093 27 0.0000 55 -0.1101 85 -0.2228} ngspice {-40 0.0357 0 0.0160 27 0.0000 55 -0.0189 85 -0.0416}}
+        fs_lh {card {-40 0.2457 0 0.0978 27 0.0000 55 -0.0982 85 -0.1984} ngspice {-40 0.0360 0 0.0161 27 0.0000 55 -0.0190 85 -0.0420}}
     }
 }

@@ -85,7 +85,7 @@ The schematic, `blocks/gt_rosc/gt_rosc.spice`, is generated. `tclsh blocks/gt_ro
 
 `signoff/rosc.toml` holds the block to every locked row. Until the layout exists each row is judged on the schematic, and its pending line says so. The three benches are one command, `tclsh benches/rosc_bench.tcl trim|drift|startup`, which signoff runs at every corner and sample. It writes its decks into the run folder and prints the figures. One bench at one corner runs by hand as `signoff sim signoff/rosc.toml trim --corner tt --schematic`, with `--samples 0` to leave out the mismatch samples and `--at form=1` for a long form.
 
-The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V for the code closest to 32.768 kHz. The search steps to where a line through its last two readings of the period meets the target period, inside the interval that its readings have closed so far, and ends when that interval holds two neighbouring codes. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, whose first guess comes from a short power-up with the ramps and Q held, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it. In signoff's ngspice view the TC code clamps at 0, or rounds to it, at every corner, because ngspice drops the res_xhigh_po body TC (finding 14). The card view's rerun calibrates to codes 54 to 56.
+The trim and drift benches first trim the part as a tester would, with the calibration in `benches/rosc_calibration.ctl`. That is ngspice control code, which the bench puts into a deck of the block whose codes it sets through two sources. It reads the frequency at -40 and 85 C at TCTRIM 16 and 48, takes the TC code that makes the two equal, and searches CTRIM at 27 C and 1.8 V for the code closest to 32.768 kHz. The search steps to where a line through its last two readings of the period meets the target period, inside the interval that its readings have closed so far, and ends when that interval holds two neighbouring codes. Each change of temperature, supply or TC code starts the block from an operating point with its ramps discharged, whose first guess comes from a short power-up with the ramps and Q held, and only the CTRIM steps run on from the reading before. doc/rosc_calibration.md describes it. In signoff's ngspice view the TC code clamps at 0, or rounds to it, at every corner, because ngspice drops the res_xhigh_po body TC (finding 14). The card view's rerun calibrates to codes 53 to 56.
 
 | Bench | Prints |
 |---|---|
