@@ -326,8 +326,8 @@ dowhile stage < 9
   * since the period grows in step with the capacitance. The first step has
   * one reading and takes the period in proportion to the units connected,
   * the base included. An estimate past an end that has been read, two
-  * equal readings or two steps in a row that were rounded onto an end make
-  * the step bisect the interval instead.
+  * readings that agree within the settling tolerance or two steps in a row
+  * that were rounded onto an end make the step bisect the interval instead.
   let searched = searched + 1
   if frequency > target
     let lower = ccode
@@ -347,7 +347,7 @@ dowhile stage < 9
     if searched = 1
       let estimate = (ctrim_offset + ccode) * frequency / target - ctrim_offset
     else
-      if last_frequency = frequency
+      if abs(frequency / last_frequency - 1) < tolerance
         let bisect = 1
       else
         let estimate = last_code + (1 / target - 1 / last_frequency) * (ccode - last_code) / (1 / frequency - 1 / last_frequency)

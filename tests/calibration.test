@@ -139,19 +139,21 @@ proc search_codes {result} {
     lmap reading [dict get $result readings] {expr {[dict get $reading stage] == 4 ? [dict get $reading ctrim] : [continue]}}
 }
 
-# 128 and 127 read alike, so the next step bisects
-test calibration-search-flat "a flat table 0.1 % slow ends on code 0 after a bisection" -body {
+# Every reading agrees with the one before within the settling tolerance,
+# so each step bisects
+test calibration-search-flat "a flat table 0.1 % slow ends on code 0 after bisections" -body {
     set result [stepped_run flat {f * 0.999}]
     list [dict get $result ctrim] [search_codes $result]
-} -result {0 {128 127 63 0}}
+} -result {0 {128 127 63 31 15 7 3 1 0}}
 
-# Above code 100 the table is flat just below the target. The secant through
-# 0 and 64 then lands on the interval's upper end twice, at 115 and 114, and
-# the step after them bisects to 89.
+# Above code 100 the table is flat just below the target, so 128 and 127
+# read alike and the step bisects to 63. The secant through 127 and 63 then
+# lands on the interval's upper end twice, at 126 and 125, and the step
+# after them bisects to 94.
 test calibration-search-kink "two steps rounded onto an end of the interval make the next one bisect it" -body {
     set result [stepped_run kink {c <= 100 ? f * (1 + 0.004 * (100.2 - c)) : f * (0.999 - 1e-6 * c)}]
     list [dict get $result ctrim] [search_codes $result]
-} -result {100 {128 127 0 64 115 114 89 113 112 101 95 100}}
+} -result {100 {128 127 63 126 125 94 124 123 109 102 98 101 100}}
 
 test calibration-search-limit "a search that needs five readings ends within a limit of five and stops at four" -body {
     set saved $rosc_bench::calibration
@@ -204,15 +206,26 @@ test calibration-tc-both-signs "a zero TC at code 20 is found whichever way the 
         [dict get [stepped_run tc_rising $crossing {} {-1e-4 5e-6 0}] tctrim]
 } -result {20 20}
 
+# The clamped code's note against its hand value, within 0.002 of a code
+proc clamp_note {summary expected} {
+    set notes [lindex $summary 3]
+    if {[llength $notes] != 1 || ![regexp {^TC code clamped to (\d+) from (\S+)$} [lindex $notes 0] -> code exact]} {
+        return "no clamp note in '$notes'"
+    }
+    return [list $code [expr {abs($exact - $expected) < 0.002}]]
+}
+
 test calibration-tc-low-end "a zero TC at -0.4 rounds to 0 and one at -0.6 is clamped to 0 with a note" -body {
+    set past [stepped_summary [stepped_run tc_low_past $crossing {} {-3e-6 -5e-6 0}]]
     list [stepped_summary [stepped_run tc_low_inside $crossing {} {-2e-6 -5e-6 0}]] \
-        [stepped_summary [stepped_run tc_low_past $crossing {} {-3e-6 -5e-6 0}]]
-} -match glob -result {{0 100 9 {}} {0 100 9 {{TC code clamped to 0 from -0.6*}}}}
+        [lrange $past 0 2] [clamp_note $past -0.6]
+} -result {{0 100 9 {}} {0 100 9} {0 1}}
 
 test calibration-tc-high-end "a zero TC at 63.4 rounds to 63 and one at 63.6 is clamped to 63 with a note" -body {
+    set past [stepped_summary [stepped_run tc_high_past $crossing {} {3.18e-4 -5e-6 0}]]
     list [stepped_summary [stepped_run tc_high_inside $crossing {} {3.17e-4 -5e-6 0}]] \
-        [stepped_summary [stepped_run tc_high_past $crossing {} {3.18e-4 -5e-6 0}]]
-} -match glob -result {{63 100 9 {}} {63 100 9 {{TC code clamped to 63 from 63.5*}}}}
+        [lrange $past 0 2] [clamp_note $past 63.6]
+} -result {{63 100 9 {}} {63 100 9} {63 1}}
 
 # Finding 2: a bow of -2.37e-6 /K^2 on a TC of 1e-3 /K, 3.77e-5 /K a code.
 # From -40 and 85 C the chord is nulled at 26.5 + 1125 x 2.37e-6 / (125 x

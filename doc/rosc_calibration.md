@@ -11,7 +11,7 @@ The calibration reads the frequency of the running block, one period at a time, 
 3. It takes the log ratio of the two temperatures' frequencies at each TC code, and the code at which that ratio is zero, rounded. A code below 0 or above 63 is clamped, and the log says so. A run always ends with a measured frequency.
 4. At 27 C and 1.8 V it starts the block again with that TC code and CTRIM 128, and searches CTRIM for the code closest to 32.768 kHz. More capacitance slows the block, so each reading moves one end of the interval that holds the crossing. Codes above the target close it from below and codes below it from above, and the search ends when its two ends are neighbouring codes that it has read, or an end of the range.
 5. Each step goes to the code where a line through the last two readings of the period against the code meets the target period, rounded and kept inside the interval, since the period grows in step with the capacitance. The first step has one reading, and takes the period in proportion to the units connected, the base included.
-6. An estimate past an end that it has read, two equal readings, or two steps in a row that were rounded onto an end make the next step bisect the interval. These keep a flat or kinked table from walking one code at a time.
+6. An estimate past an end that it has read, two readings that agree within the settling tolerance of 1e-4, or two steps in a row that were rounded onto an end make the next step bisect the interval. These keep a flat or kinked table from walking one code at a time.
 7. Of the two neighbours it takes the one closer to 32.768 kHz. Its reading is the trimmed part, so the search reads no code twice.
 
 The TC codes 16 and 48 come from `blocks/gt_rosc/parameters.tcl`, where the hand analysis writes the codes that its own calibration uses. The trim bench prints `tctrim_code`, `ctrim_code` and `calibration_runs`, the number of readings. At every locked corner the search reads 3 or 4 codes, so a calibration takes 7 or 8 readings.
@@ -80,7 +80,7 @@ tests/calibration.test runs the control code, through the bench's own deck write
 | between two codes | f(100) 0.08 % high, f(101) 0.32 % low, and the reverse | 100, and 101 |
 | past the top | every code 0.1 % fast or more | 255 |
 | past the bottom | every code 0.1 % slow or more | 0, after reading code 0 |
-| flat | every code 0.1 % slow, read alike | 0, after a bisection from 127 to 63 |
+| flat | every code 0.1 % slow, read alike | 0, after bisections from 127 down |
 | kink | flat just below the target above code 100 | 100, after two steps onto the upper end and a bisection |
 | search bound | a search of five readings | within a bound of 5, an error at 4 |
 | non-monotonic step | a step of 2 LSB back up at code 96 | 97, the best code |
