@@ -58,18 +58,6 @@ proc rosc::units {part} {
     return [dict get $part units]
 }
 
-# Instance names of a device's units, as blocks/gt_rosc/netlist.tcl writes them
-proc rosc::unit_names {name count} {
-    if {$count == 1} {
-        return [list $name]
-    }
-    set names {}
-    for {set unit 1} {$unit <= $count} {incr unit} {
-        lappend names ${name}_$unit
-    }
-    return $names
-}
-
 # NGSPICE RUNS
 # A device of a part as its units, one line each on the same nodes. A count
 # given overrides the part's, for the widened converters.
@@ -79,21 +67,21 @@ proc rosc::instance {name nodes part {count ""}} {
     }
     set model sky130_fd_pr__[dict get $part model]
     set size "w=[dict get $part w] l=[dict get $part l]"
-    return [join [lmap unit [unit_names $name $count] {string cat "x$unit $nodes $model $size"}] \n]
+    return [join [lmap unit [glacialtick::unit_names $name $count] {string cat "x$unit $nodes $model $size"}] \n]
 }
 
 # A device figure read over its units. A current, conductance or
 # capacitance is the sum over the units, and a voltage such as V_DSAT is
 # the first unit's, since every unit sits at the same bias.
 proc rosc::whole_device {name part key} {
-    set vectors [lmap unit [unit_names $name [units $part]] {
+    set vectors [lmap unit [glacialtick::unit_names $name [units $part]] {
         string cat "@m.x$unit.msky130_fd_pr__[dict get $part model]\[$key\]"
     }]
     return [join $vectors " + "]
 }
 
 proc rosc::unit_device {name part key} {
-    return "@m.x[lindex [unit_names $name [units $part]] 0].msky130_fd_pr__[dict get $part model]\[$key\]"
+    return "@m.x[lindex [glacialtick::unit_names $name [units $part]] 0].msky130_fd_pr__[dict get $part model]\[$key\]"
 }
 
 # A deck of small replicas at one MOS corner, swept over temperature, each

@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root analysis resmodel.tcl]
+lappend auto_path [file join $root tcl]
+package require glacialtick
 
 namespace eval rosc_formula {
     variable root $::root
@@ -565,7 +567,7 @@ proc rosc_formula::device_deck {header ramp devices bias supply temperature} {
 
     # Replicas at I_B, buffered, each the whole device with all its units
     foreach {name nodes role} {replica_n "replica_n replica_n 0 0" converter replica_p "replica_p replica_p vdd vdd" mirror} {
-        foreach unit [unit_names x$name [llength [dict get $devices $role]]] instance [dict get $devices $role] {
+        foreach unit [glacialtick::unit_names x$name [llength [dict get $devices $role]]] instance [dict get $devices $role] {
             lappend lines "$unit $nodes [dict get $instance model] [parameter_text $instance]"
         }
     }
@@ -577,7 +579,7 @@ proc rosc_formula::device_deck {header ramp devices bias supply temperature} {
         "bramp drive 0 v = v(replica_n) * v(shape)" "vsense drive ramp 0"
     foreach role {converter reset mirror} {
         set units [dict get $devices $role]
-        foreach unit [unit_names x$role [llength $units]] instance $units {
+        foreach unit [glacialtick::unit_names x$role [llength $units]] instance $units {
             set nodes {}
             foreach terminal {drain gate source body} net [dict get $instance nodes] {
                 if {$net eq $ramp} {
@@ -603,18 +605,6 @@ proc rosc_formula::device_deck {header ramp devices bias supply temperature} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
-}
-
-# Names of a device's units in the deck, the name alone for one unit
-proc rosc_formula::unit_names {name count} {
-    if {$count == 1} {
-        return [list $name]
-    }
-    set names {}
-    for {set unit 1} {$unit <= $count} {incr unit} {
-        lappend names ${name}_$unit
-    }
-    return $names
 }
 
 # Instance parameters as text

@@ -254,14 +254,9 @@ proc core_text {rosc core parameters} {
         }
         set device [dict get $rosc devices $part]
         set filled [string map [list $token [device_text $device]] $card]
-        set count [units $device]
-        if {$count == 1} {
-            lappend lines $filled
-            continue
-        }
         set rest [string range $filled [string length $name] end]
-        for {set unit 1} {$unit <= $count} {incr unit} {
-            lappend lines ${name}_$unit$rest
+        foreach unit [glacialtick::unit_names $name [units $device]] {
+            lappend lines $unit$rest
         }
     }
 

@@ -46,6 +46,18 @@ proc glacialtick::spice_subckt {name ports instances {generator ""}} {
     return "[join $lines \n]\n"
 }
 
+# Instance names of a device's units, the name alone for one unit
+proc glacialtick::unit_names {name count} {
+    if {$count == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend names ${name}_$unit
+    }
+    return $names
+}
+
 # Plain decimal, no trailing zeros
 proc glacialtick::spice_number {value} {
     if {![string is double -strict $value]} {
