@@ -233,7 +233,7 @@ In a third round one reviewer took the changed plan, with its section on the lay
      - high
      - A dummy at the end of a cascode row sits in a well at VG, and the plan tied its terminals to a supply. A pfet_01v8_lvt 40/16 dummy at VDD, one V_SG above its well, draws 1.95 nA at tt and 27 C, 9.2 nA at 85 C and 87 nA at sf and 27 C, and the copies lose that current. Two dummies leave -5.8% at both temperature ends after the best card-view trim. LVS drops a dummy whose drain, gate and source share a net, so it cannot see this.
      - A dummy's drain, gate and source are tied to its own well's net. The geometry check fails a p+ dummy whose diffusion net is not its well's net.
-     - The geometry check on the cascode rows, with a deliberate test patch that ties one cascode-row dummy to VDD. Open until the matched-row primitives are built.
+     - The geometry check on the cascode rows, with a deliberate test patch that ties one cascode-row dummy to VDD. The row generator ties every dummy to B, the geometry check fails a p+ dummy whose diffusion is not on its well's net in every MOS cell, and the cascode_dummy_vdd fault of signoff/prims.toml and tests/geometry_faults.test plant the patch. Met.
    * - 23
      - The NMOS groups and the converter fault do not fit a generator of one unit count
      - high
