@@ -31,6 +31,25 @@ set sweep {
     gt_group_n_w1l1_3x3         group {type nfet_01v8 w 1 l 1 units {1 4 4} rows 3}
     gt_group_p_w1l1_2x4         group {type pfet_01v8 w 1 l 1 units {2 2 2 2} rows 2 beside {2}}
     gt_group_n_w05l4_converters group {type nfet_01v8 w 0.5 l 4 units {4 4 4 4} rows 2 beside {4 16} gates {1 2 3 1 4 1} sources {1 1 1 1 2 1}}
+    gt_switch_n_w10l015         mos_switch {type nfet_01v8 w 10 l 0.15}
+    gt_switch_n_w042l015        mos_switch {type nfet_01v8 w 0.42 l 0.15}
+    gt_switch_n_w084l015        mos_switch {type nfet_01v8 w 0.84 l 0.15}
+    gt_switch_n_w168l015        mos_switch {type nfet_01v8 w 1.68 l 0.15}
+    gt_switch_n_w336l015        mos_switch {type nfet_01v8 w 3.36 l 0.15}
+    gt_switch_n_w672l015        mos_switch {type nfet_01v8 w 6.72 l 0.15}
+    gt_switch_n_w1344l015       mos_switch {type nfet_01v8 w 13.44 l 0.15}
+    gt_switch_n_w2688l015       mos_switch {type nfet_01v8 w 26.88 l 0.15}
+    gt_switch_n_w5376l015       mos_switch {type nfet_01v8 w 53.76 l 0.15}
+    gt_switch_p_w4l015          mos_switch {type pfet_01v8 w 4 l 0.15}
+    gt_moscap_n_w1l1            moscap {type nfet_01v8 w 1 l 1}
+    gt_moscap_p_w1l1            moscap {type pfet_01v8 w 1 l 1}
+    gt_gate_inv_logic           gate {kind inverter n {{0.42 0.15}} p {{0.42 0.15}}}
+    gt_gate_inv_sense           gate {kind inverter n {{0.42 1}} p {{1.68 0.15}}}
+    gt_gate_inv_buffer          gate {kind inverter n {{0.84 0.15}} p {{1.68 0.15}}}
+    gt_gate_nor3_latch          gate {kind nor3 n {{1.68 0.15} {0.42 0.15} {0.42 0.15}} p {{0.42 0.15} {0.42 0.15} {0.42 0.15}}}
+    gt_gate_nor2_latch          gate {kind nor2 n {{0.42 0.15} {0.42 0.15}} p {{1.68 0.15} {1.68 0.15}}}
+    gt_gate_andnot_latch        gate {kind andnot n {{0.42 0.15} {0.42 0.15} {0.42 0.15}} p {{0.42 0.15} {0.42 0.15} {0.42 0.15}}}
+    gt_stack_p_w055l20_x4       gate {kind stack type pfet_01v8 w 0.55 l 20 count 4}
     gt_string_p_w1l5_3x2     resstring {segments {{pd 3 1 5} {pd 3 1 5}}}
     gt_string_x_w069l10_2x2  resstring {segments {{xpo 2 0.69 10} {xpo 2 0.69 10}}}
     gt_string_px_ratio197    resstring {segments {{pd 4 1 5} {xpo 1 0.69 0.635}}}

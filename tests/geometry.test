@@ -445,5 +445,19 @@ test geometry-command-usage "the command without a folder exits 2" -body {
     list $status [lindex [dict get $options -errorcode] end] $output
 } -result {1 2 {usage: tclsh tools/geometry.tcl [-v] [--sweep FILE] DIRECTORY}}
 
+# LOGIC GATES
+test geometry-gate-rings "an inverter's p-tap ring holds its nfet and its n-well ring its pfet" -body {
+    statuses [run_case gate_inverter gate {kind inverter n {{0.42 0.15}} p {{0.42 0.15}}}]
+} -result pass
+
+test geometry-gate-pfet-outside "a pfet drawn outside the n-well ring fails" -body {
+    set results [run_case gate_pfet_outside gate {kind inverter n {{0.42 0.15}} p {{0.42 0.15}}}]
+    list [statuses $results] [llength [lsearch -all -glob [failures $results] "*ntap ring*"]]
+} -result {{fail pass} 3}
+
+test geometry-gate-stack-rings "a stack's parameters ask every ring to hold every device, which the inverter does not" -body {
+    statuses [run_case gate_inverter gate {kind stack type pfet_01v8 w 0.55 l 20 count 2}]
+} -result fail
+
 removeDirectory geometry_cases
 cleanupTests

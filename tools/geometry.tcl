@@ -1238,9 +1238,16 @@ proc geometry::overlaps {first second} {
 # CELL
 proc geometry::expected_rings {primitive parameters} {
     switch -- $primitive {
-        pair - mirror - row - group {
+        pair - mirror - row - group - mos_switch - moscap {
             set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "nfet_01v8"}]
             return [expr {[string match pfet* $type] ? {ntap 1 ptap 1} : {ptap 1}}]
+        }
+        gate {
+            if {[dict exists $parameters kind] && [dict get $parameters kind] eq "stack"} {
+                set type [expr {[dict exists $parameters type] ? [dict get $parameters type] : "pfet_01v8"}]
+                return [expr {[string match pfet* $type] ? {ntap 1 ptap 1} : {ptap 1}}]
+            }
+            return {ntap 1 ptap 1}
         }
         guardring {
             return [expr {[dict get $parameters kind] eq "nwell" ? {ntap 1} : {ptap 1}}]
@@ -1290,7 +1297,14 @@ proc geometry::check_cell {cell primitive parameters mag_path ext_path} {
                     lappend results {*}[check_group $cell $parameters $units]
                 }
             }
-            lappend results {*}[check_rings $cell $expected $layers $units]
+            # A logic gate's p-tap ring holds its nfets and its n-well ring its pfets
+            set contents {}
+            if {$primitive eq "gate" && [dict get $parameters kind] ne "stack"} {
+                set contents [dict create \
+                    ptap [lmap unit $units {expr {[string match *nfet* [dict get $unit model]] ? $unit : [continue]}}] \
+                    ntap [lmap unit $units {expr {[string match *pfet* [dict get $unit model]] ? $unit : [continue]}}]]
+            }
+            lappend results {*}[check_rings $cell $expected $layers $units $contents]
             lappend results {*}[check_pdummies $cell $units]
         }
     } message]} {

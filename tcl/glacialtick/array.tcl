@@ -30,20 +30,27 @@ proc glacialtick::device_info {device} {
     return [dict get $devices $device]
 }
 
-# One row of islands from x 0 and diffusion bottom y0
-proc glacialtick::mos_row {device w l islands y0} {
+# Contact and spacing values of an island of device, in nm: the end of an
+# island past its outer gate and the gap between two gates of one island
+proc glacialtick::island_rules {device} {
     set info [device_info $device]
     set licon [rule licon_size]
     set enclosure [rule licon_diff_enclosure]
     set gate_spacing [rule licon_gate_spacing]
-    set end [expr {$enclosure + $licon + $gate_spacing}]
-    set middle [expr {2 * $gate_spacing + $licon}]
+    return [dict create info $info licon $licon enclosure $enclosure gate_spacing $gate_spacing \
+        end [expr {$enclosure + $licon + $gate_spacing}] middle [expr {2 * $gate_spacing + $licon}] \
+        pc_spacing [rule [expr {[dict get $info diff] eq "pdiff" ? "polycont_pdiff_spacing" : "polycont_diff_spacing"}]] \
+        li_margin [rule li_licon_enclosure_one]]
+}
+
+# One row of islands from x 0 and diffusion bottom y0
+proc glacialtick::mos_row {device w l islands y0} {
+    set rules [island_rules $device]
+    dict with rules {}
     set y1 $y0
     set y2 [expr {$y0 + $w}]
-    set pc_spacing [rule [expr {[dict get $info diff] eq "pdiff" ? "polycont_pdiff_spacing" : "polycont_diff_spacing"}]]
     set pc_y1 [expr {$y2 + $pc_spacing}]
     set pc_y2 [expr {$pc_y1 + $licon}]
-    set li_margin [rule li_licon_enclosure_one]
 
     set shapes {}
     set straps {}
@@ -221,15 +228,10 @@ proc glacialtick::array_layout {parameters pattern terminals ports} {
         lassign [dict get $tracks B] tx1 ty1 tx2 ty2
         lappend shapes [list m1 [expr {[lindex $box 0] - $ring_width / 2}] $ty1 $tx2 $ty2]
     }
-    lappend shapes {*}[ring_shapes $bulk_ring $box $ring_width fill]
-    lappend labels [ring_label B $box $ring_width]
-    if {$bulk_ring eq "nwell"} {
-        # Substrate tie outside the well
-        set outer [grow_box [ring_outer nwell $box $ring_width] 300]
-        lappend shapes {*}[ring_shapes ptap $outer $ring_width]
-        lappend labels [ring_label VSS $outer $ring_width]
-        lappend ports VSS
-    }
+    set rings [bulk_rings $bulk_ring $box $ring_width]
+    lappend shapes {*}[dict get $rings shapes]
+    lappend labels {*}[dict get $rings labels]
+    lappend ports {*}[dict get $rings ports]
     if {[lsort [lmap label $labels {lindex $label 0}]] ne [lsort $ports]} {
         error "$what: labels [lmap label $labels {lindex $label 0}] do not match the ports $ports"
     }
@@ -254,6 +256,21 @@ proc glacialtick::array_layout {parameters pattern terminals ports} {
     }
     return [dict create shapes $shapes labels $labels ports $ports instances $instances \
         pattern $pattern box $box gates $gates]
+}
+
+# The bulk ring B around box, and for an n-well the substrate tie VSS
+# outside it, with their labels and the ports that they add past B
+proc glacialtick::bulk_rings {ring box ring_width} {
+    set shapes [ring_shapes $ring $box $ring_width fill]
+    set labels [list [ring_label B $box $ring_width]]
+    set ports {}
+    if {$ring eq "nwell"} {
+        set outer [grow_box [ring_outer nwell $box $ring_width] 300]
+        lappend shapes {*}[ring_shapes ptap $outer $ring_width]
+        lappend labels [ring_label VSS $outer $ring_width]
+        lappend ports VSS
+    }
+    return [dict create shapes $shapes labels $labels ports $ports]
 }
 
 # XA1 for a lettered unit, XM3_1 for unit 1 of device 3

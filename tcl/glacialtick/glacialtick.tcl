@@ -2,7 +2,7 @@ namespace eval glacialtick {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules pattern spice shapes paint guardring array pair mirror row resstring caparray} {
+foreach part {rules pattern spice shapes paint guardring array pair mirror row switch moscap gate resstring caparray} {
     source [file join $glacialtick::root $part.tcl]
 }
 unset part

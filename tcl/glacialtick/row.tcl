@@ -26,16 +26,7 @@ proc glacialtick::net_numbers {what key numbers count} {
 
 proc glacialtick::matched_parameters {what parameters allowed required} {
     set parameters [dict merge {type nfet_01v8 ring_width 0.5 gates {} sources {}} $parameters]
-    foreach key $required {
-        if {![dict exists $parameters $key]} {
-            error "$what: parameter '$key' is missing"
-        }
-    }
-    foreach key [dict keys $parameters] {
-        if {$key ni $allowed} {
-            error "$what: unknown parameter '$key'"
-        }
-    }
+    check_keys $what $parameters $allowed $required
     dict set parameters style separate
     dict set parameters what $what
     return $parameters

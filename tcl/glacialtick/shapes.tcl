@@ -94,3 +94,17 @@ proc glacialtick::shift_box {box dx dy} {
 proc glacialtick::shift_shapes {shapes dx dy} {
     return [lmap shape $shapes {list [lindex $shape 0] {*}[shift_box [lrange $shape 1 4] $dx $dy]}]
 }
+
+# Every required key present and no key outside allowed
+proc glacialtick::check_keys {what parameters allowed required} {
+    foreach key $required {
+        if {![dict exists $parameters $key]} {
+            error "$what: parameter '$key' is missing"
+        }
+    }
+    foreach key [dict keys $parameters] {
+        if {$key ni $allowed} {
+            error "$what: unknown parameter '$key'"
+        }
+    }
+}

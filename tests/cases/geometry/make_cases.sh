@@ -346,3 +346,13 @@ ppair() {
 }
 ppair ppair_vg VG VG
 ppair ppair_vg_dummy_b VG B
+
+# LOGIC GATES
+# An inverter, its nfet in the p-tap ring and its pfet in the n-well ring
+# above, and the same with the pfet drawn outside its ring
+gate_cell() {
+    { echo "$mag_head"; gates 0,0; gates_on pmos "$2",200; ring -40 -40 60 80; nring -40 160 60 280; echo "<< end >>"; } > "$1.mag"
+    { echo "$ext_head"; mos nfet_01v8 0 0 VSS A Y VSS; mos pfet_01v8 "$2" 200 VDD A Y VDD; } > "$1.ext"
+}
+gate_cell gate_inverter 0
+gate_cell gate_pfet_outside 100

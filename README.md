@@ -13,6 +13,9 @@ The first blocks are a 32.768 kHz current-comparison relaxation oscillator (gt_r
 | `mirror` | interdigitated m:n mirror of nfet_01v8, pfet_01v8 or pfet_01v8_lvt units, a diode-connected input and its outputs on one gate line, dummies at both ends, inside its own ring | built |
 | `row` | one row of k devices of one nfet_01v8, pfet_01v8 or pfet_01v8_lvt unit, each device's units in mirror pairs about the row's centre, gates and sources shared or numbered a device, dummies at both ends, inside its own ring | built |
 | `group` | k devices of one unit on two or more rows with a common centroid in x and y, further devices beside them, dummies at every row end, inside its own ring | built |
+| `mos_switch` | one nfet_01v8 or pfet_01v8 switch of total width w drawn as equal fingers on one diffusion island, its gates joined on a poly bar below it, inside its own ring | built |
+| `moscap` | MOS capacitor, one nfet_01v8 or pfet_01v8 whose drain, source and body are one net, inside its own ring | built |
+| `gate` | static CMOS inverter, NOR2, NOR3 or AND-NOT from the size of each transistor, its nfets in a p-tap ring VSS and its pfets in an n-well ring VDD above them, or a series stack of equal devices on one gate inside its own ring | built |
 | `resstring` | series string of res_generic_pd units (pd) in an n-well, and res_xhigh_po (xpo) and res_high_po (hpo) units on the substrate, given as segments of kind, count, w and l, with a tap after each segment and a dummy at both ends of each kind's group | built, rows met in the card view only |
 | `caparray` | binary array of equal cap_mim_m3_1 units, a base group and b bit groups of 2^k units each, placed point-symmetric about the centre inside a ring of dummy units | built |
 
@@ -34,11 +37,24 @@ A group fills a grid of equal rows by point reflection. Slot i, counted along th
 
 A dummy's drain, gate and source lie on its bulk net B, the well or substrate it sits in, so that none of its junctions is biased (finding 22).
 
+A switch gives each finger w over the finger count and writes each finger as an instance of its own, so that the subcircuit carries no m=. A 0.15 um gate leaves no room for a poly contact between two diffusion columns, so the fingers join on a poly bar below the island and are contacted there. The switch ports are D, G, S and B. A MOS capacitor has the ports G and B, its drain and source on B.
+
+A logic gate draws one transistor a size, in this order.
+
+| Kind | Y | nfets, to VSS | pfets, from VDD |
+|---|---|---|---|
+| inverter | not A | A | A |
+| nor2 | not (A or B) | A and B in parallel | A, then B in series |
+| nor3 | not (A or B or C) | A, B and C in parallel | A, B, then C in series |
+| andnot | A and not B | the inverter from A to AN, then AN and B in parallel | the inverter, then AN and B in series |
+
+Its ports are A, B and C as the kind needs, Y, VDD and VSS. Devices share diffusion where their nodes meet and their widths agree. A gate shorter than the 0.44 um that a strap on the gate needs is contacted on a poly pad above the diffusion straps, and the pads of neighbouring short gates alternate between two heights to keep the poly spacing. A stack has the ports D, G, S and B, and the start-up leak is a stack of four pfet_01v8 0.55/20.
+
 A resistor string stands its units upright in a serpentine, the p+ units inside one n-well ring that is the well port NW, and a p-tap ring VSS around the whole string. Each kind's units must be contiguous in the segment list. Poly units come in the widths that the kit names, 0.69 to 5.73 um for xhigh_po and 0.35 to 5.73 um for high_po.
 
 A capacitor array puts its units on a grid of odd rows and columns, five rows where the count allows. Bit 0 takes the centre, and every other group takes two runs of neighbouring units, one on either side of the groups below it along a serpentine through the columns, so each group's centroid is the centre. A base and bit count that fill no such grid stop the proc, which names the nearest bases that do. The top plates share one sheet of fourth metal, TOP. Each group is routed on its own from unit to unit through the gaps to its port, BASE or B0 to B(b-1), in a channel below the array, so that its wiring grows with its units. doc/caparray.md says why.
 
-A pfet pair, mirror, row or group sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
+A pfet pair, mirror, row, group, switch or capacitor sits in an n-well ring that is its bulk B, with a p-tap ring outside the well as its substrate tie VSS. A standalone ring holds one MOS unit whose body is the ring, because LVS needs a device to compare.
 
 The sweep points that are built are listed in `cells/sweep.tcl`. Each is one cell of `signoff/prims.toml`, and `signoff/pending` says which rows they do not meet yet and why.
 
@@ -127,6 +143,12 @@ A run in which CLK stops or never settles stops the bench. `make own-checks` run
 
 The check prints one line for each miss with the cell and the measured values, and exits 1 on any. `-v` prints each passing measurement too. Five deliberate test bugs under `tests/faults` must make it fail. They are the `ring_open`, `pair_off_centroid`, `row_off_centroid`, `group_off_centroid` and `cascode_dummy_vdd` faults of `signoff/prims.toml`, and `tests/geometry_faults.test` applies the last three to a copy of the project and checks one small cell of each. Four more, the `layout_*` patches, plant faults outside the check's claims, and doc/layout_faults.md says which of them DRC and LVS catch. Ring contacts left out along 10 um of one side pass every check.
 
+## Truth tables
+
+`tools/truth_table.tcl` simulates one gate's netlist in ngspice at tt, 27 C and 1.8 V, with an operating point at every input combination, and compares Y with the kind's table. Y within a tenth of the supply of a rail reads as that rail's level, and anything between fails as no logic level. A missing or garbled netlist or log, a missing port and a port that the check cannot drive fail too.
+
+`tests/truth_table.test` extracts every logic gate point of the sweep from its built layout with Magic and runs the check on it. Hand-written gates in `tests/cases/truth_table` show that it fails a NOR2 whose output is inverted, an AND-NOT whose inputs are swapped and an output held at half the supply.
+
 ## A cell of one's own
 
 Each proc takes a cell name, a dict of parameters in um, and the folder that gets the cell's `.mag` and `.spice`. It runs inside Magic with the kit's start-up file.
@@ -138,6 +160,9 @@ Each proc takes a cell name, a dict of parameters in um, and the folder that get
 | `mirror` | `type` [nfet_01v8], `w`, `l`, `m` input units, `n` output units, `ring_width` [0.5] |
 | `row` | `type` [nfet_01v8], `w`, `l`, `units` a list of unit counts one a device, `gates` and `sources` a list of net numbers one a device [all 1], `ring_width` [0.5] |
 | `group` | the keys of `row`, `rows` 2 or more, and `beside` a list of unit counts of devices placed beside the group [none], which `gates` and `sources` number after the matched devices |
+| `mos_switch` | `type` nfet_01v8 or pfet_01v8 [nfet_01v8], `w` the total width, `l`, `fingers` [the fewest of at most 2 um that divide w on the 5 nm grid], `ring_width` [0.5] |
+| `moscap` | `type` nfet_01v8 or pfet_01v8 [nfet_01v8], `w`, `l`, `fingers` [1], `ring_width` [0.5] |
+| `gate` | `kind` inverter, nor2, nor3 or andnot, `n` and `p` a list of {w l} a transistor in the order below, `ring_width` [0.5]; or `kind` stack with `type` nfet_01v8 or pfet_01v8, `w`, `l`, `count` and `ring_width` [0.5] |
 | `resstring` | `segments`, a list of {kind count w l} with kind pd, xpo or hpo, `ring_width` [0.5] |
 | `caparray` | `bits` 1 to 10, `base` 0 to 1024 and even, `unit` the side of a unit, 2 um or more |
 
